@@ -1,0 +1,22 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require ankerbias
+
+# Tests set units and out before sourcing this file
+if {![info exists units]} {
+    set units 8
+}
+if {![info exists out]} {
+    set out build/gds/npn_mirror.gds
+}
+
+load npn_mirror -force
+set terminals [ankerbias::npn_array [list units $units]]
+
+# PORTS
+foreach {name layer} {C metal2 B metal2 CR metal1 BR metal1 GND metal3} {
+    ankerbias::pin $name $layer {*}[dict get $terminals $name]
+}
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out

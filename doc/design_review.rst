@@ -1,0 +1,424 @@
+Design review
+=============
+
+The stage bias cell sets the quiescent current of an eight-unit npn13G2 output
+array from a 100 uA reference. A two-stage sg13_hv mirror scales the reference to
+1.0 mA in the npn reference QR, and a 1:8 npn mirror scales that to 8.0 mA in the
+array (the plan, section Signal path). The design review of the plan found seven
+serious and five minor faults before any design work, and the plan was changed
+where a fix was needed (Design review of the stage bias cell plan, sections
+Serious findings and Minor findings). We keep every finding here with the test or
+run that must fail if the fault returns.
+
+Only the npn13G2 emitter-array generator npn_array and its test cell npn_mirror
+(one reference unit and eight output units in a ptap ring, with drc, lvs and pex
+sign-off) are being built now. Every test below guards a part that is not built
+yet, so every one is planned and none has run. The figures quoted in the first
+table come from the first review's own rough runs, which we did not repeat.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 1
+     - Helper breaks down in power-down. With PD high at any corner, the npn13G2
+       follower had its collector on VDD and an open base, so by the kit's
+       avalanche terms it had no off state. The first review's run drew 1.2 mA at
+       3.6 V against the 5 uA row.
+     - serious
+     - Every node has a power-down state. CR (MH's gate) is pulled to GND, and a
+       permanent pull-down holds MB low without IREF or VDD.
+     - Row power_down on the pd bench at every corner, 125 C, 3.0/3.3/3.6 V, with
+       v(CR) printed beside ipd_ua.
+     - Planned. Waits for the stage bias cell and its pd bench.
+   * - 2
+     - Helper above its voltage rating. In nominal operation an npn13G2 follower
+       sat at 2.05 to 2.83 V collector-emitter against the kit's 1.6 V, and its
+       base current reversed through avalanche.
+     - serious
+     - MH is an sg13_hv_nmos source follower. A binding row holds every npn13G2 at
+       or below 1.6 V.
+     - Row vce_max on the dc bench at every corner, -40/27/125 C, 3.0/3.3/3.6 V.
+     - Planned. Waits for the stage bias cell and its dc bench.
+   * - 3
+     - Reference loop nearly unstable. At tt and 27 C, CR, MB and QR's base form a
+       loop with a DC gain of several hundred and no dominant pole. The first
+       review's loop run of the npn-helper deck crossed over near 2 GHz with 13 to
+       17 degrees of phase margin at every HBT corner and temperature.
+     - serious
+     - The loop is compensated on purpose (a series resistor in the MB decoupling
+       or a capacitor at CR) for at least 45 degrees at every corner, and a binding
+       row holds it.
+     - Row loop_pm on the loop bench, which breaks the loop at MH's gate in a copy
+       of the extracted netlist, at every corner, -40/27/125 C, 3.0/3.6 V.
+     - Planned. Waits for the stage bias cell layout and its loop bench.
+   * - 4
+     - Degeneration for the 3 sigma ratio row underestimated. In 40 samples at tt
+       the kit's area factor also scales each unit's own emitter resistance and
+       high-injection current, so the ratio sigma is about 10.6 % times
+       r / (r + RE) with r near 50 to 63 ohm. The first review's runs gave mean
+       plus and minus 3 sigma of -7.8 to +12.8 % at 113 mV and -6.0 to +7.5 % at
+       202 mV.
+     - serious
+     - The mismatch study starts from about 200 mV a unit and carries the drop
+       into headroom, area and the array's gain at 80 GHz.
+     - Row ratio_mc (40 fixed-seed samples, mean and 3 sigma within -8 to 8 %),
+       and a hand check of the sigma formula at one value of RE in the mismatch
+       study.
+     - Planned. Waits for the stage bias cell and the mismatch study. The emitter
+       resistor of npn_array is being built.
+   * - 5
+     - Bias-share budget had no margin. A -4 % ratio gave 14.97 % against 15 %,
+       and the plan's first ratio figures (-5 % at 27 C, -8 % at -40 C) gave 15.1
+       and 15.6 %. At 125 C on the wcs HBT corner MH carries nearly 40 uA of base
+       current.
+     - serious
+     - The intermediate branch drops to 10 uA. The ratio is centred at +1 to +2 %
+       at 27 C and held above -4 % everywhere. The rail is measured through its
+       own 0 V source and the bench's IREF source hangs off another supply, so
+       IREF is counted once.
+     - Rows bias_share and ratio_all on the dc bench, with bias_pct printed beside
+       ratio_dev_pct at 125 C and 3.6 V on the wcs corners and at -40 C and 3.0 V
+       on every corner.
+     - Planned. Waits for the stage bias cell and its dc bench.
+   * - 6
+     - Removed dummy invisible to LVS. signoff's LVS drops a device whose drain,
+       gate and source are one net, so a dummy tied wholly to its rail vanishes
+       from both sides and removing it passes.
+     - serious
+     - mos_mirror draws each dummy with gate and source on the rail and drain on
+       the neighbouring device's drain net, and the schematic lists it the same
+       way.
+     - Fault dummy_removed must fail lvs. signoff extract on the mirror cell must
+       list the dummies as matched devices.
+     - Planned. Waits for mos_mirror and its test cells.
+   * - 7
+     - Ring-presence check could only agree with itself. A check that takes its
+       rings from what the generators declare passes on an empty list, and a
+       patch to a guard_ring call changes the declaration along with the drawing.
+     - serious
+     - The check takes the devices from the drawn layout and proves each inside a
+       closed ring of the right kind. It fails on zero devices, zero rings, a count
+       that differs from its expected list, and a missing or garbled input. The
+       fault patches the ring drawing code.
+     - Fault ring_segment, and own tests for a clean block, one erased side, an
+       empty input and a garbled input.
+     - Planned. Waits for guard_ring, the ring-presence check and the stage bias
+       cell.
+   * - 8
+     - IREF pin above the rail in power-down. The bench's clamp put the IREF pin
+       at VDD plus 0.4 V.
+     - minor
+     - The bench models the reference as a 100 uA source whose compliance ends at
+       VDD, so the cell must block the current rather than sink it.
+     - The pd bench prints the IREF pin voltage beside ipd_ua.
+     - Planned. Waits for the pd bench.
+   * - 9
+     - Collector-emitter match at one temperature only. A fixed rppd drop from CR
+       to QR's collector matches the output's 1.5 V at one temperature, because
+       CR moves by about -2 mV/K while C stays at 1.5 V.
+     - minor
+     - No fix. The fixed drop is the planned arrangement, and the stretch row
+       shows what remains.
+     - Row ratio_all (stretch), -3 to 3 % at every corner, temperature and supply.
+     - Planned. Waits for the stage bias cell and its dc bench.
+   * - 10
+     - Array not held off without IREF or VDD. With IREF missing, or VDD not yet up
+       while C is at 1.5 V, nothing held MB and the array did not stay off at
+       125 C.
+     - minor
+     - A permanent high-value pull-down on MB.
+     - Row iref_open (stretch) on the open bench, at every corner, 27/125 C,
+       3.0/3.6 V. The state with VDD off and C at 1.5 V has no bench yet.
+     - Planned. Waits for the stage bias cell and its open bench.
+   * - 11
+     - Feed bench reading the array. With B joined to BIAS the feed bench would
+       read the array's own input, about 25 ohm.
+     - minor
+     - The feed bench drives BIAS with B joined only for DC through a bench
+       inductor, and it probes ports only, because under a layout fault only
+       labelled nets keep their names.
+     - Row zfeed on the feed bench, and the feed-short fault entries against zfeed
+       and lvs.
+     - Planned. Waits for the stage bias cell, its feed bench and the fault
+       entries.
+   * - 12
+     - Sign-off run time. A whole run holds about 250 simulations plus the faults'
+       re-runs inside CI's time limit.
+     - minor
+     - The start-up transient is bounded by its step count, and the first whole
+       run is timed and written into the README.
+     - The CI log's time for signoff run.
+     - Planned. Waits for the first whole sign-off run.
+
+Cases from the second review
+----------------------------
+
+Issue 5 (Cases from a second review of the plan) raised three more cases. We ran
+one rough ngspice deck a case at schematic level, with hand-written stand-ins for
+the parts that are not built. Every run used the kit's typical sections at 27 C
+and one thread. The figures show the size of each effect. They are no sign-off
+figures, and they will move once the real parts replace the stand-ins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 30 28
+
+   * - Case
+     - Deck
+     - Corner
+     - Analysis
+   * - 1
+     - bench/review/case1_vcc_off.sp
+     - tt (mos_tt, hbt_typ, res_typ), 27 C, VDD 3.6 V
+     - Two operating points, C at 1.5 V and at 0 V
+   * - 2
+     - bench/review/case2_bypass_zin.sp
+     - tt (hbt_typ, res_typ), 27 C
+     - AC from 10 MHz to 100 GHz, with and without the bypass
+   * - 3
+     - bench/review/case3_mos_chain_mc.sp
+     - tt with mismatch (mos_tt_mismatch), 27 C, VDD 3.3 V
+     - 40 operating points, one fixed seed a sample (1 to 40)
+
+Case 1. Collector supply off with VDD on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With VDD on, PD low and IREF on, the collector supply may be off while the bias
+cell runs. The array's base-collector junctions then conduct and pull B down, RF
+draws far more than MH's usual 20 to 40 uA, and MH's gate CR must rise to supply
+it. QR's collector follows CR. Every corner fixes vcc at 1.5 V, so no row sees
+this state.
+
+The deck holds the npn side of the signal path with these stand-ins:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Stand-in
+   * - PMOS output
+     - sg13_hv_pmos 200/2 um mirroring 10 uA from a 2/2 um diode, so about
+       1.0 mA with its compliance ending at VDD
+   * - QR's collector resistor
+     - rppd of about 450 ohm, for 1.51 V collector-emitter at nominal
+   * - Emitter degeneration
+     - rppd of 200 ohm under QR and under each output unit
+   * - QR's base resistor
+     - rppd of 2.4 kohm
+   * - MH
+     - sg13_hv_nmos 10/1 um (the plan gives no size, so this one is assumed)
+   * - MB pull-down
+     - 100 kohm, ideal
+   * - RF
+     - rppd of 300 ohm from MB to BIAS, with BIAS joined to B
+   * - Output array
+     - eight npn13G2 instances (Nx=1), collectors on C
+
+The MB decoupling, the power-down switches and the IREF side of the MOS chain
+are left out, because the case is a DC state with PD low.
+
+.. list-table:: Case 1, bench/review/case1_vcc_off.sp, tt, 27 C, VDD 3.6 V
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - C at 1.5 V
+     - C at 0 V
+   * - QR collector-emitter voltage
+     - 1.51 V
+     - 2.12 V
+   * - CR
+     - 2.13 V
+     - 2.74 V
+   * - MB
+     - 1.065 V
+     - 1.045 V
+   * - B
+     - 1.062 V
+     - 0.931 V
+   * - MH drain current
+     - 24 uA
+     - 388 uA
+   * - Current in RF
+     - 12 uA
+     - 381 uA
+   * - QR collector current
+     - 0.962 mA
+     - 0.957 mA
+   * - Array collector current
+     - 7.63 mA into C
+     - 0.44 mA out of C
+
+The case holds, though not with the figures of the estimate. B settles at
+0.93 V rather than 0.75 V, and RF carries 0.38 mA rather than 1 mA. MH supplies
+it with CR 0.61 V higher, so QR keeps its current and does not starve. Its
+collector follows CR, and its collector-emitter voltage reaches 2.12 V, 0.52 V
+above the kit's 1.6 V rating. We ran only the assumed MH. A smaller MH needs more
+gate drive for the same current, so CR and QR's voltage would rise further. Note
+also that the off supply must sink 0.44 mA from the array.
+
+The first operating point converged through ngspice's gmin stepping after the HBT
+model's temperature limiter reported a NaN once, and the rppd model printed range
+warnings during the second. Both points reached a solution.
+
+**Held, not built yet.** With VDD from 3.0 to 3.6 V, PD low, IREF on
+and C at 0 V, every npn13G2 in the cell must stay at or below 1.6 V, by a clamp
+on QR's collector or by limiting the current into BIAS. The dc bench needs this
+state as its own condition (vcc = 0 V) with a project row on dc.vce_max_v at
+every corner, -40/27/125 C and 3.0/3.3/3.6 V, and it should print MH's current
+and the current out of C beside it. The row waits for the stage bias cell and its
+dc bench.
+
+Case 2. Bypassed emitter resistors and the array's input resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch study may bypass each unit's 200 ohm emitter resistor with about
+0.4 pF to keep the array's gain at 80 GHz (the plan, section Mismatch). A
+capacitive emitter load turns into a negative resistance at the base wherever the
+unit still has current gain, so the array's input resistance can go negative
+below the signal band.
+
+The deck biases one npn13G2 unit and an eight-unit array at 1.0 mA a unit and
+1.5 V collector-emitter, each unit over 200 ohm of rppd and an ideal 0.4 pF
+bypass capacitor. Each base is set by a high-gain loop through a 1 kH choke, so
+the bias does not load the measurement, and an AC current into the base gives the
+input impedance. The collectors sit on an ideal AC ground.
+
+.. list-table:: Case 2, bench/review/case2_bypass_zin.sp, tt, 27 C
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Real part of the impedance at the base
+     - Bypassed by 0.4 pF
+     - Not bypassed
+   * - Eight units, minimum
+     - -311 ohm at 3.1 GHz
+     - 9.6 ohm at 100 GHz
+   * - One unit, minimum
+     - -2486 ohm at 3.1 GHz
+     - 77 ohm at 100 GHz
+   * - Eight units, band below zero
+     - 1.68 to 34.7 GHz
+     - none from 10 MHz to 100 GHz
+   * - Eight units at 20 GHz
+     - -16.4 ohm
+     - 15.8 ohm
+   * - One unit at 20 GHz
+     - -131 ohm
+     - 127 ohm
+   * - Eight units at 80 GHz
+     - 6.9 ohm
+     - 9.8 ohm
+
+The case holds, and the worst point lies well below 20 GHz. The negative band is
+centred near the bypass corner, 1 / (2 pi 200 ohm 0.4 pF) = 2.0 GHz, and reaches
+-311 ohm for the array at 3.1 GHz. At 20 GHz the run gives -16 ohm, about half
+the estimate of -30 ohm after base resistance (the model carries its own base
+resistance). We did not run the feed or a matching network at B. The feed's
+300 ohm to the decoupled bus is about as large as the worst negative value. A
+matching network built from series capacitors and shunt inductors, as in High
+Power Millimeter-Wave Signal Generation in Advanced SiGe and CMOS Process,
+chapter 2, section 2.3.1, comes close to a short at a few GHz wherever a shunt
+inductor sits at the base. Neither gives a margin we can rely on. A series base resistor that outweighs -311 ohm would cost most of the
+gain at 80 GHz, where the array's input resistance is about 7 ohm.
+
+**Held, not built yet.** Every bypass the mismatch study proposes must
+keep the real part of the impedance at B positive, with the array biased and the
+feed attached, from at least a decade below 1 / (2 pi RE CE) up to 100 GHz. For
+the planned values that means from 100 MHz. A sweep that starts at 1 GHz sits
+only a factor of 1.7 below the lower crossing and would miss it for a larger
+capacitor. Each attempt of the mismatch study records this sweep with its
+minimum and the frequency of the minimum. Once the cell exists, a project row on
+the feed bench must hold the minimum above zero at every corner, -40/27/125 C.
+Both wait for the emitter resistor and bypass of npn_array, cmim_array, the
+mismatch study and the stage bias cell's feed bench.
+
+Case 3. MOS mirror mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The only mismatch row is ratio_mc on Iout / (8 Iqr), which divides out any error
+in QR's 1.0 mA. That current passes through a one-tenth-width NMOS and a PMOS
+diode one hundredth of the output's width, and its error reaches the output
+current in full. The output current can therefore miss 7.2 to 8.8 mA while every
+row passes.
+
+The deck builds the two-stage chain three times side by side, each from an ideal
+100 uA into a diode-connected sg13_hv_nmos, with the 1.0 mA sg13_hv_pmos output
+(200/2 um in 100 fingers) into 1.9 V. The chains differ in the NMOS pair and the
+PMOS diode. The 3 by 3 PMOS diode is nine 2/2 um units, three in series in each
+of three branches, so it keeps the unit's W/L and the 100:1 ratio to the output.
+
+.. list-table:: Case 3, bench/review/case3_mos_chain_mc.sp, tt with mismatch, 27 C, VDD 3.3 V, 40 samples
+   :header-rows: 1
+   :widths: 22 16 14 12 12 10 14
+
+   * - Chain
+     - NMOS pair (100 uA diode, 10 uA device)
+     - PMOS diode
+     - Output mean
+     - Output sigma
+     - Output 3 sigma
+     - 10 uA branch sigma
+   * - Plan sizes
+     - 20/2 and 2/2 um
+     - 2/2 um
+     - 1.014 mA
+     - 1.71 %
+     - 5.1 %
+     - 1.62 %
+   * - Larger NMOS pair
+     - 40/8 and 4/8 um
+     - 2/2 um
+     - 1.003 mA
+     - 0.73 %
+     - 2.2 %
+     - 0.45 %
+   * - Larger NMOS pair and 3 by 3 PMOS diode
+     - 40/8 and 4/8 um
+     - 3 by 3 units of 2/2 um
+     - 1.000 mA
+     - 0.57 %
+     - 1.7 %
+     - 0.48 %
+
+At the plan's sizes the 40 samples spread from 0.967 to 1.053 mA. The 10 uA
+NMOS (2/2 um) carries nearly all of it, and the chain's mean sits 1.4 % high
+because that device's drain sits at the PMOS diode's gate (1.81 V) while its
+diode sits at 1.05 V. With a 3 sigma of 5.1 % the chain takes half the 10 %
+budget before the npn side, whose own row allows up to 8 %. The larger NMOS pair
+brings the chain to 2.2 % and its mean to +0.3 % at a cost of about 310 um2 more
+gate area and 0.18 V more at the IREF pin (1.24 V against 1.05 V in sample 40).
+The 3 by 3 PMOS diode takes the chain to 1.7 %. A sigma from 40 samples is good
+to about 11 % of itself, so these figures rank the sizes and fix no margin.
+
+**Held, not built yet.** The MOS chain must keep its mean and 3 sigma
+within 3 % of 1.0 mA at tt, so the npn side keeps most of the 10 % budget. In
+this deck that takes the 10 uA NMOS at 4/8 um or larger with its diode at
+40/8 um, and the 2/2 um PMOS diode may stay. The mismatch study budgets the MOS
+mirrors before mos_mirror's unit sizes and ratios are fixed. A project row runs
+dc.iout_ma over 40 fixed-seed mismatch samples against 7.2 to 8.8 mA (mean and
+3 sigma), with the MOS and npn mismatch sections switched on together. It waits
+for mos_mirror, the stage bias cell and its dc bench.
+
+What was not run
+----------------
+
+- Case 1 at other corners, temperatures and supplies, with other MH sizes, and
+  with C open (an off supply of high impedance) rather than at 0 V.
+- Case 2 with the collectors loaded as in the stage, with the feed or a matching
+  network at B, at other corners, and with cap_cmim in place of the ideal
+  capacitor.
+- Case 3 at other corners and temperatures, and the chain together with the npn
+  mirror's mismatch.
+- The first review's own rough runs, whose figures the first table quotes.

@@ -1,0 +1,58 @@
+proc ankerbias::guard_ring_defaults {} {
+    return {box {0 0 10 10} kind ptap width 1.0}
+}
+
+proc ankerbias::guard_ring_check {params} {
+    set params [merge guard_ring [guard_ring_defaults] $params]
+    set box [dict get $params box]
+    if {[llength $box] != 4} {
+        error "guard_ring: box must be four numbers x1 y1 x2 y2, got \"$box\""
+    }
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            error "guard_ring: box must be four numbers x1 y1 x2 y2, got \"$box\""
+        }
+    }
+    lassign $box x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "guard_ring: box must have x2 > x1 and y2 > y1, got \"$box\""
+    }
+    # ntap rings come with the MOS mirrors
+    if {[dict get $params kind] ne "ptap"} {
+        error "guard_ring: kind must be ptap, got \"[dict get $params kind]\""
+    }
+    set width [number guard_ring $params width]
+    if {$width < 1.0} {
+        error "guard_ring: width must be at least 1.0 um, got $width"
+    }
+    return $params
+}
+
+# Draws the ring outside the given box and returns its outer box and its four Metal1 sides.
+proc ankerbias::guard_ring_draw {params} {
+    lassign [dict get $params box] x1 y1 x2 y2
+    set width [dict get $params width]
+
+    # Contacts stay 0.3 um inside the diffusion on every side (Cnt.c, Cnt.g2)
+    set inset 0.3
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    lassign $outer ox1 oy1 ox2 oy2
+    set sides [dict create \
+        left   [list $ox1 $oy1 $x1 $oy2] \
+        right  [list $x2 $oy1 $ox2 $oy2] \
+        bottom [list $ox1 $oy1 $ox2 $y1] \
+        top    [list $ox1 $y2 $ox2 $oy2]]
+
+    dict for {side edges} $sides {
+        rect psd {*}$edges
+    }
+    dict for {side edges} $sides {
+        lassign $edges sx1 sy1 sx2 sy2
+        rect psc [expr {$sx1 + $inset}] [expr {$sy1 + $inset}] [expr {$sx2 - $inset}] [expr {$sy2 - $inset}]
+    }
+    return [dict create outer $outer sides $sides]
+}
+
+proc ankerbias::guard_ring {params} {
+    return [guard_ring_draw [guard_ring_check $params]]
+}

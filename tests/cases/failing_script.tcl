@@ -1,0 +1,1 @@
+error "deliberate failure of a cell script"

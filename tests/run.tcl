@@ -1,0 +1,97 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
+set magic [list magic -dnull -noconsole -rcfile [file join $kit libs.tech magic ihp-sg13g2.magicrc] [file join $root lib batch.tcl]]
+set klayout [list klayout -zz]
+set env(ANKERBIAS_ROOT) $root
+set passed 0
+set failed 0
+
+# LISTED MISSES
+# Cases that fail today stay in and are counted apart, so they don't fail the run.
+set misses [dict create]
+set handle [open [file join $root tests misses.txt]]
+foreach line [split [read $handle] "\n"] {
+    set line [string trim $line]
+    if {$line ne "" && [string index $line 0] ne "#"} {
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+}
+close $handle
+set missed 0
+
+proc result {case ok {detail ""}} {
+    global passed failed missed misses
+    if {$ok} {
+        incr passed
+        puts "pass $case"
+        if {[dict exists $misses $case]} {
+            puts "note $case is listed as a miss in tests/misses.txt and passes now"
+        }
+    } elseif {[dict exists $misses $case]} {
+        incr missed
+        puts "miss $case: $detail (listed: [dict get $misses $case])"
+    } else {
+        incr failed
+        puts "FAIL $case: $detail"
+    }
+}
+
+# Runs a command in its own folder under build/tests and returns its exit status, output and folder.
+proc run {folder command {settings {}}} {
+    global root
+    set dir [file join $root build tests $folder]
+    file delete -force $dir
+    file mkdir $dir
+    set assignments {}
+    dict for {name value} $settings {
+        lappend assignments $name=$value
+    }
+    set here [pwd]
+    cd $dir
+    set status [catch {exec env {*}$assignments {*}$command < /dev/null 2>@1} output options]
+    cd $here
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    return [list $status $output $dir]
+}
+
+# GENERATOR PARAMETERS
+lassign [run params $magic [list ANKERBIAS_RUN [file join $root tests params.tcl]]] status output
+set cases 0
+foreach line [split $output "\n"] {
+    if {[regexp {^(pass|fail) (\S+?)(?:: (.*))?$} $line - verdict case detail]} {
+        incr cases
+        result $case [expr {$verdict eq "pass"}] $detail
+    }
+}
+result params.ran [expr {$status == 0 && $cases > 0}] "Magic exited $status after $cases cases"
+
+# UNIT COUNT READ BACK FROM THE LAYOUT
+foreach units {8 3} {
+    lassign [run count_$units $magic [list ANKERBIAS_RUN [file join $root tests unit_count.tcl] ANKERBIAS_UNITS $units]] status output dir
+    set gds [file join $dir npn_mirror_$units.gds]
+    if {$status != 0 || ![file exists $gds]} {
+        result npn_mirror.count_$units 0 "build failed: [string range $output end-400 end]"
+        continue
+    }
+    lassign [run count_$units/read [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=$gds]] status output
+    set found [expr {[regexp {emitters (\d+)} $output - count] ? $count : "none"}]
+    result npn_mirror.count_$units [expr {$status == 0 && $found == $units + 1}] \
+        "read back $found emitters, expected [expr {$units + 1}] (one reference and $units outputs)"
+}
+
+# THE COUNTER REFUSES BAD INPUT
+lassign [run counter_missing [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root build tests no_such.gds]]] status output
+result count_units.missing_file [expr {$status != 0}] "exited $status on a missing file: $output"
+lassign [run counter_garbled [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root tests cases garbled_layout.dat]]] status output
+result count_units.garbled_file [expr {$status != 0}] "exited $status on a garbled file: $output"
+
+# A FAILING CELL SCRIPT FAILS THE BUILD
+lassign [run batch_error $magic [list ANKERBIAS_RUN [file join $root tests cases failing_script.tcl]]] status output
+result batch.script_error [expr {$status != 0}] "Magic exited $status after a script error"
+
+puts "$missed listed misses"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

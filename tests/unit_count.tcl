@@ -1,0 +1,4 @@
+# Runs in Magic through lib/batch.tcl. Builds the test cell at the unit count in ANKERBIAS_UNITS.
+set units $env(ANKERBIAS_UNITS)
+set out [file join [pwd] npn_mirror_$units.gds]
+source [file join $env(ANKERBIAS_ROOT) cells npn_mirror.tcl]
