@@ -26,9 +26,12 @@ unit: $(KIT_CELLS)
 	tclsh tests/run.tcl
 
 signoff: all
-	signoff run signoff/ankerbias.toml
+	@start=$$(date +%s); status=0; signoff run signoff/ankerbias.toml || status=$$?; \
+	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
-test: unit signoff
+test:
+	$(MAKE) unit
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

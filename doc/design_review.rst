@@ -10,10 +10,10 @@ where a fix was needed (Design review of the stage bias cell plan, sections
 Serious findings and Minor findings). We keep every finding here with the test or
 run that must fail if the fault returns.
 
-Only the npn13G2 emitter-array generator npn_array and its test cell npn_mirror
-(one reference unit and eight output units in a ptap ring, with drc, lvs and pex
-sign-off) are being built now. Every test below guards a part that is not built
-yet, so every one is planned and none has run. The figures quoted in the first
+So far only the npn13G2 emitter-array generator npn_array and its test cell
+npn_mirror (one reference unit and eight output units in a ptap ring) are built,
+and they pass drc, lvs and pex in the sign-off run. Every test below guards a
+part that is not built yet, so every one is planned and none has run. The figures quoted in the first
 table come from the first review's own rough runs, which we did not repeat.
 
 Findings of the first review
@@ -74,8 +74,8 @@ Findings of the first review
      - Row ratio_mc (40 fixed-seed samples, mean and 3 sigma within -8 to 8 %),
        and a hand check of the sigma formula at one value of RE in the mismatch
        study.
-     - Planned. Waits for the stage bias cell and the mismatch study. The emitter
-       resistor of npn_array is being built.
+     - Planned. Waits for the stage bias cell, the mismatch study and an emitter
+       resistor in npn_array, which has none yet.
    * - 5
      - Bias-share budget had no margin. A -4 % ratio gave 14.97 % against 15 %,
        and the plan's first ratio figures (-5 % at 27 C, -8 % at -40 C) gave 15.1
@@ -163,7 +163,7 @@ Findings of the first review
 Cases from the second review
 ----------------------------
 
-Issue 5 (Cases from a second review of the plan) raised three more cases. We ran
+A second review of the plan, made by reading only, raised three more cases. We ran
 one rough ngspice deck a case at schematic level, with hand-written stand-ins for
 the parts that are not built. Every run used the kit's typical sections at 27 C
 and one thread. The figures show the size of each effect. They are no sign-off
@@ -277,8 +277,9 @@ and C at 0 V, every npn13G2 in the cell must stay at or below 1.6 V, by a clamp
 on QR's collector or by limiting the current into BIAS. The dc bench needs this
 state as its own condition (vcc = 0 V) with a project row on dc.vce_max_v at
 every corner, -40/27/125 C and 3.0/3.3/3.6 V, and it should print MH's current
-and the current out of C beside it. The row waits for the stage bias cell and its
-dc bench.
+and the current out of C beside it. The row stands in the sign-off configuration
+as the stretch row vce_max_vcc_off and becomes binding with the stage bias cell
+and its dc bench.
 
 Case 2. Bypassed emitter resistors and the array's input resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -342,7 +343,9 @@ capacitor. Each attempt of the mismatch study records this sweep with its
 minimum and the frequency of the minimum. Once the cell exists, a project row on
 the feed bench must hold the minimum above zero at every corner, -40/27/125 C.
 Both wait for the emitter resistor and bypass of npn_array, cmim_array, the
-mismatch study and the stage bias cell's feed bench.
+mismatch study and the stage bias cell's feed bench. The row stands in the
+sign-off configuration as the stretch row zin_b_positive on the figure
+feed.rin_b_min_ohm.
 
 Case 3. MOS mirror mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -408,8 +411,9 @@ this deck that takes the 10 uA NMOS at 4/8 um or larger with its diode at
 40/8 um, and the 2/2 um PMOS diode may stay. The mismatch study budgets the MOS
 mirrors before mos_mirror's unit sizes and ratios are fixed. A project row runs
 dc.iout_ma over 40 fixed-seed mismatch samples against 7.2 to 8.8 mA (mean and
-3 sigma), with the MOS and npn mismatch sections switched on together. It waits
-for mos_mirror, the stage bias cell and its dc bench.
+3 sigma), with the MOS and npn mismatch sections switched on together. It stands
+in the sign-off configuration as the stretch row iout_mc and waits for
+mos_mirror, the stage bias cell and its dc bench.
 
 What was not run
 ----------------
