@@ -1,15 +1,18 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require ankerbias
 
-# Tests set units and out before sourcing this file
+# Other sizes and the tests set cell, units and out before sourcing this file
+if {![info exists cell]} {
+    set cell npn_mirror
+}
 if {![info exists units]} {
     set units 8
 }
 if {![info exists out]} {
-    set out build/gds/npn_mirror.gds
+    set out build/gds/$cell.gds
 }
 
-load npn_mirror -force
+load $cell -force
 set terminals [ankerbias::npn_array [list units $units]]
 
 # PORTS

@@ -39,20 +39,24 @@ proc ankerbias::npn_array_draw {params} {
     set slots [expr {$units + 1}]
     set cell [kit_cell $npn::cell]
 
-    # Rows of the routing, in um from the emitter line
-    set strap 0.3
-    set collector_bus {4.4 6.4}
-    set base_bus {-6.4 -4.4}
+    # Rows of the routing, in um from the emitter line. Widths keep to the kit's electromigration limits at
+    # 105 C (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via): 1 mA in each strap, the whole
+    # output current in the collector bus and every emitter current in the emitter bus.
+    set strap 0.6
+    set collector_bus {4.4 8.4}
+    set base_bus {-5.4 -4.4}
+    set emitter_bus 2.5
     set reference_pad 0.6
-    set reference_reach 7.4
+    set reference_top 9.4
+    set reference_bottom -6.4
     set ring_clearance 0.6
 
     # Ring inner box, and the shift that puts its outer corner at origin
     set ring_width 1.0
     set left [expr {[lindex $npn::unit_box 0] - 1.0}]
     set right [expr {($slots - 1) * $pitch + [lindex $npn::unit_box 2] + 1.0}]
-    set bottom [expr {-$reference_reach - $ring_clearance}]
-    set top [expr {$reference_reach + $ring_clearance}]
+    set bottom [expr {$reference_bottom - $ring_clearance}]
+    set top [expr {$reference_top + $ring_clearance}]
     set dx [expr {$ox - ($left - $ring_width)}]
     set dy [expr {$oy - ($bottom - $ring_width)}]
 
@@ -96,17 +100,17 @@ proc ankerbias::npn_array_draw {params} {
     # Reference straps pass under the output buses
     set xr1 [expr {$reference_x - $strap}]
     set xr2 [expr {$reference_x + $strap}]
-    rect metal1 $xr1 [expr {$y0 + $cbar_bottom}] $xr2 [expr {$y0 + $reference_reach}]
-    rect metal1 $xr1 [expr {$y0 - $reference_reach}] $xr2 [expr {$y0 + $bbar_top}]
-    set reference_collector [list $xr1 [expr {$y0 + $reference_reach - $reference_pad}] $xr2 [expr {$y0 + $reference_reach}]]
-    set reference_base [list $xr1 [expr {$y0 - $reference_reach}] $xr2 [expr {$y0 - $reference_reach + $reference_pad}]]
+    rect metal1 $xr1 [expr {$y0 + $cbar_bottom}] $xr2 [expr {$y0 + $reference_top}]
+    rect metal1 $xr1 [expr {$y0 + $reference_bottom}] $xr2 [expr {$y0 + $bbar_top}]
+    set reference_collector [list $xr1 [expr {$y0 + $reference_top - $reference_pad}] $xr2 [expr {$y0 + $reference_top}]]
+    set reference_base [list $xr1 [expr {$y0 + $reference_bottom}] $xr2 [expr {$y0 + $reference_bottom + $reference_pad}]]
 
     # Emitter bus on Metal3, tied to the ring at both ends
     set ring [guard_ring [list box [list [expr {$left + $dx}] [expr {$bottom + $dy}] [expr {$right + $dx}] [expr {$top + $dy}]] \
         kind ptap width $ring_width]]
     lassign [dict get $ring sides left] - - ring_left
     lassign [dict get $ring sides right] ring_right
-    set emitter [list [expr {$ring_left + 0.1}] [expr {$y0 - 1.5}] [expr {$ring_right - 0.1}] [expr {$y0 + 1.5}]]
+    set emitter [list [expr {$ring_left + 0.1}] [expr {$y0 - $emitter_bus}] [expr {$ring_right - 0.1}] [expr {$y0 + $emitter_bus}]]
     rect metal3 {*}$emitter
     foreach x $centres {
         rect via2 [expr {$x - 0.6}] [expr {$y0 - 0.5}] [expr {$x + 0.6}] [expr {$y0 + 0.5}]

@@ -19,6 +19,9 @@ The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to bui
 | Cell | Layout | Schematic | Ports |
 |---|---|---|---|
 | npn_mirror | cells/npn_mirror.tcl | netlist/npn_mirror.spice | C (output collectors), B (output bases), CR (reference collector), BR (reference base), GND (emitters, substrate and ring) |
+| npn_mirror4 | cells/npn_mirror4.tcl | netlist/npn_mirror4.spice | as npn_mirror, with four output units (the 1:4 stage of the reference design) |
+
+The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. Both cells pass drc, lvs and pex in the sign-off run. No bench simulates them yet, because the spec rows belong to the stage bias cell.
 
 ## Tools
 
@@ -35,4 +38,4 @@ On a fresh machine of this kind, `bash .ci/run` installs make and tcl from Debia
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart.
 
-The first whole sign-off run of npn_mirror (drc, lvs, pex, lock and the open spec rows) took 18 s on an 8-core machine.
+A whole sign-off run of the two test cells (lock, drc, lvs, pex and the open spec rows) took about 20 s in `.ci/run` on an 8-core machine, as printed on the line "signoff run took N s".
