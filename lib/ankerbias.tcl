@@ -24,12 +24,12 @@ proc ankerbias::pin {name layer x1 y1 x2 y2} {
 }
 
 # Kit devices come in as read-only GDS cells, because Magic's own npn generator writes GDS that the kit's deck refuses.
-proc ankerbias::kit_cell {cell} {
+proc ankerbias::kit_cell {cell gds} {
     variable kit_gds
     if {[cellname list exists $cell] ne "0"} {
         return $cell
     }
-    set file [file join $kit_gds [string map {_nx1 ""} $cell].gds]
+    set file [file join $kit_gds $gds]
     if {![file readable $file]} {
         error "ankerbias: kit cell $cell needs $file, built by make"
     }

@@ -3,11 +3,11 @@
 # in x, so units at 6.7 um just touch in pSD.
 namespace eval ankerbias::npn {
     variable cell npn13G2_nx1
+    variable file npn13G2.gds
     variable pitch 6.7
     variable unit_box {-3.35 -3.33 3.35 3.78}
     variable collector_bar {-0.925 1.01 0.925 1.25}
     variable base_bar {-0.975 -1.26 0.975 -1.02}
-    variable emitter_pad {-0.925 -0.785 0.925 0.77}
 }
 
 proc ankerbias::npn_array_defaults {} {
@@ -37,7 +37,7 @@ proc ankerbias::npn_array_draw {params} {
     lassign [dict get $params origin] ox oy
     set pitch $npn::pitch
     set slots [expr {$units + 1}]
-    set cell [kit_cell $npn::cell]
+    set cell [kit_cell $npn::cell $npn::file]
 
     # Rows of the routing, in um from the emitter line. Widths keep to the kit's electromigration limits at
     # 105 C (Metal1 1 mA/um, Metal2 and Metal3 2 mA/um, 0.4 mA a via): 1 mA in each strap, the whole
@@ -50,11 +50,12 @@ proc ankerbias::npn_array_draw {params} {
     set reference_top 9.4
     set reference_bottom -6.4
     set ring_clearance 0.6
+    set unit_clearance 1.0
 
     # Ring inner box, and the shift that puts its outer corner at origin
     set ring_width 1.0
-    set left [expr {[lindex $npn::unit_box 0] - 1.0}]
-    set right [expr {($slots - 1) * $pitch + [lindex $npn::unit_box 2] + 1.0}]
+    set left [expr {[lindex $npn::unit_box 0] - $unit_clearance}]
+    set right [expr {($slots - 1) * $pitch + [lindex $npn::unit_box 2] + $unit_clearance}]
     set bottom [expr {$reference_bottom - $ring_clearance}]
     set top [expr {$reference_top + $ring_clearance}]
     set dx [expr {$ox - ($left - $ring_width)}]
@@ -70,10 +71,11 @@ proc ankerbias::npn_array_draw {params} {
 
     # Units
     set index 0
-    foreach x $centres {
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        set x [lindex $centres $slot]
         box values [um $x] [um $y0] [um $x] [um $y0]
         getcell $cell child 0 0 parent [um $x] [um $y0]
-        if {$x == $reference_x} {
+        if {$slot == $reference} {
             identify QR
         } else {
             identify Q$index
