@@ -2,7 +2,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4
+CELLS := npn_mirror npn_mirror4 ref_mirror
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds
 
@@ -35,3 +35,18 @@ test:
 
 clean:
 	rm -rf build
+
+# CHARACTERISATION
+# The default simulates the extracted netlist, so NETLIST=--schematic is needed until the layout exists.
+NETLIST ?=
+CHAR := build/char
+
+.PHONY: char-ref_mirror
+char-ref_mirror: $(if $(NETLIST),,build/gds/ref_mirror.gds)
+	@mkdir -p $(CHAR)
+	signoff sim signoff/ankerbias.toml ref_mirror $(NETLIST) -j 4 --at temp=-40,27,125 --at vdd=3.0,3.3,3.6 --out $(CHAR)/ref_mirror_corners > $(CHAR)/ref_mirror_corners.txt 2>&1 || { cat $(CHAR)/ref_mirror_corners.txt; exit 1; }
+	@cat $(CHAR)/ref_mirror_corners.txt
+	signoff sim signoff/ankerbias.toml ref_mirror $(NETLIST) -j 4 --corner tt --samples 40 --out $(CHAR)/ref_mirror_mc > $(CHAR)/ref_mirror_mc.txt 2>&1 || { cat $(CHAR)/ref_mirror_mc.txt; exit 1; }
+	@cat $(CHAR)/ref_mirror_mc.txt
+	awk -f bench/sample_stats.awk $(CHAR)/ref_mirror_mc/spec/ref_mirror/tt_sample_*/run.log > $(CHAR)/ref_mirror_mc_stats.txt
+	@cat $(CHAR)/ref_mirror_mc_stats.txt

@@ -10,10 +10,13 @@ where a fix was needed (Design review of the stage bias cell plan, sections
 Serious findings and Minor findings). We keep every finding here with the test or
 run that must fail if the fault returns.
 
-So far only the npn13G2 emitter-array generator npn_array and its test cell
-npn_mirror (one reference unit and eight output units in a ptap ring) are built,
-and they pass drc, lvs and pex in the sign-off run. Every test below guards a
-part that is not built yet, so every one is planned and none has run. The figures quoted in the first
+So far the npn13G2 emitter-array generator npn_array with its test cells
+npn_mirror and npn_mirror4, and the sg13_hv mirror generator mos_mirror with its
+test cell ref_mirror (the 1:10 MOS chain of the stage bias cell), are built. All
+three cells pass drc, lvs and pex in the sign-off run. The fault dummy_removed
+(finding 6) runs in every sign-off run, and the 10 uA branch of finding 5 is
+characterised in doc/ref_mirror.rst. Every other test below guards a part that is
+not built yet, so it is planned and has not run. The figures quoted in the first
 table come from the first review's own rough runs, which we did not repeat.
 
 Findings of the first review
@@ -88,8 +91,12 @@ Findings of the first review
        IREF is counted once.
      - Rows bias_share and ratio_all on the dc bench, with bias_pct printed beside
        ratio_dev_pct at 125 C and 3.6 V on the wcs corners and at -40 C and 3.0 V
-       on every corner.
-     - Planned. Waits for the stage bias cell and its dc bench.
+       on every corner. The bench of ref_mirror (bench/ref_mirror.sp) prints the
+       intermediate branch as ibranch_ua.
+     - Partly run. ``make char-ref_mirror`` on the extracted ref_mirror put the
+       branch at 10.003 to 10.057 uA over every corner, -40/27/125 C and
+       3.0/3.3/3.6 V (doc/ref_mirror.rst). The rows wait for the stage bias cell
+       and its dc bench.
    * - 6
      - Removed dummy invisible to LVS. signoff's LVS drops a device whose drain,
        gate and source are one net, so a dummy tied wholly to its rail vanishes
@@ -98,9 +105,16 @@ Findings of the first review
      - mos_mirror draws each dummy with gate and source on the rail and drain on
        the neighbouring device's drain net, and the schematic lists it the same
        way.
-     - Fault dummy_removed must fail lvs. signoff extract on the mirror cell must
-       list the dummies as matched devices.
-     - Planned. Waits for mos_mirror and its test cells.
+     - Fault dummy_removed (tests/faults/dummy_removed.patch erases the first
+       dummy of ref_mirror's lowest NMOS row) must fail lvs. signoff extract on
+       ref_mirror must list the dummies as matched devices. Our test
+       mos_mirror.devices counts devices and dummies in Magic's netlist of two
+       small mirrors against their row patterns.
+     - Run. Every sign-off run catches the fault in lvs:ref_mirror (XNDA at
+       W=14 um in the layout against 16 um in the schematic).
+       ``signoff extract signoff/ankerbias.toml ref_mirror`` listed 8 NMOS
+       dummies on IREF, 2 on PG, 6 PMOS dummies on OUT and 1 on PG, as the
+       schematic does.
    * - 7
      - Ring-presence check could only agree with itself. A check that takes its
        rings from what the generators declare passes on an empty list, and a
@@ -413,7 +427,13 @@ mirrors before mos_mirror's unit sizes and ratios are fixed. A project row runs
 dc.iout_ma over 40 fixed-seed mismatch samples against 7.2 to 8.8 mA (mean and
 3 sigma), with the MOS and npn mismatch sections switched on together. It stands
 in the sign-off configuration as the stretch row iout_mc and waits for
-mos_mirror, the stage bias cell and its dc bench.
+the stage bias cell and its dc bench.
+
+ref_mirror now builds the chain with the larger NMOS pair (20 and 2 units of
+2/8 um) and the 2/2 um PMOS diode. Over 40 fixed-seed samples at tt, 27 C and
+3.3 V its extracted netlist gave the figures of doc/ref_mirror.rst, section
+Mismatch, inside the 3 % above. The chain together with the npn mirror's
+mismatch is still not run.
 
 What was not run
 ----------------

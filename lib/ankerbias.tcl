@@ -76,7 +76,7 @@ proc ankerbias::number {generator params key} {
     return $value
 }
 
-foreach part {guard_ring npn_array} {
+foreach part {guard_ring npn_array mos_mirror} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

@@ -82,6 +82,71 @@ foreach units {8 3} {
         "read back $found emitters, expected [expr {$units + 1}] (one reference and $units outputs)"
 }
 
+# MIRROR DEVICES READ BACK FROM THE LAYOUT
+# Expected counts come from the rows alone. A device unit has its own gate and its drain, a dummy has its gate
+# on the source and its drain on the device beside it.
+proc expected_devices {rows nets} {
+    set expected [dict create]
+    foreach row $rows {
+        foreach {left right} $row {
+            foreach {letter other} [list $left $right $right $left] {
+                set device [expr {$letter eq "D" ? $other : $letter}]
+                set drain [net_name $nets D$device]
+                set gate [expr {$letter eq "D" ? [net_name $nets S] : [net_name $nets G$device]}]
+                dict incr expected [list $gate [lsort [list $drain [net_name $nets S]]]]
+            }
+        }
+    }
+    return $expected
+}
+
+proc net_name {nets terminal} {
+    return [expr {[dict exists $nets $terminal] ? [dict get $nets $terminal] : $terminal}]
+}
+
+# Counts sg13_hv devices by gate and channel nets in Magic's netlist. Any other X line fails the read.
+proc extracted_devices {file} {
+    set found [dict create]
+    set handle [open $file]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    foreach line $lines {
+        if {![string match X* $line]} {
+            continue
+        }
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sg13_hv_[np]mos .*w=(\S+) l=(\S+)} $line - drain gate source]} {
+            error "unread device line \"$line\""
+        }
+        dict incr found [list $gate [lsort [list $drain $source]]]
+    }
+    return $found
+}
+
+foreach {case mirror} {
+    pmos_two_rows {kind pmos w 1.0 l 1.0 rows {{D A B B A D} {D B A A B D}} ratio {A 1 B 1}}
+    nmos_diode {kind nmos w 0.5 l 0.5 rows {{D A B B A D} {D A A A A D}} ratio {A 3 B 1} nets {S GND GA G DA G GB G DB OUT}}
+} {
+    lassign [run mirror_$case $magic [list ANKERBIAS_RUN [file join $root tests mirror_count.tcl] ANKERBIAS_MIRROR $mirror]] status output dir
+    set netlist [file join $dir mirror.spice]
+    if {$status != 0 || ![file exists $netlist]} {
+        result mos_mirror.devices_$case 0 "build or extraction failed: [string range $output end-400 end]"
+        continue
+    }
+    if {[catch {extracted_devices $netlist} found]} {
+        result mos_mirror.devices_$case 0 $found
+        continue
+    }
+    set nets [expr {[dict exists $mirror nets] ? [dict get $mirror nets] : {}}]
+    set expected [expected_devices [dict get $mirror rows] $nets]
+    set same [expr {[dict size $found] == [dict size $expected]}]
+    dict for {key count} $expected {
+        if {![dict exists $found $key] || [dict get $found $key] != $count} {
+            set same 0
+        }
+    }
+    result mos_mirror.devices_$case $same "extracted {gate {channel nets}} counts $found, expected $expected"
+}
+
 # THE COUNTER REFUSES BAD INPUT
 lassign [run counter_missing [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root build tests no_such.gds]]] status output
 result count_units.missing_file [expr {$status != 0}] "exited $status on a missing file: $output"

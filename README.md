@@ -9,8 +9,11 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 | Generator | Draws | Parameters | State |
 |---|---|---|---|
 | npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring | units (output units, at least 1), reference (slot 0 to units, default the centre), origin | built, test cell npn_mirror |
-| guard_ring | closed ptap ring of a given width outside a box, contacts 0.3 um inside the diffusion | box, kind (ptap), width (at least 1.0 um) | drawn by npn_array, no test cell of its own yet |
-| mos_mirror, rppd_resistor, cmim_array | | | not built yet |
+| mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, Metal2 source, drain and gate buses a row, one Metal3 strap a net, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the sources | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), origin | built, test cell ref_mirror |
+| guard_ring | closed ptap or ntap ring of a given width outside a box, contacts 0.3 um inside the diffusion. An ntap ring also draws NWell over itself and all it encloses. | box, kind (ptap, ntap), width (at least 1.0 um) | drawn by npn_array and mos_mirror, no test cell of its own yet |
+| rppd_resistor, cmim_array | | | not built yet |
+
+In a mos_mirror row, the strips between gates alternate source and drain, starting and ending with a source, so gates 2k and 2k+1 share one drain. Each such pair must be one device, or a dummy beside a device, and the generator refuses any other pattern. A dummy's gate and source are on the source net and its drain is on the drain of the device beside it, so LVS counts every dummy.
 
 The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to build/gds/kit/npn13G2.gds by lib/kit_devices.py and read into Magic with `gds readonly true`, because Magic's own npn generator writes GDS that the kit's DRC deck refuses.
 
@@ -20,8 +23,11 @@ The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to bui
 |---|---|---|---|
 | npn_mirror | cells/npn_mirror.tcl | netlist/npn_mirror.spice | C (output collectors), B (output bases), CR (reference collector), BR (reference base), GND (emitters, substrate and ring) |
 | npn_mirror4 | cells/npn_mirror4.tcl | netlist/npn_mirror4.spice | as npn_mirror, with four output units (the 1:4 stage of the reference design) |
+| ref_mirror | cells/ref_mirror.tcl | netlist/ref_mirror.spice | IREF (100 uA in), OUT (1.0 mA out), VDD, GND |
 
-The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. Both cells pass drc, lvs and pex in the sign-off run. No bench simulates them yet, because the spec rows belong to the stage bias cell.
+ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in three rows takes that up to 1.0 mA. doc/ref_mirror.rst gives its figures over corners, supply and mismatch, with the runs that made them.
+
+The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All three cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
 ## Tools
 
@@ -35,7 +41,8 @@ On a fresh machine of this kind, `bash .ci/run` installs make and tcl from Debia
 |---|---|
 | `make signoff` | builds every layout into build/ and runs `signoff run signoff/ankerbias.toml` whole, printing its time |
 | `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed") and then `make signoff` |
+| `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and 40 mismatch samples, with `signoff sim`, into build/char/ |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
 
 A whole sign-off run of the two test cells (lock, drc, lvs, pex and the open spec rows) took 15 s in `.ci/run` on a clean clone on an 8-core machine, as printed on the line "signoff run took N s".
