@@ -12,8 +12,9 @@ run that must fail if the fault returns.
 
 So far the npn13G2 emitter-array generator npn_array with its test cells
 npn_mirror and npn_mirror4, and the sg13_hv mirror generator mos_mirror with its
-test cell ref_mirror (the 1:10 MOS chain of the stage bias cell), are built. All
-three cells pass drc, lvs and pex in the sign-off run. The fault dummy_removed
+test cells ref_mirror (the 1:10 MOS chain of the stage bias cell) and mirror_min
+(both kinds at the least unit), are built. All four cells pass drc, lvs and pex
+in the sign-off run. The fault dummy_removed
 (finding 6) runs in every sign-off run, and the 10 uA branch of finding 5 is
 characterised in doc/ref_mirror.rst. Every other test below guards a part that is
 not built yet, so it is planned and has not run. The figures quoted in the first

@@ -76,6 +76,15 @@ proc ankerbias::number {generator params key} {
     return $value
 }
 
+proc ankerbias::point {generator params key} {
+    set value [dict get $params $key]
+    if {[catch {llength $value} size] || $size != 2 || ![string is double -strict [lindex $value 0]]
+            || ![string is double -strict [lindex $value 1]]} {
+        error "$generator: $key must be two numbers x y, got \"$value\""
+    }
+    return $value
+}
+
 foreach part {guard_ring npn_array mos_mirror} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

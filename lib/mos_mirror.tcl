@@ -127,11 +127,7 @@ proc ankerbias::mos_mirror_check {params} {
         }
     }
 
-    set origin [dict get $params origin]
-    if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]]
-            || ![string is double -strict [lindex $origin 1]]} {
-        error "mos_mirror: origin must be two numbers x y, got \"$origin\""
-    }
+    point mos_mirror $params origin
     return $params
 }
 

@@ -21,11 +21,7 @@ proc ankerbias::npn_array_check {params} {
         dict set params reference [expr {$units / 2}]
     }
     integer npn_array $params reference 0 $units
-    set origin [dict get $params origin]
-    if {[llength $origin] != 2 || ![string is double -strict [lindex $origin 0]]
-            || ![string is double -strict [lindex $origin 1]]} {
-        error "npn_array: origin must be two numbers x y, got \"$origin\""
-    }
+    point npn_array $params origin
     return $params
 }
 

@@ -1,0 +1,31 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require ankerbias
+
+if {![info exists out]} {
+    set out build/gds/mirror_min.gds
+}
+load mirror_min -force
+
+# Both mirrors at the generator's least unit, 0.30 um wide and as short as the kit allows
+set nmos [ankerbias::mos_mirror {
+    kind nmos w 0.3 l 0.45
+    rows {{D A B B A D}}
+    ratio {A 1 B 1}
+    nets {S GND GA NG DA NG GB NG DB NOUT}
+}]
+lassign [dict get $nmos ring] - - nmos_right
+set pmos [ankerbias::mos_mirror [list \
+    kind pmos w 0.3 l 0.4 \
+    rows {{D A B B A D}} \
+    ratio {A 1 B 1} \
+    nets {S VDD GA PG DA PG GB PG DB POUT} \
+    origin [list [expr {$nmos_right + 2.0}] 0]]]
+
+# PORTS
+foreach {name block} {NG nmos NOUT nmos GND nmos PG pmos POUT pmos VDD pmos} {
+    ankerbias::pin $name metal3 {*}[dict get [set $block] nets $name]
+}
+
+select top cell
+file mkdir [file dirname $out]
+gds write $out

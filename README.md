@@ -24,10 +24,12 @@ The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to bui
 | npn_mirror | cells/npn_mirror.tcl | netlist/npn_mirror.spice | C (output collectors), B (output bases), CR (reference collector), BR (reference base), GND (emitters, substrate and ring) |
 | npn_mirror4 | cells/npn_mirror4.tcl | netlist/npn_mirror4.spice | as npn_mirror, with four output units (the 1:4 stage of the reference design) |
 | ref_mirror | cells/ref_mirror.tcl | netlist/ref_mirror.spice | IREF (100 uA in), OUT (1.0 mA out), VDD, GND |
+| mirror_min | cells/mirror_min.tcl | netlist/mirror_min.spice | NG, NOUT, GND (1:1 NMOS mirror), PG, POUT, VDD (1:1 PMOS mirror) |
 
 ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in three rows takes that up to 1.0 mA. doc/ref_mirror.rst gives its figures over corners, supply and mismatch, with the runs that made them.
+mirror_min draws both kinds of mirror at mos_mirror's least unit (0.30 um wide, 0.45 um long for NMOS and 0.40 um for PMOS), so the sign-off run checks the generator at its limits too.
 
-The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All three cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All four cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
 ## Tools
 
