@@ -50,3 +50,6 @@ char-ref_mirror: $(if $(NETLIST),,build/gds/ref_mirror.gds)
 	@cat $(CHAR)/ref_mirror_mc.txt
 	awk -f bench/sample_stats.awk $(CHAR)/ref_mirror_mc/spec/ref_mirror/tt_sample_*/run.log > $(CHAR)/ref_mirror_mc_stats.txt
 	@cat $(CHAR)/ref_mirror_mc_stats.txt
+	signoff sim signoff/ankerbias.toml ref_mirror $(NETLIST) -j 4 --corner tt --samples 300 --out $(CHAR)/ref_mirror_mc300 > $(CHAR)/ref_mirror_mc300.txt 2>&1 || { cat $(CHAR)/ref_mirror_mc300.txt; exit 1; }
+	awk -f bench/sample_stats.awk $(CHAR)/ref_mirror_mc300/spec/ref_mirror/tt_sample_*/run.log > $(CHAR)/ref_mirror_mc300_stats.txt
+	@cat $(CHAR)/ref_mirror_mc300_stats.txt

@@ -106,7 +106,7 @@ the middle row, half a finger to the left of the output's centroid. Both arrays
 are drawn by mos_mirror (lib/mos_mirror.tcl) from cells/ref_mirror.tcl, each in
 its own ring, the NMOS array in a ptap ring on GND and the PMOS array in an ntap
 ring and NWell on VDD. PG crosses from the NMOS array to the PMOS array on
-Metal4. The sign-off run gives the cell 4847 um2 and 564 fF of wiring
+Metal4. The sign-off run gives the cell 4931 um2 and 569 fF of wiring
 capacitance.
 
 Testbench
@@ -157,15 +157,15 @@ it), run on 2026-12-19 with the layout of this commit (ngspice 45, the kit under
 - ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --at temp=-40,27,125 --at vdd=3.0,3.3,3.6 --out build/char/ref_mirror_corners``
 - ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --corner tt --samples 40 --out build/char/ref_mirror_mc``
 - ``awk -f bench/sample_stats.awk build/char/ref_mirror_mc/spec/ref_mirror/tt_sample_*/run.log``
+- ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --corner tt --samples 300 --out build/char/ref_mirror_mc300``, and the same awk line on its run logs
 
 The same target with NETLIST=--schematic, run the same day on the same
 schematic, gave corner figures that differ from these by no more than 0.00001 in
 any figure of the tables, because the extracted netlist adds only capacitance and
-the bench is DC. Its mismatch
-figures differ, as the Mismatch section explains.
+the bench is DC. Its mismatch figures differ, as the Mismatch section explains.
 
-The printed tables are in build/char/ref_mirror_corners.txt, ref_mirror_mc.txt and
-ref_mirror_mc_stats.txt. The first command covers the seven corners of
+The printed tables are in build/char/ref_mirror_corners.txt, ref_mirror_mc.txt,
+ref_mirror_mc_stats.txt, ref_mirror_mc300.txt and ref_mirror_mc300_stats.txt. The first command covers the seven corners of
 signoff/ankerbias.limits.toml with their temperature and VDD replaced by the
 ``--at`` values. ss_wcs and ss_bcs give the same figures, as do ff_bcs and ff_wcs,
 because those pairs differ only in the resistor, capacitor and HBT corners and the
@@ -269,7 +269,7 @@ stage's own error at 3.3 V (nmos_dev_pct, pmos_dev_pct):
 ======  =========  ==========  =========  =========  ===========  ===========
 Corner  Temp. (C)  VDD 3.0 V   VDD 3.3 V  VDD 3.6 V  NMOS, 3.3 V  PMOS, 3.3 V
 ======  =========  ==========  =========  =========  ===========  ===========
-tt      -40        0.0061883   0.32757    0.58451    0.34914      -0.021497
+tt      -40        0.0061883   0.32757    0.58451    0.34914      -0.021498
 tt      27         -0.074403   0.25418    0.50518    0.29497      -0.040672
 tt      125        -0.2054     0.15999    0.4096     0.22794      -0.0678
 ss_wcs  -40        -0.11031    0.21562    0.47329    0.26801      -0.05225
@@ -287,7 +287,7 @@ ff_wcs  125        -0.085523   0.26916    0.51586    0.30062      -0.031366
 sf_wcs  -40        0.018189    0.3344     0.58816    0.34024      -0.005815
 sf_wcs  27         -0.05991    0.26292    0.51053    0.28734      -0.024343
 sf_wcs  125        -0.18588    0.17164    0.41742    0.22143      -0.049683
-fs_bcs  -40        -0.0051315  0.32191    0.58239    0.35917      -0.037129
+fs_bcs  -40        -0.0051302  0.32191    0.58239    0.35917      -0.037128
 fs_bcs  27         -0.088315   0.2466     0.50134    0.3037       -0.056927
 fs_bcs  125        -0.22458    0.14954    0.40336    0.23558      -0.085835
 ======  =========  ==========  =========  =========  ===========  ===========
@@ -299,13 +299,14 @@ to 1.3489 V).
 Mismatch
 ~~~~~~~~
 
-40 samples at tt, 27 C and VDD 3.3 V, with seeds 1 to 40 and the kit's
-``mos_tt_mismatch`` libraries. The mean and sigma (with n - 1) are from
-ref_mirror_mc_stats.txt, which bench/sample_stats.awk computes from the 40 run
-logs. The sigma that ``signoff sim`` prints itself agrees (0.00656 mA and
-0.0429 uA).
+Both runs are at tt, 27 C and VDD 3.3 V with the kit's ``mos_tt_mismatch``
+libraries and OUT at 1.9 V, one fixed seed a sample (1 to 40, and 1 to 300). The
+means and sigmas (with n - 1) are from ref_mirror_mc_stats.txt and
+ref_mirror_mc300_stats.txt, which bench/sample_stats.awk computes from the run
+logs. The sigmas that ``signoff sim`` prints itself agree (0.00902 mA and
+0.0407 uA for 40 samples, 0.00788 mA and 0.0425 uA for 300).
 
-.. list-table:: Mismatch, OUT at 1.9 V
+.. list-table:: Mismatch, 40 samples
    :header-rows: 1
    :widths: 14 10 10 10 10 10 10
 
@@ -317,51 +318,102 @@ logs. The sigma that ``signoff sim`` prints itself agrees (0.00656 mA and
      - Least
      - Greatest
    * - iout_1v9_ma
-     - 1.0043
-     - 0.00656003
-     - 0.984621
-     - 1.02398
-     - 0.99168
-     - 1.01826
+     - 1.00245
+     - 0.0090225
+     - 0.975387
+     - 1.02952
+     - 0.982311
+     - 1.02011
    * - ibranch_ua
-     - 10.0403
-     - 0.0429075
-     - 9.91159
-     - 10.169
-     - 9.94852
-     - 10.1323
+     - 10.0341
+     - 0.0406703
+     - 9.91205
+     - 10.1561
+     - 9.95731
+     - 10.1461
    * - ratio_dev_pct
-     - 0.430132
-     - 0.656003
-     - -1.53788
-     - 2.39814
-     - -0.83201
-     - 1.82621
+     - 0.245445
+     - 0.90225
+     - -2.46131
+     - 2.9522
+     - -1.76886
+     - 2.01128
    * - nmos_dev_pct
-     - 0.403135
-     - 0.429075
-     - -0.88409
-     - 1.69036
-     - -0.514778
-     - 1.3228
+     - 0.340578
+     - 0.406703
+     - -0.879531
+     - 1.56069
+     - -0.426892
+     - 1.46101
    * - pmos_dev_pct
-     - 0.0270068
-     - 0.517245
-     - -1.52473
-     - 1.57874
-     - -1.07535
-     - 1.051
+     - -0.0956292
+     - 0.691419
+     - -2.16989
+     - 1.97863
+     - -1.34772
+     - 1.41541
 
-The output current stays within -1.5 and +2.4 % of 1.0 mA at mean and 3 sigma,
-inside the 3 % that the plan gives the MOS chain (the stretch row iout_mc holds
-the whole cell's output current). The PMOS stage has the larger sigma (0.517
-against 0.429 %), as its diode is a single 2/2 um unit.
+.. list-table:: Mismatch, 300 samples
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10 10
 
-The schematic gives a wider spread, a sigma of 0.837 % on iout_1v9_ma and
-0.751 % on pmos_dev_pct in the same run with NETLIST=--schematic. There each
-device is one instance with m units, which draws one mismatch for all of them,
-while the extracted netlist holds every finger as its own instance with its own
-draw, as the silicon has. We take the extracted figures.
+   * - Figure
+     - Mean
+     - Sigma
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+     - Least
+     - Greatest
+   * - iout_1v9_ma
+     - 1.00311
+     - 0.00787884
+     - 0.979477
+     - 1.02675
+     - 0.978362
+     - 1.02011
+   * - ibranch_ua
+     - 10.0319
+     - 0.0425371
+     - 9.90424
+     - 10.1595
+     - 9.90127
+     - 10.1586
+   * - ratio_dev_pct
+     - 0.311307
+     - 0.787884
+     - -2.05234
+     - 2.67496
+     - -2.16385
+     - 2.01128
+   * - nmos_dev_pct
+     - 0.318532
+     - 0.425371
+     - -0.95758
+     - 1.59464
+     - -0.987296
+     - 1.58639
+   * - pmos_dev_pct
+     - -0.00748947
+     - 0.616372
+     - -1.85661
+     - 1.84163
+     - -1.70413
+     - 1.80351
+
+Over 300 samples the output current stays within -2.05 and +2.68 % of 1.0 mA at
+mean and 3 sigma, inside the 3 % that the plan gives the MOS chain (the stretch
+row iout_mc holds the whole cell's output current). The margin is thin, about
+0.3 %. The PMOS stage has the larger sigma (0.616 against 0.425 %), as its diode is a
+single 2/2 um unit. Every finger is its own instance in the extracted netlist, so
+each unit draws its own mismatch, as on silicon.
+
+The 40-sample figures are a rough estimate only. A sigma from 40 samples is good
+to about 11 % of itself, and the draw a device gets follows its place in the
+extracted netlist. An earlier run of this target, on a layout whose straps were
+0.5 um rather than 1.0 um wide and which was otherwise the same, gave a sigma of
+0.656 % on ratio_dev_pct against 0.902 % here. The same target with
+NETLIST=--schematic gave 0.837 %. There each device is one instance with m units
+and draws one mismatch for all of them, so we take the extracted figures.
 
 Hand calculation
 ----------------

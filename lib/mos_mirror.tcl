@@ -9,11 +9,13 @@ namespace eval ankerbias::mos {
     variable pad_contact {0.25 0.41}
     variable pad_metal {0.20 0.46}
     variable poly_top 0.48
+    # Kit electromigration limits at 105 C are 2 mA/um of Metal2 or Metal3 and 0.4 mA a via. A bus carries one
+    # row's share and a strap a whole device's current, up to 1 mA.
     variable bus 0.30
     variable bus_pitch 0.60
     variable bus_offset 0.60
-    variable strap 0.50
-    variable strap_pitch 1.00
+    variable strap 1.00
+    variable strap_pitch 1.50
     variable ring_clearance 1.20
     variable ring_width 1.0
     variable grid 0.005

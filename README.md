@@ -43,7 +43,7 @@ On a fresh machine of this kind, `bash .ci/run` installs make and tcl from Debia
 |---|---|
 | `make signoff` | builds every layout into build/ and runs `signoff run signoff/ankerbias.toml` whole, printing its time |
 | `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed") and then `make signoff` |
-| `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and 40 mismatch samples, with `signoff sim`, into build/char/ |
+| `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
 
