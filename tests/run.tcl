@@ -151,14 +151,14 @@ foreach {case mirror} {
 # x is 1 and 3 in two logs, so its mean is 2, its sigma (n - 1) sqrt(2) and its extremes 1 and 3 in either order.
 set stats [file join $root bench sample_stats.awk]
 foreach {case logs} {order_low_high {stats_one stats_three} order_high_low {stats_three stats_one}} {
-    set files [lmap log $logs {file join $root tests cases $log.log}]
+    set files [lmap log $logs {file join $root tests cases $log.txt}]
     lassign [run stats_$case [list awk -f $stats {*}$files]] status output
     set line [lsearch -inline -regexp [split $output "\n"] {^x }]
     result sample_stats.$case [expr {$status == 0 && [llength $line] == 8
         && [lrange $line 1 3] eq {2 2 1.41421} && [lrange $line 6 7] eq {1 3}}] "exited $status, x line \"$line\""
 }
 foreach {case logs} {figure_missing {stats_one stats_no_y} garbled {stats_garbled} empty {stats_empty} missing_file {stats_missing}} {
-    set files [lmap log $logs {file join $root tests cases $log.log}]
+    set files [lmap log $logs {file join $root tests cases $log.txt}]
     lassign [run stats_$case [list awk -f $stats {*}$files]] status output
     result sample_stats.$case [expr {$status != 0}] "exited $status: $output"
 }
