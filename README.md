@@ -47,4 +47,4 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
 
-A whole sign-off run of the four test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 17 s in `.ci/run` on a clean clone on an 8-core machine, as printed on the line "signoff run took N s".
+A whole sign-off run of the four test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 21 s in `.ci/run` on a clean clone of commit e83de90 on an 8-core machine, as printed on the line "signoff run took N s".
