@@ -1,9 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require ankerbias
 
-if {![info exists out]} {
-    set out build/gds/mirror_min.gds
-}
 load mirror_min -force
 
 # Both mirrors at the generator's least unit, 0.30 um wide and as short as the kit allows
@@ -26,6 +23,4 @@ foreach {name block} {NG nmos NOUT nmos GND nmos PG pmos POUT pmos VDD pmos} {
     ankerbias::pin $name metal3 {*}[dict get [set $block] nets $name]
 }
 
-select top cell
-file mkdir [file dirname $out]
-gds write $out
+ankerbias::write_cell mirror_min

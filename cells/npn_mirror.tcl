@@ -8,9 +8,6 @@ if {![info exists cell]} {
 if {![info exists units]} {
     set units 8
 }
-if {![info exists out]} {
-    set out build/gds/$cell.gds
-}
 
 load $cell -force
 set terminals [ankerbias::npn_array [list units $units]]
@@ -20,6 +17,4 @@ foreach {name layer} {C metal2 B metal2 CR metal1 BR metal1 GND metal3} {
     ankerbias::pin $name $layer {*}[dict get $terminals $name]
 }
 
-select top cell
-file mkdir [file dirname $out]
-gds write $out
+ankerbias::write_cell $cell

@@ -1,9 +1,6 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
 package require ankerbias
 
-if {![info exists out]} {
-    set out build/gds/ref_mirror.gds
-}
 load ref_mirror -force
 
 # NMOS 1:10
@@ -43,6 +40,4 @@ ankerbias::pin GND metal3 {*}[dict get $nmos nets GND]
 ankerbias::pin VDD metal3 {*}[dict get $pmos nets VDD]
 ankerbias::pin OUT metal3 {*}[dict get $pmos nets OUT]
 
-select top cell
-file mkdir [file dirname $out]
-gds write $out
+ankerbias::write_cell ref_mirror

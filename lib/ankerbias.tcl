@@ -41,6 +41,14 @@ proc ankerbias::kit_cell {cell gds} {
     return $cell
 }
 
+# Writes the top cell to the file in the global out, which tests set, or else to build/gds/CELL.gds.
+proc ankerbias::write_cell {cell} {
+    set file [expr {[info exists ::out] ? $::out : "build/gds/$cell.gds"}]
+    select top cell
+    file mkdir [file dirname $file]
+    gds write $file
+}
+
 # PARAMETER CHECKS
 proc ankerbias::merge {generator defaults params} {
     if {[catch {dict size $params}]} {

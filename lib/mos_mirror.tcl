@@ -134,8 +134,7 @@ proc ankerbias::mos_mirror_check {params} {
 }
 
 # Draws the rows, their buses and straps inside a well-tie ring whose outer lower left corner is at origin.
-# Returns the strap of each net (Metal3), the ring's outer box, every finger with its device letter, and the
-# centroid of each device.
+# Returns the strap of each net (Metal3), the ring's outer box, and every finger with its device letter and box.
 proc ankerbias::mos_mirror_draw {params} {
     set kind [dict get $params kind]
     set w [dict get $params w]
@@ -291,24 +290,7 @@ proc ankerbias::mos_mirror_draw {params} {
     set ring [guard_ring [list box [list [expr {$ix1 + $dx}] [expr {$iy1 + $dy}] [expr {$ix2 + $dx}] [expr {$iy2 + $dy}]] \
         kind $ring width $mos::ring_width]]
 
-    # Centroids in um, for the caller and the tests
-    set centroids [dict create]
-    foreach letter $letters {
-        set sx 0.0
-        set sy 0.0
-        set units 0
-        foreach finger $fingers {
-            if {[dict get $finger letter] eq $letter} {
-                lassign [dict get $finger box] fx1 fy1 fx2 fy2
-                set sx [expr {$sx + ($fx1 + $fx2) / 2.0}]
-                set sy [expr {$sy + ($fy1 + $fy2) / 2.0}]
-                incr units
-            }
-        }
-        dict set centroids $letter [list [expr {$sx / $units}] [expr {$sy / $units}]]
-    }
-
-    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers centroids $centroids pitch $pitch]
+    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers]
 }
 
 proc ankerbias::mos_mirror {params} {
