@@ -2,7 +2,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4 ref_mirror mirror_min
+CELLS := npn_mirror npn_mirror4 ref_mirror mirror_min feed_resistor base_resistor decap
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds
 
@@ -22,7 +22,7 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 	ANKERBIAS_RUN=$< $(MAGIC) lib/batch.tcl < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 
 # TESTS
-unit: $(KIT_CELLS)
+unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds
 	tclsh tests/run.tcl
 
 signoff: all

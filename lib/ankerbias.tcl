@@ -1,6 +1,8 @@
 namespace eval ankerbias {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable kit_gds [file join $root build gds kit]
+    # The kit's drawing grid in um
+    variable grid 0.005
 }
 
 # PAINTING
@@ -39,6 +41,55 @@ proc ankerbias::kit_cell {cell gds} {
         error "ankerbias: $file holds no cell $cell"
     }
     return $cell
+}
+
+# Makes a kit PCell of the given size (rppd or cmim) into build/gds/kit through lib/kit_devices.py, once, and
+# reads it in. Returns the cell's name and the boxes that the script wrote beside it (extent, and rppd's end1 and
+# end2 or cmim's mim, bottom and top), in um from the cell's origin.
+proc ankerbias::kit_variant {device w l} {
+    variable kit_gds
+    variable root
+    set cell [string map {. p} [format %s_w%.3f_l%.3f $device $w $l]]
+    set gds [file join $kit_gds $cell.gds]
+    set boxes [file join $kit_gds $cell.txt]
+    if {![file readable $gds] || ![file readable $boxes]} {
+        # Written under a name of this process and renamed, so that builds running side by side never read half a file
+        set part [file join $kit_gds $cell.[pid]]
+        file mkdir $kit_gds
+        set klayout_path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+        if {[catch {exec env KLAYOUT_PATH=$klayout_path klayout -zz -r [file join $root lib kit_devices.py] \
+                -rd device=$device -rd w=$w -rd l=$l -rd cell=$cell -rd out=$part.gds < /dev/null 2>@1} message]} {
+            error "ankerbias: the kit's $device PCell of w $w l $l could not be made: $message"
+        }
+        file rename -force $part.txt $boxes
+        file rename -force $part.gds $gds
+    }
+    set handle [open $boxes]
+    set result [dict create cell $cell]
+    foreach line [split [string trim [read $handle]] "\n"] {
+        if {[llength $line] != 5} {
+            close $handle
+            error "ankerbias: unreadable line \"$line\" in $boxes"
+        }
+        dict set result [lindex $line 0] [lrange $line 1 end]
+    }
+    close $handle
+    kit_cell $cell $cell.gds
+    return $result
+}
+
+# Places a read-in kit cell with its origin at x y, under the instance name given.
+proc ankerbias::place {cell name x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# Paints the vias from metal layer "from" up to metal layer "to" (1 to 5) over one box, with the metals between.
+proc ankerbias::via_stack {from to x1 y1 x2 y2} {
+    for {set level $from} {$level < $to} {incr level} {
+        rect via$level $x1 $y1 $x2 $y2
+    }
 }
 
 # Writes the top cell to the file in the global out, which tests set, or else to build/gds/CELL.gds.
@@ -84,6 +135,25 @@ proc ankerbias::number {generator params key} {
     return $value
 }
 
+proc ankerbias::on_grid {value} {
+    variable grid
+    set steps [expr {$value / $grid}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+# A drawn size in um: a number, at least the least given, on the kit's grid. The text names what sets the least.
+proc ankerbias::size {generator params key least {what ""}} {
+    variable grid
+    set value [number $generator $params $key]
+    if {$value < $least - 1e-9} {
+        error "$generator: $key must be at least $least um$what, got $value"
+    }
+    if {![on_grid $value]} {
+        error "$generator: $key must be on the $grid um grid, got $value"
+    }
+    return $value
+}
+
 proc ankerbias::point {generator params key} {
     set value [dict get $params $key]
     if {[catch {llength $value} size] || $size != 2 || ![string is double -strict [lindex $value 0]]
@@ -93,7 +163,7 @@ proc ankerbias::point {generator params key} {
     return $value
 }
 
-foreach part {guard_ring npn_array mos_mirror} {
+foreach part {guard_ring npn_array mos_mirror rppd_resistor cmim_array} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

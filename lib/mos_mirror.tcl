@@ -18,7 +18,6 @@ namespace eval ankerbias::mos {
     variable strap_pitch 1.50
     variable ring_clearance 1.20
     variable ring_width 1.0
-    variable grid 0.005
     variable layers {
         nmos {diff hvndiff fet hvnfet contact hvndc ring ptap min_l 0.45}
         pmos {diff hvpdiff fet hvpfet contact hvpdc ring ntap min_l 0.40}
@@ -31,11 +30,6 @@ proc ankerbias::mos_mirror_defaults {} {
     return {kind nmos w 2.0 l 2.0 rows {{D A B B A D}} ratio {A 1 B 1} nets {} origin {0 0}}
 }
 
-proc ankerbias::on_grid {value} {
-    set steps [expr {$value / $mos::grid}]
-    return [expr {abs($steps - round($steps)) < 1e-6}]
-}
-
 proc ankerbias::mos_mirror_check {params} {
     set params [merge mos_mirror [mos_mirror_defaults] $params]
 
@@ -45,13 +39,7 @@ proc ankerbias::mos_mirror_check {params} {
     }
     set min_l [dict get $mos::layers $kind min_l]
     foreach {key least} [list w $mos::min_w l $min_l] {
-        set value [number mos_mirror $params $key]
-        if {$value < $least - 1e-9} {
-            error "mos_mirror: $key must be at least $least um for sg13_hv_$kind, got $value"
-        }
-        if {![on_grid $value]} {
-            error "mos_mirror: $key must be on the $mos::grid um grid, got $value"
-        }
+        size mos_mirror $params $key $least " for sg13_hv_$kind"
     }
 
     # Unit counts per device

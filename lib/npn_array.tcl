@@ -68,13 +68,10 @@ proc ankerbias::npn_array_draw {params} {
     # Units
     set index 0
     for {set slot 0} {$slot < $slots} {incr slot} {
-        set x [lindex $centres $slot]
-        box values [um $x] [um $y0] [um $x] [um $y0]
-        getcell $cell child 0 0 parent [um $x] [um $y0]
         if {$slot == $reference} {
-            identify QR
+            place $cell QR [lindex $centres $slot] $y0
         } else {
-            identify Q$index
+            place $cell Q$index [lindex $centres $slot] $y0
             incr index
         }
     }
@@ -117,8 +114,7 @@ proc ankerbias::npn_array_draw {params} {
             [expr {$ring_left - 0.3}] [expr {$ring_left + 0.7}] [expr {$ring_left + 0.1}] [expr {$ring_left + 0.7}] \
             [expr {$ring_right - 0.7}] [expr {$ring_right + 0.3}] [expr {$ring_right - 0.7}] [expr {$ring_right - 0.1}]] {
         rect metal1 $tab_x1 [expr {$y0 - 0.5}] $tab_x2 [expr {$y0 + 0.5}]
-        rect via1 $stack_x1 [expr {$y0 - 0.5}] $stack_x2 [expr {$y0 + 0.5}]
-        rect via2 $stack_x1 [expr {$y0 - 0.5}] $stack_x2 [expr {$y0 + 0.5}]
+        via_stack 1 3 $stack_x1 [expr {$y0 - 0.5}] $stack_x2 [expr {$y0 + 0.5}]
     }
 
     return [dict create C $collector B $base CR $reference_collector BR $reference_base GND $emitter \

@@ -37,10 +37,13 @@ proc result {case ok {detail ""}} {
 }
 
 # Runs a command in its own folder under build/tests and returns its exit status, output and folder.
-proc run {folder command {settings {}}} {
+# With fresh 0 the folder is kept as the caller filled it.
+proc run {folder command {settings {}} {fresh 1}} {
     global root
     set dir [file join $root build tests $folder]
-    file delete -force $dir
+    if {$fresh} {
+        file delete -force $dir
+    }
     file mkdir $dir
     set assignments {}
     dict for {name value} $settings {
@@ -147,6 +150,68 @@ foreach {case mirror} {
     result mos_mirror.devices_$case $same "extracted {gate {channel nets}} counts $found, expected $expected"
 }
 
+# PASSIVE VALUES OF THE EXTRACTED CELLS
+# The netlists are the ones signoff simulates (signoff extract). ngspice runs them at tt and 27 C with the kit's
+# models. The decap's hand value is 8 units of 13 x 13 um at the kit's cap_cmim coefficients, 1.5 fF/um2 of area
+# and 0.04 fF/um of perimeter: 8 (1.5 x 169 + 0.04 x 52) = 2044.64 fF.
+source [file join $root bench figure.tcl]
+set here [pwd]
+cd $root
+set status [catch {exec signoff extract signoff/ankerbias.toml feed_resistor base_resistor decap < /dev/null 2>@1} output]
+cd $here
+result passive.extract [expr {$status == 0}] $output
+foreach {cell deck figure target percent} {
+    feed_resistor rppd_value.sp r_ohm 300 1
+    base_resistor rppd_value.sp r_ohm 2400 1
+    decap cmim_value.sp c_ff 2044.64 3
+} {
+    set dir [file join $root build tests value_$cell]
+    file delete -force $dir
+    file mkdir $dir
+    set netlist [file join $root build extracted $cell.spice]
+    if {![file exists $netlist]} {
+        result passive.$cell 0 "no extracted netlist $netlist"
+        continue
+    }
+    file copy $netlist [file join $dir dut.spice]
+    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set handle [open [file join $root bench $deck]]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^(XDUT .*) CELL$} $text "\\1 $cell" text]} {
+        result passive.$cell 0 "bench/$deck has no XDUT line ending in CELL"
+        continue
+    }
+    set handle [open [file join $dir deck.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [run value_$cell [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] status output
+    if {[catch {figure_read $output $figure} value]} {
+        result passive.$cell 0 "ngspice exited $status: $value"
+        continue
+    }
+    result passive.$cell [figure_within $value $target $percent] "$figure = $value, expected $target within $percent %"
+    puts "     $cell $figure = $value against $target ([format %+.2f [expr {100.0 * ($value / $target - 1)}]] %)"
+}
+
+# THE FIGURE READER AND ITS COMPARISON
+# Just inside and just past 1 % of 300 on both sides, and outputs that must not give a figure.
+foreach {case value expected} {inside_high 302.99 1 past_high 303.01 0 inside_low 297.01 1 past_low 296.99 0} {
+    result figure.within_$case [expr {[figure_within $value 300 1] == $expected}] "$value against 300 within 1 %"
+}
+foreach {case file} {one figure_one garbled figure_garbled twice figure_twice nan figure_nan none figure_none} {
+    set handle [open [file join $root tests cases $file.txt]]
+    set text [read $handle]
+    close $handle
+    set refused [catch {figure_read $text r_ohm} value]
+    if {$case eq "one"} {
+        result figure.read_$case [expr {!$refused && $value == 299.2651}] "read \"$value\""
+    } else {
+        result figure.read_$case $refused "read \"$value\" from a bad output"
+    }
+}
+result figure.read_empty [catch {figure_read "" r_ohm}] "a figure read from an empty output"
+
 # SAMPLE STATISTICS
 # x is 1 and 3 in two logs, so its mean is 2, its sigma (n - 1) sqrt(2) and its extremes 1 and 3 in either order.
 set stats [file join $root bench sample_stats.awk]
@@ -168,6 +233,19 @@ lassign [run counter_missing [list {*}$klayout -r [file join $root tests count_u
 result count_units.missing_file [expr {$status != 0}] "exited $status on a missing file: $output"
 lassign [run counter_garbled [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root tests cases garbled_layout.dat]]] status output
 result count_units.garbled_file [expr {$status != 0}] "exited $status on a garbled file: $output"
+
+# THE KIT DEVICE WRITER REFUSES BAD INPUT
+set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout -r [file join $root lib kit_devices.py]]
+foreach {case arguments} {
+    garbled_width {-rd device=rppd -rd w=2.x -rd l=2.0 -rd cell=bad -rd out=bad.gds}
+    zero_length {-rd device=cmim -rd w=10 -rd l=0 -rd cell=bad -rd out=bad.gds}
+    unknown_device {-rd device=rhigh -rd w=2 -rd l=2 -rd cell=bad -rd out=bad.gds}
+    no_cell_name {-rd device=rppd -rd w=2 -rd l=2 -rd out=bad.gds}
+    no_output {-rd device=rppd -rd w=2 -rd l=2 -rd cell=bad}
+} {
+    lassign [run kit_devices_$case [list {*}$kit_devices {*}$arguments]] status output dir
+    result kit_devices.$case [expr {$status != 0 && ![file exists [file join $dir bad.gds]]}] "exited $status: $output"
+}
 
 # A FAILING CELL SCRIPT FAILS THE BUILD
 lassign [run batch_error $magic [list ANKERBIAS_RUN [file join $root tests cases failing_script.tcl]]] status output

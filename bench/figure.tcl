@@ -1,0 +1,36 @@
+# Figures that an ngspice deck prints as "name = number", and their comparison with a target.
+
+# The value of the one line "name = number" in text. A figure that is missing, printed twice, or not a finite
+# number is an error.
+proc figure_read {text name} {
+    set found {}
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(.*?)\\s*$" $line - value]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        error "no figure $name in the output"
+    }
+    if {[llength $found] > 1} {
+        error "figure $name printed [llength $found] times"
+    }
+    set value [lindex $found 0]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "figure $name is not a number: \"$value\""
+    }
+    return $value
+}
+
+# 1 when value lies within percent of target on either side, else 0
+proc figure_within {value target percent} {
+    foreach {what number} [list value $value target $target percent $percent] {
+        if {![string is double -strict $number]} {
+            error "figure_within: $what is not a number: \"$number\""
+        }
+    }
+    if {$target == 0 || $percent <= 0} {
+        error "figure_within: needs a target other than 0 and a positive percent, got $target and $percent"
+    }
+    return [expr {abs($value - $target) <= abs($target) * $percent / 100.0}]
+}

@@ -1,0 +1,120 @@
+# RPPD SEGMENTS
+# Each segment is the kit's rppd PCell (one straight body, b = 0) read in with gds readonly, so its EXTBlock,
+# SalBlock, pSD and contact bars are the kit's own. Segments stand side by side, bodies upright, joined at their
+# heads in Metal1.
+namespace eval ankerbias::rppd {
+    # Resistance of one segment in the kit's rppd subcircuit (typical section of its resistor corners):
+    # R = rsh l / (w + dw) + 2 rz / w, with rsh 260 ohm/sq, dw 0.006 um and rz 35 ohm um at each head.
+    variable rsh 260.0
+    variable dw 0.006
+    variable rz 35.0
+    # The kit's least width and length (Rppd.a, and the PCell's Lmin)
+    variable min_w 0.50
+    variable min_l 0.50
+    # 1.0 um between bodies keeps the segments' EXTBlock, SalBlock and pSD 0.6 um apart (EXTB.b 0.31, Sal.b 0.42)
+    variable gap 1.0
+    # Joins and terminal pads reach 0.7 um beyond the head's own Metal1, 1.0 um in all: 1 mA at the kit's
+    # Metal1 electromigration limit at 105 C
+    variable pad 0.7
+}
+
+proc ankerbias::rppd_resistor_defaults {} {
+    return {segments 1 connection series w 2.0 l {} r {} origin {0 0}}
+}
+
+# The length of one segment of resistance r at width w, on the kit's grid
+proc ankerbias::rppd_length {w r} {
+    variable grid
+    set l [expr {($r - 2.0 * $rppd::rz / $w) * ($w + $rppd::dw) / $rppd::rsh}]
+    return [format %.3f [expr {round($l / $grid) * $grid}]]
+}
+
+proc ankerbias::rppd_resistance {w l} {
+    return [expr {$rppd::rsh * $l / ($w + $rppd::dw) + 2.0 * $rppd::rz / $w}]
+}
+
+proc ankerbias::rppd_resistor_check {params} {
+    set params [merge rppd_resistor [rppd_resistor_defaults] $params]
+    integer rppd_resistor $params segments 1
+    if {[dict get $params connection] ni {series parallel}} {
+        error "rppd_resistor: connection must be series or parallel, got \"[dict get $params connection]\""
+    }
+    set w [size rppd_resistor $params w $rppd::min_w " for rppd"]
+    set l [dict get $params l]
+    set r [dict get $params r]
+    if {($l eq "") == ($r eq "")} {
+        error "rppd_resistor: give either l (the drawn length) or r (ohm a segment), got l \"$l\" and r \"$r\""
+    }
+    if {$r ne ""} {
+        set r [number rppd_resistor $params r]
+        if {$r <= 0} {
+            error "rppd_resistor: r must be above 0 ohm, got $r"
+        }
+        set l [rppd_length $w $r]
+        if {$l < $rppd::min_l - 1e-9} {
+            error "rppd_resistor: r of $r ohm needs l = $l um at w = $w um, below the kit's $rppd::min_l um"
+        }
+        dict set params l $l
+    } else {
+        size rppd_resistor $params l $rppd::min_l " for rppd"
+    }
+    point rppd_resistor $params origin
+    return $params
+}
+
+# Draws the segments with the first body's lower left corner at origin. Returns the drawn l, the nominal
+# resistance of a segment and of the whole, and the Metal1 pads of the two terminals (end1, end2) and the extent
+# of everything drawn, in um.
+proc ankerbias::rppd_resistor_draw {params} {
+    set segments [dict get $params segments]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    lassign [dict get $params origin] ox oy
+    set device [kit_variant rppd $w $l]
+    set pitch [expr {$w + $rppd::gap}]
+
+    # Head pads: the PCell's own head Metal1, grown outwards by pad
+    lassign [dict get $device end1] hx1 lower_y1 hx2 lower_y2
+    lassign [dict get $device end2] - upper_y1 - upper_y2
+    set lower [list [expr {$lower_y1 - $rppd::pad}] $lower_y2]
+    set upper [list $upper_y1 [expr {$upper_y2 + $rppd::pad}]]
+
+    for {set index 0} {$index < $segments} {incr index} {
+        set x [expr {$ox + $index * $pitch}]
+        place [dict get $device cell] R$index $x $oy
+        foreach span [list $lower $upper] {
+            rect metal1 [expr {$x + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$x + $hx2}] [expr {$oy + [lindex $span 1]}]
+        }
+    }
+
+    # Joins. In series, segment k meets k+1 at the top for even k and at the bottom for odd k.
+    set last [expr {$ox + ($segments - 1) * $pitch}]
+    if {[dict get $params connection] eq "parallel"} {
+        foreach span [list $lower $upper] name {end1 end2} {
+            set pad [list [expr {$ox + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$last + $hx2}] [expr {$oy + [lindex $span 1]}]]
+            rect metal1 {*}$pad
+            dict set ends $name $pad
+        }
+        set total [expr {[rppd_resistance $w $l] / $segments}]
+    } else {
+        for {set index 0} {$index < $segments - 1} {incr index} {
+            set span [expr {$index % 2 == 0 ? $upper : $lower}]
+            set x [expr {$ox + $index * $pitch}]
+            rect metal1 [expr {$x + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$x + $pitch + $hx2}] [expr {$oy + [lindex $span 1]}]
+        }
+        dict set ends end1 [list [expr {$ox + $hx1}] [expr {$oy + [lindex $lower 0]}] [expr {$ox + $hx2}] [expr {$oy + [lindex $lower 1]}]]
+        # The last segment's free head is at the top after an even number of joins
+        set span [expr {$segments % 2 == 1 ? $upper : $lower}]
+        dict set ends end2 [list [expr {$last + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$last + $hx2}] [expr {$oy + [lindex $span 1]}]]
+        set total [expr {[rppd_resistance $w $l] * $segments}]
+    }
+
+    lassign [dict get $device extent] ex1 ey1 ex2 ey2
+    set extent [list [expr {$ox + min($ex1, $hx1)}] [expr {$oy + min($ey1, [lindex $lower 0])}] \
+        [expr {$last + max($ex2, $hx2)}] [expr {$oy + max($ey2, [lindex $upper 1])}]]
+    return [dict merge $ends [dict create l $l r_segment [rppd_resistance $w $l] r_total $total extent $extent]]
+}
+
+proc ankerbias::rppd_resistor {params} {
+    return [rppd_resistor_draw [rppd_resistor_check $params]]
+}
