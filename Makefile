@@ -2,9 +2,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4 ref_mirror mirror_min feed_resistor base_resistor decap
+CELLS := npn_mirror npn_mirror4 ref_mirror mirror_min feed_resistor base_resistor decap passive_min
 LIBRARY := $(wildcard lib/*.tcl)
-KIT_CELLS := build/gds/kit/npn13G2.gds
+KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 
 .PHONY: all test unit signoff clean
 .DELETE_ON_ERROR:
@@ -15,6 +15,12 @@ all: $(CELLS:%=build/gds/%.gds)
 build/gds/kit/npn13G2.gds: lib/kit_devices.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r $< -rd out=$@ > build/kit_devices.log 2>&1 || { cat build/kit_devices.log; exit 1; }
+
+# rppd_resistor and cmim_array make their sizes on demand; a changed writer clears them
+build/gds/kit/variants.stamp: lib/kit_devices.py
+	@mkdir -p $(@D)
+	rm -f build/gds/kit/rppd_* build/gds/kit/cmim_*
+	touch $@
 
 # CELLS
 build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)

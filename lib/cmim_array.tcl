@@ -11,6 +11,8 @@ namespace eval ankerbias::cmim {
     variable max_area 5625.0
     # The tab holds Via4 at least 0.81 um from the MIM, as Magic's rules for the kit ask
     variable tab 2.0
+    # Least TopMetal1 width (TM1.a)
+    variable min_top 1.64
     # Capacitance coefficients of the kit's cap_cmim (typical section of its capacitor corners), fF/um2 and fF/um
     variable carea 1.5
     variable cperi 0.04
@@ -62,7 +64,18 @@ proc ankerbias::cmim_array_draw {params} {
     set x2 [expr {$ox + $columns * $w + ($columns - 1) * $cmim::gap}]
     set y2 [expr {$oy + $rows * $l + ($rows - 1) * $cmim::gap}]
     set e $cmim::enclosure
-    set top [list $ox $oy $x2 $y2]
+    # The sheet covers every MIM and the PCell's own TopMetal1 (which can reach past the MIM), and it is at
+    # least TM1.a wide each way, so it leaves no notch and no narrow piece at the least unit size
+    lassign [dict get $device top] px1 py1 px2 py2
+    set top [list [expr {$ox + min(0, $px1)}] [expr {$oy + min(0, $py1)}] \
+        [expr {$x2 + max(0, $px2 - $w)}] [expr {$y2 + max(0, $py2 - $l)}]]
+    foreach {low high} {0 2 1 3} {
+        set grow [expr {($cmim::min_top - ([lindex $top $high] - [lindex $top $low])) / 2.0}]
+        if {$grow > 0} {
+            lset top $low [expr {[lindex $top $low] - $grow}]
+            lset top $high [expr {[lindex $top $high] + $grow}]
+        }
+    }
     rect metal6 {*}$top
     set plate [list [expr {$ox - $e}] [expr {$oy - $e - $cmim::tab}] [expr {$x2 + $e}] [expr {$y2 + $e}]]
     rect metal5 {*}$plate

@@ -11,8 +11,8 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 | npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring | units (output units, at least 1), reference (slot 0 to units, default the centre), origin | built, test cell npn_mirror |
 | mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, Metal2 source, drain and gate buses a row, one Metal3 strap a net, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the sources | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), origin | built, test cell ref_mirror |
 | guard_ring | closed ptap or ntap ring of a given width outside a box, contacts 0.3 um inside the diffusion. An ntap ring also draws NWell over itself and all it encloses. | box, kind (ptap, ntap), width (at least 1.0 um) | drawn by npn_array and mos_mirror, no test cell of its own yet |
-| rppd_resistor | straight rppd segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor and base_resistor |
-| cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin | built, test cell decap |
+| rppd_resistor | straight rppd segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor and passive_min |
+| cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin | built, test cells decap and passive_min |
 
 In a mos_mirror row, the strips between gates alternate source and drain, starting and ending with a source, so gates 2k and 2k+1 share one drain. Each such pair must be one device, or a dummy beside a device, and the generator refuses any other pattern. A dummy's gate and source are on the source net and its drain is on the drain of the device beside it, so LVS counts every dummy.
 
@@ -31,6 +31,7 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 | feed_resistor | cells/feed_resistor.tcl | netlist/feed_resistor.spice | MB, BIAS (the ends of the 300 ohm base feed RF), GND (ptap ring and substrate) |
 | base_resistor | cells/base_resistor.tcl | netlist/base_resistor.spice | MB, BR (the ends of the 2.4 kohm reference base resistor RR, eight segments identical to RF in series), GND |
 | decap | cells/decap.tcl | netlist/decap.spice | MB (TopMetal1 top plate), GND (Metal5 bottom plate, tied to the ptap ring) |
+| passive_min | cells/passive_min.tcl | netlist/passive_min.spice | RA, RB (two 0.5 x 0.5 um rppd segments in parallel), CT (top plate of two 1.14 x 1.145 um cap_cmim units), GND (bottom plate and ring) |
 
 ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in three rows takes that up to 1.0 mA. doc/ref_mirror.rst gives its figures over corners, supply and mismatch, with the runs that made them.
 mirror_min draws both kinds of mirror at mos_mirror's least unit (0.30 um wide, 0.45 um long for NMOS and 0.40 um for PMOS), so the sign-off run checks the generator at its limits too.
@@ -39,7 +40,9 @@ feed_resistor and base_resistor are RF and RR as the stage bias cell will draw t
 
 decap is the decoupling of the mirror bus MB: 2 x 4 units of 13 x 13 um, 2.04 pF by the kit's coefficients. At 80 GHz that is 1.0 ohm, so the base sees RF (300 ohm) and little else, and at 1 GHz it is still 78 ohm. The bottom plate is on GND, so its capacitance to the substrate costs nothing. Its 52 x 26 um sit on Metal5 and TopMetal1, so in the stage bias cell it can lie over the mirrors. The loop compensation of the stage bias cell may change its size, which rows and columns set.
 
-The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All seven cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+passive_min draws both generators at their least sizes and in the arrangements the other cells leave out (parallel segments, a row of units), so the sign-off run checks them at their limits. Its first run found that a TopMetal1 sheet over units of 1.14 um, together with the PCell's own top metal, was narrower than TM1.a and left a notch, so cmim_array now covers the PCell's top metal and grows the sheet to 1.64 um.
+
+The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All eight cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
 ## Tools
 
@@ -55,6 +58,6 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed") and then `make signoff` |
 | `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter, lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
 
-A whole sign-off run of the four test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 21 s in `.ci/run` on a clean clone of commit e83de90 on an 8-core machine, as printed on the line "signoff run took N s".
+A whole sign-off run of the seven test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 13 s in `.ci/run` on a clean clone of commit 9eb0b5e on an 8-core machine, as printed on the line "signoff run took N s". The whole of `.ci/run` took 91 s there. doc/passives.rst gives the figures of the resistor and decoupling cells from that run.
