@@ -12,11 +12,7 @@ lassign [dict get $array extent] x1 y1 x2 y2
 set ring [ankerbias::guard_ring [list kind ptap box [list [expr {$x1 - $clearance}] [expr {$y1 - $clearance}] \
     [expr {$x2 + $clearance}] [expr {$y2 + $clearance}]]]]
 
-# The bottom plate's tab reaches over the ring's lower side and drops to its Metal1 there
-lassign [dict get $array bottom] tx1 - tx2 ty2
-lassign [dict get $ring sides bottom] - ry1 - ry2
-ankerbias::rect metal5 $tx1 [expr {$ry1 + 0.1}] $tx2 $ty2
-ankerbias::via_stack 1 5 $tx1 [expr {$ry1 + 0.1}] $tx2 [expr {$ry2 - 0.1}]
+ankerbias::cmim_tie_bottom $array $ring
 
 # PORTS
 ankerbias::pin MB metal6 {*}[dict get $array top]

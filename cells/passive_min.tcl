@@ -16,11 +16,7 @@ lassign [dict get $array extent] cx1 cy1 cx2 cy2
 set ring [ankerbias::guard_ring [list kind ptap box [list [expr {min($x1, $cx1) - $clearance}] \
     [expr {min($y1, $cy1) - $clearance}] [expr {max($x2, $cx2) + $clearance}] [expr {max($y2, $cy2) + $clearance}]]]]
 
-# The bottom plate's tab reaches over the ring's lower side and drops to its Metal1 there
-lassign [dict get $array bottom] tx1 - tx2 ty2
-lassign [dict get $ring sides bottom] - ry1 - ry2
-ankerbias::rect metal5 $tx1 [expr {$ry1 + 0.1}] $tx2 $ty2
-ankerbias::via_stack 1 5 $tx1 [expr {$ry1 + 0.1}] $tx2 [expr {$ry2 - 0.1}]
+ankerbias::cmim_tie_bottom $array $ring
 
 # PORTS
 ankerbias::pin RA metal1 {*}[dict get $resistor end1]

@@ -2,7 +2,7 @@ Base-feed resistors and the mirror-bus decoupling
 =================================================
 
 The test cells of rppd_resistor and cmim_array, as the stage bias cell will draw them. Every figure below comes
-from ``bash .ci/run`` on a clean clone of commit 9eb0b5e on 2026-12-19: the values from ``tclsh tests/run.tcl``
+from ``bash .ci/run`` on a clean clone of commit e4e0751 on 2026-12-19: the values from ``tclsh tests/run.tcl``
 (ngspice on the netlists of ``signoff extract``, tt, 27 C, the kit's models) and the areas and wiring
 capacitances from the ``signoff run`` in the same job.
 

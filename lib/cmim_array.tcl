@@ -84,6 +84,15 @@ proc ankerbias::cmim_array_draw {params} {
         capacitance_fF [expr {$rows * $columns * [cmim_unit_fF $w $l]}]]
 }
 
+# Ties the bottom plate of a drawn array to a ring below it: the tab reaches over the ring's lower side and drops
+# to its Metal1 there through a via stack.
+proc ankerbias::cmim_tie_bottom {array ring} {
+    lassign [dict get $array bottom] x1 - x2 y2
+    lassign [dict get $ring sides bottom] - ry1 - ry2
+    rect metal5 $x1 [expr {$ry1 + 0.1}] $x2 $y2
+    via_stack 1 5 $x1 [expr {$ry1 + 0.1}] $x2 [expr {$ry2 - 0.1}]
+}
+
 proc ankerbias::cmim_array {params} {
     return [cmim_array_draw [cmim_array_check $params]]
 }

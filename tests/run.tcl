@@ -155,6 +155,9 @@ foreach {case mirror} {
 # models. The decap's hand value is 8 units of 13 x 13 um at the kit's cap_cmim coefficients, 1.5 fF/um2 of area
 # and 0.04 fF/um of perimeter: 8 (1.5 x 169 + 0.04 x 52) = 2044.64 fF.
 source [file join $root bench figure.tcl]
+foreach cell {feed_resistor base_resistor decap} {
+    file delete [file join $root build extracted $cell.spice]
+}
 set here [pwd]
 cd $root
 set status [catch {exec signoff extract signoff/ankerbias.toml feed_resistor base_resistor decap < /dev/null 2>@1} output]

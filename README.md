@@ -60,4 +60,4 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter, lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
 
-A whole sign-off run of the seven test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 13 s in `.ci/run` on a clean clone of commit 9eb0b5e on an 8-core machine, as printed on the line "signoff run took N s". The whole of `.ci/run` took 91 s there. doc/passives.rst gives the figures of the resistor and decoupling cells from that run.
+A whole sign-off run of the eight test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 17 s in `.ci/run` on a clean clone of commit e4e0751 on an 8-core machine, as printed on the line "signoff run took N s". The whole of `.ci/run` took 113 s there. doc/passives.rst gives the figures of the resistor and decoupling cells from that run.
