@@ -62,6 +62,13 @@ proc ankerbias::rppd_resistor_check {params} {
     return $params
 }
 
+# The Metal1 box over the heads of the segments at x1 to x2, in the span of heights given. head is the x range
+# of one head's Metal1 from its segment's origin.
+proc ankerbias::rppd_pad {x1 x2 y span head} {
+    return [list [expr {$x1 + [lindex $head 0]}] [expr {$y + [lindex $span 0]}] \
+        [expr {$x2 + [lindex $head 1]}] [expr {$y + [lindex $span 1]}]]
+}
+
 # Draws the segments with the first body's lower left corner at origin. Returns the drawn l, the nominal
 # resistance of a segment and of the whole, and the Metal1 pads of the two terminals (end1, end2) and the extent
 # of everything drawn, in um.
@@ -79,33 +86,33 @@ proc ankerbias::rppd_resistor_draw {params} {
     set lower [list [expr {$lower_y1 - $rppd::pad}] $lower_y2]
     set upper [list $upper_y1 [expr {$upper_y2 + $rppd::pad}]]
 
+    set head [list $hx1 $hx2]
     for {set index 0} {$index < $segments} {incr index} {
         set x [expr {$ox + $index * $pitch}]
         place [dict get $device cell] R$index $x $oy
         foreach span [list $lower $upper] {
-            rect metal1 [expr {$x + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$x + $hx2}] [expr {$oy + [lindex $span 1]}]
+            rect metal1 {*}[rppd_pad $x $x $oy $span $head]
         }
     }
 
-    # Joins. In series, segment k meets k+1 at the top for even k and at the bottom for odd k.
+    # Joins. In parallel one bar joins all lower heads and one all upper heads. In series, segment k meets k+1 at
+    # the top for even k and at the bottom for odd k, and the last segment's free head is at the top after an
+    # even number of joins.
     set last [expr {$ox + ($segments - 1) * $pitch}]
+    set ends [dict create]
     if {[dict get $params connection] eq "parallel"} {
-        foreach span [list $lower $upper] name {end1 end2} {
-            set pad [list [expr {$ox + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$last + $hx2}] [expr {$oy + [lindex $span 1]}]]
-            rect metal1 {*}$pad
-            dict set ends $name $pad
-        }
+        dict set ends end1 [rppd_pad $ox $last $oy $lower $head]
+        dict set ends end2 [rppd_pad $ox $last $oy $upper $head]
+        rect metal1 {*}[dict get $ends end1]
+        rect metal1 {*}[dict get $ends end2]
         set total [expr {[rppd_resistance $w $l] / $segments}]
     } else {
         for {set index 0} {$index < $segments - 1} {incr index} {
-            set span [expr {$index % 2 == 0 ? $upper : $lower}]
             set x [expr {$ox + $index * $pitch}]
-            rect metal1 [expr {$x + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$x + $pitch + $hx2}] [expr {$oy + [lindex $span 1]}]
+            rect metal1 {*}[rppd_pad $x [expr {$x + $pitch}] $oy [expr {$index % 2 == 0 ? $upper : $lower}] $head]
         }
-        dict set ends end1 [list [expr {$ox + $hx1}] [expr {$oy + [lindex $lower 0]}] [expr {$ox + $hx2}] [expr {$oy + [lindex $lower 1]}]]
-        # The last segment's free head is at the top after an even number of joins
-        set span [expr {$segments % 2 == 1 ? $upper : $lower}]
-        dict set ends end2 [list [expr {$last + $hx1}] [expr {$oy + [lindex $span 0]}] [expr {$last + $hx2}] [expr {$oy + [lindex $span 1]}]]
+        dict set ends end1 [rppd_pad $ox $ox $oy $lower $head]
+        dict set ends end2 [rppd_pad $last $last $oy [expr {$segments % 2 == 1 ? $upper : $lower}] $head]
         set total [expr {[rppd_resistance $w $l] * $segments}]
     }
 
