@@ -2,11 +2,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4 ref_mirror mirror_min feed_resistor base_resistor decap passive_min
+CELLS := npn_mirror npn_mirror4 npn_mirror2 ref_mirror mirror_min rings feed_resistor base_resistor decap passive_min
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 
-.PHONY: all test unit signoff clean
+# Cells that hold npn13G2 or MOS devices, which the ring-presence check reads; the rppd and cmim cells hold neither
+RING_CELLS := npn_mirror npn_mirror4 npn_mirror2 ref_mirror mirror_min rings
+
+.PHONY: all test unit ring-check signoff clean
 .DELETE_ON_ERROR:
 
 all: $(CELLS:%=build/gds/%.gds)
@@ -28,8 +31,18 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 	ANKERBIAS_RUN=$< $(MAGIC) lib/batch.tcl < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 
 # TESTS
-unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds
+unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds
 	tclsh tests/run.tcl
+
+# The ring-presence check on every cell that holds devices. Each report lands in build/ring_presence/, and the
+# log shows its first five failures and its last line.
+ring-check: $(RING_CELLS:%=build/gds/%.gds)
+	@mkdir -p build/ring_presence
+	@status=0; for cell in $(RING_CELLS); do \
+		$(KLAYOUT) -r lib/ring_presence.py -rd gds=build/gds/$$cell.gds -rd expected=tests/cases/ring_presence_expected.txt \
+			> build/ring_presence/$$cell.txt 2>&1 || status=1; \
+		grep '^FAIL' build/ring_presence/$$cell.txt | head -n 5; tail -n 1 build/ring_presence/$$cell.txt; \
+	done; exit $$status
 
 signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/ankerbias.toml || status=$$?; \
@@ -37,6 +50,7 @@ signoff: all
 
 test:
 	$(MAKE) unit
+	$(MAKE) ring-check
 	$(MAKE) signoff
 
 clean:

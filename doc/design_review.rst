@@ -10,15 +10,17 @@ where a fix was needed (Design review of the stage bias cell plan, sections
 Serious findings and Minor findings). We keep every finding here with the test or
 run that must fail if the fault returns.
 
-So far the npn13G2 emitter-array generator npn_array with its test cells
-npn_mirror and npn_mirror4, and the sg13_hv mirror generator mos_mirror with its
-test cells ref_mirror (the 1:10 MOS chain of the stage bias cell) and mirror_min
-(both kinds at the least unit), are built. All four cells pass drc, lvs and pex
-in the sign-off run. The fault dummy_removed
-(finding 6) runs in every sign-off run, and the 10 uA branch of finding 5 is
-characterised in doc/ref_mirror.rst. Every other test below guards a part that is
-not built yet, so it is planned and has not run. The figures quoted in the first
-table come from the first review's own rough runs, which we did not repeat.
+So far the five layout primitives are built: npn_array, mos_mirror, guard_ring,
+rppd_resistor and cmim_array. Their test cells are npn_mirror, npn_mirror4,
+npn_mirror2 (the reference at the end of the row), ref_mirror (the 1:10 MOS chain
+of the stage bias cell), mirror_min, rings, feed_resistor, base_resistor, decap
+and passive_min, and all ten pass drc, lvs and pex in the sign-off run. The
+faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
+sign-off run, the ring-presence check runs in every make test, and the 10 uA
+branch of finding 5 is characterised in doc/ref_mirror.rst. Every other test
+below guards a part that is not built yet, so it is planned and has not run. The
+figures quoted in the first table come from the first review's own rough runs,
+which we did not repeat.
 
 Findings of the first review
 ----------------------------
@@ -127,8 +129,14 @@ Findings of the first review
        fault patches the ring drawing code.
      - Fault ring_segment, and own tests for a clean block, one erased side, an
        empty input and a garbled input.
-     - Planned. Waits for guard_ring, the ring-presence check and the stage bias
-       cell.
+     - Run. lib/ring_presence.py reads every cell that holds devices in make
+       test (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min and
+       rings). Its 25 cases in tests/run.tcl (ring_presence.*) include an erased
+       side, an erased corner, Metal1 and contact gaps, both wrong kinds, an
+       empty cell, a garbled file and counts one more and one less. The fault
+       ring_segment leaves the top side out of every ntap ring, still passes drc
+       and lvs, and is caught by the check. The stage bias cell is not laid out
+       yet, so the check has not read it.
    * - 8
      - IREF pin above the rail in power-down. The bench's clamp put the IREF pin
        at VDD plus 0.4 V.

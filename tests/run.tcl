@@ -231,6 +231,64 @@ foreach {case logs} {figure_missing {stats_one stats_no_y} garbled {stats_garble
     result sample_stats.$case [expr {$status != 0}] "exited $status: $output"
 }
 
+# THE RING-PRESENCE CHECK
+# Each case is a GDS, an expected list, the exit status the check must give and a text its output must hold.
+# ring_cases.tcl draws the cases from the rings test cell and breaks each in one way; ring_contact_gap.py draws a
+# ring whose contact row has one gap just inside and just past the check's 1.0 um. The nested cases break two ptap
+# rings around one device, the inner one at its side and the outer at a corner and the other way round, and the
+# check must name the break of the inner one both times.
+set ring_check [list {*}$klayout -r [file join $root lib ring_presence.py]]
+set cases_dir [file join $root tests cases]
+set ring_list [file join $cases_dir ring_cases_expected.txt]
+set ring_gds [dict create rings [file join $root build gds rings.gds] garbled [file join $cases_dir garbled_layout.dat] \
+    missing [file join $root build tests no_such.gds]]
+foreach case {clean open_side open_corner metal_gap contact_gap npn_in_ntap pmos_in_ptap pmos_other_well no_ring ring_only
+        nested_inner_side nested_inner_corner empty} {
+    lassign [run ring_cases/$case $magic [list ANKERBIAS_RUN [file join $cases_dir ring_cases.tcl] ANKERBIAS_CASE $case]] status output dir
+    dict set ring_gds $case [file join $dir $case.gds]
+    if {$status != 0} {
+        result ring_presence.draw_$case 0 "ring_cases.tcl failed: [string range $output end-400 end]"
+    }
+}
+foreach {case gap} {gap_at_limit 1.000 gap_past_limit 1.005} {
+    lassign [run ring_cases/$case [list {*}$klayout -r [file join $cases_dir ring_contact_gap.py] -rd gap=$gap -rd out=$case.gds]] status output dir
+    dict set ring_gds $case [file join $dir $case.gds]
+    if {$status != 0} {
+        result ring_presence.draw_$case 0 "ring_contact_gap.py failed: $output"
+    }
+}
+foreach {case gds list code text} {
+    built_rings         rings               ring_presence_expected.txt  0 {ring_presence rings: PASS, 2 devices (npn13G2 1, sg13_hv_pmos 1), 3 closed rings (ptap 1, ntap 2)}
+    clean_case          clean               ring_cases_expected.txt     0 {ring_presence rings: PASS}
+    open_side           open_side           ring_cases_expected.txt     1 {the ptap ring around it is broken on its side from (-4.350, -4.630) to (-4.350, 5.080) (open in diffusion, Metal1, contacts)}
+    open_corner         open_corner         ring_cases_expected.txt     1 {the ptap ring around it is broken at the corner (-5.050, -5.030)}
+    metal_gap           metal_gap           ring_cases_expected.txt     1 {broken on its side from (0.500, -5.030) to (-0.500, -5.030) (open in Metal1, contacts)}
+    contact_gap         contact_gap         ring_cases_expected.txt     1 {(open in contacts)}
+    npn_in_ntap         npn_in_ntap         ring_cases_expected.txt     1 {npn13G2 emitter at (0.000, 0.000): wrong kind of ring, it lies in a closed ntap ring and needs a closed ptap ring}
+    pmos_in_ptap        pmos_in_ptap        ring_cases_expected.txt     1 {sg13_hv_pmos gate at (13.250, 1.000): wrong kind of ring, it lies in a closed ptap ring and needs a closed ntap ring}
+    pmos_other_well     pmos_other_well     ring_cases_expected.txt     1 {sg13_hv_pmos gate at (13.250, 1.000): its closed ntap ring does not tap the NWell of the gate}
+    no_ring             no_ring             ring_cases_expected.txt     1 {FAIL no closed rings}
+    ring_only           ring_only           ring_cases_expected.txt     1 {FAIL no devices}
+    empty               empty               ring_cases_expected.txt     1 {FAIL no devices}
+    nested_inner_side   nested_inner_side   ring_cases_expected.txt     1 {broken on its side from (-4.350, -4.630) to (-4.350, 5.080)}
+    nested_inner_corner nested_inner_corner ring_cases_expected.txt     1 {broken at the corner (-5.050, -5.030) of the ring (-5.050, -5.030)-(5.050, 5.480)}
+    gap_at_limit        gap_at_limit        ring_cases_expected.txt     0 {ring_presence ring_gap: PASS}
+    gap_past_limit      gap_past_limit      ring_cases_expected.txt     1 {(open in contacts)}
+    count_one_more      rings               ring_count_plus.txt         1 {device count differs from the expected list: npn13G2 1 found, 2 expected}
+    count_one_less      rings               ring_count_minus.txt        1 {device count differs from the expected list: sg13_hv_pmos 1 found, 0 expected}
+    garbled_gds         garbled             ring_presence_expected.txt  1 {is not readable as a layout}
+    missing_gds         missing             ring_presence_expected.txt  1 {no GDS file at}
+    garbled_list        rings               ring_expected_garbled.txt   1 {unreadable line 2 of}
+    unknown_kind        rings               ring_expected_kind.txt      1 {unreadable line 2 of}
+    listed_twice        rings               ring_expected_twice.txt     1 {lists rings twice}
+    missing_list        rings               no_such_list.txt            1 {no expected list at}
+    cell_not_listed     gap_past_limit      ring_presence_expected.txt  1 {does not list cell ring_gap}
+} {
+    lassign [run ring_presence_$case [list {*}$ring_check -rd gds=[dict get $ring_gds $gds] -rd expected=[file join $cases_dir $list]]] status output
+    result ring_presence.$case [expr {$status == $code && [string first $text $output] >= 0}] \
+        "exited $status (expected $code), output lacks \"$text\": [string range $output end-600 end]"
+}
+
 # THE COUNTER REFUSES BAD INPUT
 lassign [run counter_missing [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root build tests no_such.gds]]] status output
 result count_units.missing_file [expr {$status != 0}] "exited $status on a missing file: $output"

@@ -10,7 +10,7 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 |---|---|---|---|
 | npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring | units (output units, at least 1), reference (slot 0 to units, default the centre), origin | built, test cell npn_mirror |
 | mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, Metal2 source, drain and gate buses a row, one Metal3 strap a net, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the sources | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), origin | built, test cell ref_mirror |
-| guard_ring | closed ptap or ntap ring of a given width outside a box, contacts 0.3 um inside the diffusion. An ntap ring also draws NWell over itself and all it encloses. | box, kind (ptap, ntap), width (at least 1.0 um) | drawn by npn_array and mos_mirror, no test cell of its own yet |
+| guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror and the rppd and cmim test cells |
 | rppd_resistor | straight rppd segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor and passive_min |
 | cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin | built, test cells decap and passive_min |
 
@@ -26,8 +26,10 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 |---|---|---|---|
 | npn_mirror | cells/npn_mirror.tcl | netlist/npn_mirror.spice | C (output collectors), B (output bases), CR (reference collector), BR (reference base), GND (emitters, substrate and ring) |
 | npn_mirror4 | cells/npn_mirror4.tcl | netlist/npn_mirror4.spice | as npn_mirror, with four output units (the 1:4 stage of the reference design) |
+| npn_mirror2 | cells/npn_mirror2.tcl | netlist/npn_mirror2.spice | as npn_mirror, with two output units and the reference at the end of the row, slot 0 (the 1:2 stage of the reference design) |
 | ref_mirror | cells/ref_mirror.tcl | netlist/ref_mirror.spice | IREF (100 uA in), OUT (1.0 mA out), VDD, GND |
 | mirror_min | cells/mirror_min.tcl | netlist/mirror_min.spice | NG, NOUT, GND (1:1 NMOS mirror), PG, POUT, VDD (1:1 PMOS mirror) |
+| rings | cells/rings.tcl | netlist/rings.spice | C, B, E (one npn13G2 unit), GND (its ptap ring), GUARD (an ntap guard ring round that, NWell over the ring only), S, D, G (one sg13_hv_pmos of 2/1 um), VDD (its ntap well tie) |
 | feed_resistor | cells/feed_resistor.tcl | netlist/feed_resistor.spice | MB, BIAS (the ends of the 300 ohm base feed RF), GND (ptap ring and substrate) |
 | base_resistor | cells/base_resistor.tcl | netlist/base_resistor.spice | MB, BR (the ends of the 2.4 kohm reference base resistor RR, eight segments identical to RF in series), GND |
 | decap | cells/decap.tcl | netlist/decap.spice | MB (TopMetal1 top plate), GND (Metal5 bottom plate, tied to the ptap ring) |
@@ -42,7 +44,19 @@ decap is the decoupling of the mirror bus MB: 2 x 4 units of 13 x 13 um, 2.04 pF
 
 passive_min draws both generators at their least sizes and in the arrangements the other cells leave out (parallel segments, a row of units), so the sign-off run checks them at their limits. Its first run found that a TopMetal1 sheet over units of 1.14 um, together with the PCell's own top metal, was narrower than TM1.a and left a notch, so cmim_array now covers the PCell's top metal and grows the sheet to 1.64 um.
 
-The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All eight cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+rings is the test cell of guard_ring, with one ring of each use. Its PMOS well stands 5 um from the guard ring, because the first DRC run found the 1.2 um between two NWells of different nets below NW.b1 (1.8 um).
+
+The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All ten cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+
+## Ring-presence check
+
+Extraction can't see a missing guard-ring segment, because the rest of the ring still joins its net, so lib/ring_presence.py (KLayout Python) checks the rings on the drawn layers of a built GDS:
+
+    klayout -zz -r lib/ring_presence.py -rd gds=build/gds/rings.gds -rd expected=tests/cases/ring_presence_expected.txt
+
+It takes every npn13G2 emitter window (EmWind) and every MOS gate (GatPoly over Activ, PMOS in NWell, sg13_hv under ThickGateOx) from the flattened top cell. A ring is closed when its tap diffusion (ptap is Activ in pSD outside NWell, ntap is Activ in NWell outside pSD), the Metal1 over it and a contact row with no gap over 1.0 um go round the device without a break. Every emitter and NMOS gate must lie in a closed ptap ring, and every PMOS gate in a closed ntap ring on its own NWell. It prints one line a device, then a last line with the counts, and fails on a device outside every closed ring of its kind (naming where the open ring is broken and in which layers), a ring of the wrong kind, no device, no closed ring, device counts that differ from the cell's line in tests/cases/ring_presence_expected.txt, and a missing or unreadable input. Shapes that touch only at a corner point count as apart.
+
+`make ring-check` runs it on every cell that holds npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min, rings), with reports in build/ring_presence/. The rppd and cmim cells hold neither, so it skips them. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
 
 ## Tools
 
@@ -55,9 +69,10 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | Command | Does |
 |---|---|
 | `make signoff` | builds every layout into build/ and runs `signoff run signoff/ankerbias.toml` whole, printing its time |
-| `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed") and then `make signoff` |
+| `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed"), then `make ring-check` and `make signoff` |
+| `make ring-check` | runs the ring-presence check on every cell that holds devices |
 | `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter, lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the fault dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), and lvs must fail on it.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell and on 15 broken cells drawn by tests/cases/ring_cases.tcl and tests/cases/ring_contact_gap.py (an erased side, an erased corner, a Metal1 gap, a contact gap, a contact gap just inside and just past 1.0 um, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing and unlisted expected lists, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that the emitter counter, lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
 
 A whole sign-off run of the eight test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 17 s in `.ci/run` on a clean clone of commit e4e0751 on an 8-core machine, as printed on the line "signoff run took N s". The whole of `.ci/run` took 113 s there. doc/passives.rst gives the figures of the resistor and decoupling cells from that run.
