@@ -72,6 +72,8 @@ foreach line [split $output "\n"] {
 result params.ran [expr {$status == 0 && $cases > 0}] "Magic exited $status after $cases cases"
 
 # UNIT COUNT READ BACK FROM THE LAYOUT
+# The ring-presence check counts the emitter windows and fails when they differ from its list, where each size
+# has one reference and its output units.
 foreach units {8 3} {
     lassign [run count_$units $magic [list ANKERBIAS_RUN [file join $root tests unit_count.tcl] ANKERBIAS_UNITS $units]] status output dir
     set gds [file join $dir npn_mirror_$units.gds]
@@ -79,10 +81,11 @@ foreach units {8 3} {
         result npn_mirror.count_$units 0 "build failed: [string range $output end-400 end]"
         continue
     }
-    lassign [run count_$units/read [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=$gds]] status output
-    set found [expr {[regexp {emitters (\d+)} $output - count] ? $count : "none"}]
+    lassign [run count_$units/read [list {*}$klayout -r [file join $root lib ring_presence.py] -rd gds=$gds \
+        -rd expected=[file join $root tests cases unit_count_expected.txt]]] status output
+    set found [expr {[regexp {devices \(npn13G2 (\d+)\)} $output - count] ? $count : "none"}]
     result npn_mirror.count_$units [expr {$status == 0 && $found == $units + 1}] \
-        "read back $found emitters, expected [expr {$units + 1}] (one reference and $units outputs)"
+        "read back $found emitters, expected [expr {$units + 1}] (one reference and $units outputs): [string range $output end-300 end]"
 }
 
 # MIRROR DEVICES READ BACK FROM THE LAYOUT
@@ -288,12 +291,6 @@ foreach {case gds list code text} {
     result ring_presence.$case [expr {$status == $code && [string first $text $output] >= 0}] \
         "exited $status (expected $code), output lacks \"$text\": [string range $output end-600 end]"
 }
-
-# THE COUNTER REFUSES BAD INPUT
-lassign [run counter_missing [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root build tests no_such.gds]]] status output
-result count_units.missing_file [expr {$status != 0}] "exited $status on a missing file: $output"
-lassign [run counter_garbled [list {*}$klayout -r [file join $root tests count_units.py] -rd gds=[file join $root tests cases garbled_layout.dat]]] status output
-result count_units.garbled_file [expr {$status != 0}] "exited $status on a garbled file: $output"
 
 # THE KIT DEVICE WRITER REFUSES BAD INPUT
 set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout -r [file join $root lib kit_devices.py]]
