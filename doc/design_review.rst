@@ -131,12 +131,14 @@ Findings of the first review
        empty input and a garbled input.
      - Run. lib/ring_presence.py reads every cell that holds devices in make
        test (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min and
-       rings). Its 25 cases in tests/run.tcl (ring_presence.*) include an erased
-       side, an erased corner, Metal1 and contact gaps, both wrong kinds, an
-       empty cell, a garbled file and counts one more and one less. The fault
-       ring_segment leaves the top side out of every ntap ring, still passes drc
-       and lvs, and is caught by the check. The stage bias cell is not laid out
-       yet, so the check has not read it.
+       rings). Its 43 cases in tests/run.tcl (ring_presence.*) include an erased
+       side, an erased corner, Metal1 and contact gaps, both wrong kinds, rings
+       that lean on another tap's contacts, an empty cell, a garbled file and
+       counts one more and one less. Three are listed misses, because the check
+       measures no width or overlap. The fault ring_segment leaves the top side
+       out of every ntap ring, still passes drc and lvs, and is caught by the
+       check. The stage bias cell is not laid out yet, so the check has not read
+       it.
    * - 8
      - IREF pin above the rail in power-down. The bench's clamp put the IREF pin
        at VDD plus 0.4 V.

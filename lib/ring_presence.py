@@ -11,14 +11,18 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "nSD.block": (7, 21),
     "Metal1": (8, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
+    "nBuLay": (32, 0),
     "EmWind": (33, 0),
     "ThickGateOx": (44, 0),
+    "PWell.block": (46, 21),
 }
 KINDS = ["npn13G2", "sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"]
-# guard_ring's contacts come 0.34 um apart, with gaps up to 0.38 um where Magic's cut rows meet at a corner.
+# Contacts grown by half this on every side must overlap all the way round, so a gap may reach it in x and in y
+# at once across a corner. guard_ring's contacts come 0.34 um apart, 0.38 um where Magic's cut rows meet.
 MAX_CONTACT_GAP_UM = 1.0
 
 
@@ -34,23 +38,27 @@ def read_expected(path, cell):
     if not path or not os.path.isfile(path):
         fail("no expected list at %r (give it with -rd expected=FILE)" % path)
     found = None
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            text = line.split("#", 1)[0].split()
-            if not text:
-                continue
-            counts = {}
-            for token in text[1:]:
-                match = re.match(r"^([A-Za-z0-9_]+)=(\d+)$", token)
-                if not match or match.group(1) not in KINDS or match.group(1) in counts:
-                    fail("unreadable line %d of %s: %r" % (number, path, line.rstrip("\n")))
-                counts[match.group(1)] = int(match.group(2))
-            if not re.match(r"^[A-Za-z0-9_]+$", text[0]):
+    try:
+        with open(path, encoding="utf-8-sig") as handle:
+            lines = handle.readlines()
+    except UnicodeDecodeError as error:
+        fail("%s is not UTF-8 text: %s" % (path, error))
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        counts = {}
+        for token in text[1:]:
+            match = re.match(r"^([A-Za-z0-9_]+)=(\d+)$", token)
+            if not match or match.group(1) not in KINDS or match.group(1) in counts:
                 fail("unreadable line %d of %s: %r" % (number, path, line.rstrip("\n")))
-            if text[0] == cell:
-                if found is not None:
-                    fail("%s lists %s twice" % (path, cell))
-                found = counts
+            counts[match.group(1)] = int(match.group(2))
+        if not re.match(r"^[^\s=#]+$", text[0]):
+            fail("unreadable line %d of %s: %r" % (number, path, line.rstrip("\n")))
+        if text[0] == cell:
+            if found is not None:
+                fail("%s lists %s twice" % (path, cell))
+            found = counts
     if found is None:
         fail("%s does not list cell %s" % (path, cell))
     return dict((kind, found.get(kind, 0)) for kind in KINDS)
@@ -131,6 +139,7 @@ def region(name):
 
 activ, poly, cont, metal1 = region("Activ"), region("GatPoly"), region("Cont"), region("Metal1")
 psd, nwell, emitters, thick = region("pSD"), region("NWell"), region("EmWind"), region("ThickGateOx")
+nsd_block, buried, pwell_block = region("nSD.block"), region("nBuLay"), region("PWell.block")
 
 # DEVICES
 # Each emitter window is one npn13G2 emitter and each polygon of GatPoly over Activ one gate, with the ring kind
@@ -143,17 +152,26 @@ for polygon in merge(poly & activ).each():
     channel = "pmos" if not (gate & nwell).is_empty() else "nmos"
     oxide = "hv" if not (gate & thick).is_empty() else "lv"
     devices.append(("sg13_%s_%s" % (oxide, channel), "ntap" if channel == "pmos" else "ptap", gate))
+straddling = merge(poly & activ).interacting(nwell) - nwell
 
 # RINGS
-# ptap is Activ in pSD outside NWell, ntap is Activ in NWell outside pSD. The loop is the tap diffusion under
-# Metal1 within half the largest contact gap of a contact on it, so it breaks wherever any of the three does.
+# ptap is Activ in pSD outside NWell and PWell.block, ntap is Activ in NWell outside pSD and nSD.block, and
+# neither runs under GatPoly, as in the kit's LVS. The loop is the tap diffusion under Metal1 within half the
+# largest contact gap of a contact on the same piece of Metal1, so it breaks wherever any of the three does.
+# A piece never borrows the contacts of another tap beside it.
+grow = int(round(MAX_CONTACT_GAP_UM / 2.0 / dbu))
+taps = {"ptap": (activ & psd) - nwell - pwell_block, "ntap": (activ & nwell) - psd - nsd_block}
 layers = {}
 loops = {}
-for kind, diffusion in (("ptap", (activ & psd) - nwell), ("ntap", (activ & nwell) - psd)):
+for kind, tap in taps.items():
+    diffusion = merge(tap - poly)
     metal = merge(diffusion & metal1)
-    chain = merge((cont & metal).sized(int(round(MAX_CONTACT_GAP_UM / 2.0 / dbu))))
-    layers[kind] = {"diffusion": merge(diffusion), "Metal1": metal, "contacts": chain}
-    loops[kind] = merge(metal & chain)
+    chain = pya.Region()
+    for piece in metal.each():
+        piece = pya.Region(piece)
+        chain += (cont & piece).sized(grow) & piece
+    layers[kind] = {"diffusion": diffusion, "Metal1": metal, "contacts": merge(chain)}
+    loops[kind] = merge(chain)
 rings = dict((kind, [polygon for polygon in loops[kind].each() if polygon.holes() > 0]) for kind in loops)
 
 # EACH DEVICE
@@ -168,6 +186,13 @@ for index, (kind, need, device) in enumerate(sorted(devices, key=lambda d: (d[0]
         # A PMOS's ring must tap the NWell that the gate sits in
         well = nwell.interacting(device)
         around = [number for number in around if not well.interacting(pya.Region(rings[need][number])).is_empty()]
+    isolated = buried.interacting(device)
+    if need == "ptap" and not isolated.is_empty():
+        # Over nBuLay the PWell is isolated, and only a ring on the same nBuLay taps it
+        around = [number for number in around if not isolated.interacting(pya.Region(rings[need][number])).is_empty()]
+    crossed = not (device & taps[need]).is_empty()
+    if not (device & straddling).is_empty():
+        around = []
     if around:
         ring = rings[need][around[0]]
         print("ok   %s: inside closed %s ring %s" % (label, need, box_text(ring.bbox())))
@@ -175,7 +200,14 @@ for index, (kind, need, device) in enumerate(sorted(devices, key=lambda d: (d[0]
     failures += 1
     broken = open_loop(loops[need], device)
     wrong = [ring for ring in rings[other] if encloses(ring, device)]
-    if broken is not None:
+    if not (device & straddling).is_empty():
+        print("FAIL %s: the gate straddles the NWell edge, part PMOS and part NMOS" % label)
+    elif crossed:
+        print("FAIL %s: lies across the tap diffusion of a %s ring" % (label, need))
+    elif need == "ptap" and not isolated.is_empty() and any(encloses(ring, device) for ring in rings[need]):
+        print("FAIL %s: lies over nBuLay in an isolated PWell, and no closed ptap ring on that nBuLay encloses it"
+              % label)
+    elif broken is not None:
         # Only the shapes that touch the broken loop count, not a device's own diffusion ring inside it
         touching = pya.Region(broken)
         open_in = [name for name, layer in layers[need].items() if not closed_around(layer.interacting(touching), device)]

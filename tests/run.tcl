@@ -236,10 +236,10 @@ foreach {case logs} {figure_missing {stats_one stats_no_y} garbled {stats_garble
 
 # THE RING-PRESENCE CHECK
 # Each case is a GDS, an expected list, the exit status the check must give and a text its output must hold.
-# ring_cases.tcl draws the cases from the rings test cell and breaks each in one way; ring_contact_gap.py draws a
-# ring whose contact row has one gap just inside and just past the check's 1.0 um. The nested cases break two ptap
-# rings around one device, the inner one at its side and the outer at a corner and the other way round, and the
-# check must name the break of the inner one both times.
+# ring_cases.tcl draws cases from the rings test cell and breaks each in one way. ring_synthetic.py draws small
+# rings straight in GDS layers, among them a contact row with one gap just inside and just past the check's
+# 1.0 um. The nested cases break two ptap rings around one device, the inner one at its side and the outer at a
+# corner and the other way round, and the check must name the break of the inner one both times.
 set ring_check [list {*}$klayout -r [file join $root lib ring_presence.py]]
 set cases_dir [file join $root tests cases]
 set ring_list [file join $cases_dir ring_cases_expected.txt]
@@ -253,11 +253,30 @@ foreach case {clean open_side open_corner metal_gap contact_gap npn_in_ntap pmos
         result ring_presence.draw_$case 0 "ring_cases.tcl failed: [string range $output end-400 end]"
     }
 }
-foreach {case gap} {gap_at_limit 1.000 gap_past_limit 1.005} {
-    lassign [run ring_cases/$case [list {*}$klayout -r [file join $cases_dir ring_contact_gap.py] -rd gap=$gap -rd out=$case.gds]] status output dir
+foreach {case arguments} {
+    gap_at_limit {-rd case=contact_gap -rd gap=1.000}
+    gap_past_limit {-rd case=contact_gap -rd gap=1.005}
+    ptap_nmos_lv {-rd case=ptap_nmos_lv}
+    ntap_pmos {-rd case=ntap_pmos}
+    hierarchy {-rd case=hierarchy}
+    no_contacts_four_strips {-rd case=no_contacts_four_strips}
+    neighbour_bodytap_inside {-rd case=neighbour_bodytap_inside}
+    ntap_neighbour_inside {-rd case=ntap_neighbour_inside}
+    corner_gap {-rd case=corner_gap}
+    corner_gap_full_metal {-rd case=corner_gap_full_metal}
+    ntap_nsd_block {-rd case=ntap_nsd_block}
+    ptap_pwell_block {-rd case=ptap_pwell_block}
+    iso_pwell {-rd case=iso_pwell}
+    gate_straddles_nwell {-rd case=gate_straddles_nwell}
+    emitter_across_ring {-rd case=emitter_across_ring}
+    poly_across_ring {-rd case=poly_across_ring}
+    diffusion_neck {-rd case=diffusion_neck}
+    sliver_overlap {-rd case=sliver_overlap}
+} {
+    lassign [run ring_cases/$case [list {*}$klayout -r [file join $cases_dir ring_synthetic.py] {*}$arguments -rd out=$case.gds]] status output dir
     dict set ring_gds $case [file join $dir $case.gds]
     if {$status != 0} {
-        result ring_presence.draw_$case 0 "ring_contact_gap.py failed: $output"
+        result ring_presence.draw_$case 0 "ring_synthetic.py failed: $output"
     }
 }
 foreach {case gds list code text} {
@@ -275,8 +294,26 @@ foreach {case gds list code text} {
     empty               empty               ring_cases_expected.txt     1 {FAIL no devices}
     nested_inner_side   nested_inner_side   ring_cases_expected.txt     1 {broken on its side from (-4.350, -4.630) to (-4.350, 5.080)}
     nested_inner_corner nested_inner_corner ring_cases_expected.txt     1 {broken at the corner (-5.050, -5.030) of the ring (-5.050, -5.030)-(5.050, 5.480)}
-    gap_at_limit        gap_at_limit        ring_cases_expected.txt     0 {ring_presence ring_gap: PASS}
-    gap_past_limit      gap_past_limit      ring_cases_expected.txt     1 {(open in contacts)}
+    gap_at_limit        gap_at_limit        ring_cases_expected.txt     0 {ring_presence contact_gap: PASS}
+    gap_past_limit      gap_past_limit      ring_cases_expected.txt     1 {broken on its side from (4.485, 0.300) to (4.480, 0.300) (open in contacts)}
+    ptap_nmos_lv        ptap_nmos_lv        ring_cases_expected.txt     0 {ring_presence ptap_nmos_lv: PASS}
+    ntap_pmos           ntap_pmos           ring_cases_expected.txt     0 {ring_presence ntap_pmos: PASS}
+    hierarchy           hierarchy           ring_cases_expected.txt     0 {ring_presence hierarchy: PASS, 4 devices}
+    no_contacts_four_strips no_contacts_four_strips ring_cases_expected.txt 1 {npn13G2 emitter at (5.000, 5.000): outside every closed ring}
+    neighbour_bodytap_inside neighbour_bodytap_inside ring_cases_expected.txt 1 {(open in contacts)}
+    ntap_neighbour_inside ntap_neighbour_inside ring_cases_expected.txt   1 {(open in contacts)}
+    corner_gap          corner_gap          ring_cases_expected.txt     1 {broken at the corner (0.300, 0.300) of the ring (0.300, 0.300)-(9.700, 9.700) (open in contacts)}
+    corner_gap_full_metal corner_gap_full_metal ring_cases_expected.txt 1 {broken at the corner}
+    ntap_nsd_block      ntap_nsd_block      ring_cases_expected.txt     1 {the ntap ring around it is broken on its side from (7.000, 0.300) to (3.000, 0.300)}
+    ptap_pwell_block    ptap_pwell_block    ring_cases_expected.txt     1 {the ptap ring around it is broken on its side from (7.000, 0.300) to (3.000, 0.300)}
+    iso_pwell           iso_pwell           ring_cases_expected.txt     1 {lies over nBuLay in an isolated PWell}
+    gate_straddles_nwell gate_straddles_nwell ring_cases_expected.txt   1 {the gate straddles the NWell edge}
+    emitter_across_ring emitter_across_ring ring_cases_expected.txt     1 {lies across the tap diffusion of a ptap ring}
+    poly_across_ring    poly_across_ring    ring_cases_expected.txt     1 {broken on its side from (5.200, 0.300) to (4.800, 0.300)}
+    diffusion_neck      diffusion_neck      ring_cases_expected.txt     1 {FAIL npn13G2 emitter at (5.000, 5.000)}
+    sliver_overlap      sliver_overlap      ring_cases_expected.txt     1 {FAIL npn13G2 emitter at (5.000, 5.000)}
+    utf8_list           rings               ring_expected_utf8.txt      0 {ring_presence rings: PASS}
+    latin1_list         rings               ring_expected_latin1.txt    1 {is not UTF-8 text}
     count_one_more      rings               ring_count_plus.txt         1 {device count differs from the expected list: npn13G2 1 found, 2 expected}
     count_one_less      rings               ring_count_minus.txt        1 {device count differs from the expected list: sg13_hv_pmos 1 found, 0 expected}
     garbled_gds         garbled             ring_presence_expected.txt  1 {is not readable as a layout}
@@ -285,9 +322,10 @@ foreach {case gds list code text} {
     unknown_kind        rings               ring_expected_kind.txt      1 {unreadable line 2 of}
     listed_twice        rings               ring_expected_twice.txt     1 {lists rings twice}
     missing_list        rings               no_such_list.txt            1 {no expected list at}
-    cell_not_listed     gap_past_limit      ring_presence_expected.txt  1 {does not list cell ring_gap}
+    cell_not_listed     gap_past_limit      ring_presence_expected.txt  1 {does not list cell contact_gap}
 } {
-    lassign [run ring_presence_$case [list {*}$ring_check -rd gds=[dict get $ring_gds $gds] -rd expected=[file join $cases_dir $list]]] status output
+    # LANG=C reads files as ASCII unless the check names the encoding
+    lassign [run ring_presence_$case [list {*}$ring_check -rd gds=[dict get $ring_gds $gds] -rd expected=[file join $cases_dir $list]] {LANG C LC_ALL C}] status output
     result ring_presence.$case [expr {$status == $code && [string first $text $output] >= 0}] \
         "exited $status (expected $code), output lacks \"$text\": [string range $output end-600 end]"
 }

@@ -54,7 +54,9 @@ Extraction can't see a missing guard-ring segment, because the rest of the ring 
 
     klayout -zz -r lib/ring_presence.py -rd gds=build/gds/rings.gds -rd expected=tests/cases/ring_presence_expected.txt
 
-It takes every npn13G2 emitter window (EmWind) and every MOS gate (GatPoly over Activ, PMOS in NWell, sg13_hv under ThickGateOx) from the flattened top cell. A ring is closed when its tap diffusion (ptap is Activ in pSD outside NWell, ntap is Activ in NWell outside pSD), the Metal1 over it and a contact row with no gap over 1.0 um go round the device without a break. Every emitter and NMOS gate must lie in a closed ptap ring, and every PMOS gate in a closed ntap ring on its own NWell. It prints one line a device, then a last line with the counts, and fails on a device outside every closed ring of its kind (naming where the open ring is broken and in which layers), a ring of the wrong kind, no device, no closed ring, device counts that differ from the cell's line in tests/cases/ring_presence_expected.txt, and a missing or unreadable input. Shapes that touch only at a corner point count as apart.
+It takes every npn13G2 emitter window (EmWind) and every MOS gate (GatPoly over Activ, PMOS in NWell, sg13_hv under ThickGateOx) from the flattened top cell. Tap diffusion follows the kit's LVS: ptap is Activ in pSD outside NWell and PWell.block, ntap is Activ in NWell outside pSD and nSD.block, and neither runs under GatPoly. A ring is closed when its tap diffusion, the Metal1 over it and the contacts on that same Metal1 go round the device without a break. Each contact is grown by 0.5 um on every side and the grown contacts must overlap all the way round, so a gap in the contact row may reach 1.0 um, in x and in y at once across a corner.
+
+Every emitter and NMOS gate must lie in a closed ptap ring (on the same nBuLay when it sits in an isolated PWell), and every PMOS gate in a closed ntap ring on its own NWell. The check prints one line a device, then a last line with the counts. It fails on a device outside every closed ring of its kind (naming where the open ring is broken and in which layers), a ring of the wrong kind, a gate that straddles the NWell edge, a device across a ring's diffusion, no device, no closed ring, device counts that differ from the cell's line in tests/cases/ring_presence_expected.txt, and a missing or unreadable input. Shapes that touch only at a corner point count as apart. It measures no width or overlap, which DRC checks, so a ring joined through a 5 nm neck passes it (a listed miss in tests/misses.txt).
 
 `make ring-check` runs it on every cell that holds npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min, rings), with reports in build/ring_presence/. The rppd and cmim cells hold neither, so it skips them. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
 
@@ -73,6 +75,6 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | `make ring-check` | runs the ring-presence check on every cell that holds devices |
 | `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell and on 15 broken cells drawn by tests/cases/ring_cases.tcl and tests/cases/ring_contact_gap.py (an erased side, an erased corner, a Metal1 gap, a contact gap, a contact gap just inside and just past 1.0 um, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing and unlisted expected lists, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
 
 A whole sign-off run of the eight test cells (lock, drc, lvs, pex, the fault dummy_removed and the open spec rows) took 17 s in `.ci/run` on a clean clone of commit e4e0751 on an 8-core machine, as printed on the line "signoff run took N s". The whole of `.ci/run` took 113 s there. doc/passives.rst gives the figures of the resistor and decoupling cells from that run.
