@@ -6,8 +6,9 @@ CELLS := npn_mirror npn_mirror4 npn_mirror2 ref_mirror mirror_min rings feed_res
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 
-# Cells that hold npn13G2 or MOS devices, which the ring-presence check reads; the rppd and cmim cells hold neither
+# Cells that hold npn13G2 or MOS devices, which the ring-presence check reads. It must find none in the others.
 RING_CELLS := npn_mirror npn_mirror4 npn_mirror2 ref_mirror mirror_min rings
+DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 
 .PHONY: all test unit ring-check signoff clean
 .DELETE_ON_ERROR:
@@ -34,14 +35,24 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds
 	tclsh tests/run.tcl
 
-# The ring-presence check on every cell that holds devices. Each report lands in build/ring_presence/, and the
-# log shows its first five failures and its last line.
-ring-check: $(RING_CELLS:%=build/gds/%.gds)
+# The ring-presence check on every cell of the library. Each report lands in build/ring_presence/, and the log
+# shows its first five failures and its last line. A cell without devices passes only when the check's one
+# complaint is that it found none.
+RING_CHECK = $(KLAYOUT) -r lib/ring_presence.py -rd gds=build/gds/$$cell.gds -rd expected=tests/cases/ring_presence_expected.txt \
+	> build/ring_presence/$$cell.txt 2>&1
+NO_DEVICES := FAIL no devices: the layout holds no npn13G2 emitter and no MOS gate
+
+ring-check: $(CELLS:%=build/gds/%.gds)
 	@mkdir -p build/ring_presence
 	@status=0; for cell in $(RING_CELLS); do \
-		$(KLAYOUT) -r lib/ring_presence.py -rd gds=build/gds/$$cell.gds -rd expected=tests/cases/ring_presence_expected.txt \
-			> build/ring_presence/$$cell.txt 2>&1 || status=1; \
+		$(RING_CHECK) || status=1; \
 		grep '^FAIL' build/ring_presence/$$cell.txt | head -n 5; tail -n 1 build/ring_presence/$$cell.txt; \
+	done; \
+	for cell in $(DEVICELESS); do \
+		$(RING_CHECK) && status=1; \
+		if [ "$$(grep '^FAIL' build/ring_presence/$$cell.txt)" = "$(NO_DEVICES)" ]; then \
+			echo "ring_presence $$cell: no npn13G2 or MOS devices, as the cell is listed"; \
+		else status=1; tail -n 5 build/ring_presence/$$cell.txt; fi; \
 	done; exit $$status
 
 signoff: all

@@ -147,12 +147,13 @@ nsd_block, buried, pwell_block = region("nSD.block"), region("nBuLay"), region("
 devices = []
 for polygon in emitters.each():
     devices.append(("npn13G2", "ptap", pya.Region(polygon)))
-for polygon in merge(poly & activ).each():
+gates = merge(poly & activ)
+for polygon in gates.each():
     gate = pya.Region(polygon)
     channel = "pmos" if not (gate & nwell).is_empty() else "nmos"
     oxide = "hv" if not (gate & thick).is_empty() else "lv"
     devices.append(("sg13_%s_%s" % (oxide, channel), "ntap" if channel == "pmos" else "ptap", gate))
-straddling = merge(poly & activ).interacting(nwell) - nwell
+straddling = gates.interacting(nwell) - nwell
 
 # RINGS
 # ptap is Activ in pSD outside NWell and PWell.block, ntap is Activ in NWell outside pSD and nSD.block, and
@@ -170,39 +171,36 @@ for kind, tap in taps.items():
     for piece in metal.each():
         piece = pya.Region(piece)
         chain += (cont & piece).sized(grow) & piece
-    layers[kind] = {"diffusion": diffusion, "Metal1": metal, "contacts": merge(chain)}
     loops[kind] = merge(chain)
+    layers[kind] = {"diffusion": diffusion, "Metal1": metal, "contacts": loops[kind]}
 rings = dict((kind, [polygon for polygon in loops[kind].each() if polygon.holes() > 0]) for kind in loops)
 
 # EACH DEVICE
 failures = 0
 found = dict((kind, 0) for kind in KINDS)
-for index, (kind, need, device) in enumerate(sorted(devices, key=lambda d: (d[0], d[2].bbox().left, d[2].bbox().bottom))):
+for kind, need, device in sorted(devices, key=lambda d: (d[0], d[2].bbox().left, d[2].bbox().bottom)):
     found[kind] += 1
     label = "%s %s at %s" % (kind, "emitter" if kind == "npn13G2" else "gate", point(device.bbox().center()))
     other = "ntap" if need == "ptap" else "ptap"
-    around = [number for number, ring in enumerate(rings[need]) if encloses(ring, device)]
+    around = [ring for ring in rings[need] if encloses(ring, device)]
     if need == "ntap":
         # A PMOS's ring must tap the NWell that the gate sits in
         well = nwell.interacting(device)
-        around = [number for number in around if not well.interacting(pya.Region(rings[need][number])).is_empty()]
+        around = [ring for ring in around if not well.interacting(pya.Region(ring)).is_empty()]
     isolated = buried.interacting(device)
     if need == "ptap" and not isolated.is_empty():
         # Over nBuLay the PWell is isolated, and only a ring on the same nBuLay taps it
-        around = [number for number in around if not isolated.interacting(pya.Region(rings[need][number])).is_empty()]
-    crossed = not (device & taps[need]).is_empty()
-    if not (device & straddling).is_empty():
-        around = []
-    if around:
-        ring = rings[need][around[0]]
-        print("ok   %s: inside closed %s ring %s" % (label, need, box_text(ring.bbox())))
+        around = [ring for ring in around if not isolated.interacting(pya.Region(ring)).is_empty()]
+    straddles = not (device & straddling).is_empty()
+    if around and not straddles:
+        print("ok   %s: inside closed %s ring %s" % (label, need, box_text(around[0].bbox())))
         continue
     failures += 1
     broken = open_loop(loops[need], device)
     wrong = [ring for ring in rings[other] if encloses(ring, device)]
-    if not (device & straddling).is_empty():
+    if straddles:
         print("FAIL %s: the gate straddles the NWell edge, part PMOS and part NMOS" % label)
-    elif crossed:
+    elif not (device & taps[need]).is_empty():
         print("FAIL %s: lies across the tap diffusion of a %s ring" % (label, need))
     elif need == "ptap" and not isolated.is_empty() and any(encloses(ring, device) for ring in rings[need]):
         print("FAIL %s: lies over nBuLay in an isolated PWell, and no closed ptap ring on that nBuLay encloses it"

@@ -58,7 +58,7 @@ It takes every npn13G2 emitter window (EmWind) and every MOS gate (GatPoly over 
 
 Every emitter and NMOS gate must lie in a closed ptap ring (on the same nBuLay when it sits in an isolated PWell), and every PMOS gate in a closed ntap ring on its own NWell. The check prints one line a device, then a last line with the counts. It fails on a device outside every closed ring of its kind (naming where the open ring is broken and in which layers), a ring of the wrong kind, a gate that straddles the NWell edge, a device across a ring's diffusion, no device, no closed ring, device counts that differ from the cell's line in tests/cases/ring_presence_expected.txt, and a missing or unreadable input. Shapes that touch only at a corner point count as apart. It measures no width or overlap, which DRC checks, so a ring joined through a 5 nm neck passes it (a listed miss in tests/misses.txt).
 
-`make ring-check` runs it on every cell that holds npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min, rings), with reports in build/ring_presence/. The rppd and cmim cells hold neither, so it skips them. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
+`make ring-check` runs it on every cell of the library, with reports in build/ring_presence/. The cells that hold npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min, rings) must pass it. In the rppd and cmim cells it must find no device and complain of nothing else. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
 
 ## Tools
 
