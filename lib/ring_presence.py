@@ -210,9 +210,9 @@ for kind, need, device in sorted(devices, key=lambda d: (d[0], d[2].bbox().left,
         touching = pya.Region(broken)
         open_in = [name for name, layer in layers[need].items() if not closed_around(layer.interacting(touching), device)]
         where = break_of(broken, device)
-        detail = "open in %s" % ", ".join(open_in) if open_in else "each layer closed, but not over one another"
-        print("FAIL %s: outside every closed %s ring; the %s ring around it is broken %s (%s)"
-              % (label, need, need, where, detail))
+        # The contacts layer is the loop itself, so it is always among the open layers
+        print("FAIL %s: outside every closed %s ring; the %s ring around it is broken %s (open in %s)"
+              % (label, need, need, where, ", ".join(open_in)))
     elif wrong:
         print("FAIL %s: wrong kind of ring, it lies in a closed %s ring and needs a closed %s ring"
               % (label, other, need))

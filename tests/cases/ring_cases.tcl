@@ -91,12 +91,7 @@ switch -- $case {
     }
     empty {
         # A top cell with nothing in it
-        load empty_case -force
-        cellname rename empty_case rings_empty
-        set out [file join [pwd] $case.gds]
-        select top cell
-        gds write $out
-        return
+        load rings_empty -force
     }
     default {
         error "ring_cases.tcl: unknown case $case"
