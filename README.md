@@ -72,7 +72,7 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 |---|---|
 | `make signoff` | builds every layout into build/ and runs `signoff run signoff/ankerbias.toml` whole, printing its time |
 | `make test` | runs our own tests (`tclsh tests/run.tcl`, last line "N passed, N failed"), then `make ring-check` and `make signoff` |
-| `make ring-check` | runs the ring-presence check on every cell that holds devices |
+| `make ring-check` | runs the ring-presence check on every cell of the library |
 | `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
