@@ -1,0 +1,30 @@
+stage_bias supply change: output current with VDD stepped from 3.0 to 3.6 V
+
+* SUPPLIES
+* The deck steps VDD itself, so the corner's own supply only sets the IREF bench supply.
+VDD vdd 0 3.0
+VREF sref 0 {vdd}
+IREF sref iref {iref}
+VC c 0 {vcc}
+VPD pd 0 0
+VFEED bias b 0
+
+XDUT vdd 0 iref pd bias b c stage_bias
+
+.control
+set num_threads=1
+
+* Made here in the const plot, so the second op can still read it.
+let iout_3v0 = 0
+
+op
+let iout_3v0_ma = -1e3 * i(vc)
+let const.iout_3v0 = -i(vc)
+print iout_3v0_ma
+alter vdd dc = 3.6
+op
+let iout_3v6_ma = -1e3 * i(vc)
+let iout_change_pct = 100 * (-i(vc) / iout_3v0 - 1)
+print iout_3v6_ma iout_change_pct
+.endc
+.end
