@@ -84,3 +84,18 @@ char-ref_mirror: $(if $(NETLIST),,build/gds/ref_mirror.gds)
 	signoff sim signoff/ankerbias.toml ref_mirror $(NETLIST) -j 4 --corner tt --samples 300 --out $(CHAR)/ref_mirror_mc300 > $(CHAR)/ref_mirror_mc300.txt 2>&1 || { cat $(CHAR)/ref_mirror_mc300.txt; exit 1; }
 	awk -f bench/sample_stats.awk $(CHAR)/ref_mirror_mc300/spec/ref_mirror/tt_sample_*/run.log > $(CHAR)/ref_mirror_mc300_stats.txt
 	@cat $(CHAR)/ref_mirror_mc300_stats.txt
+
+# The stage bias cell has no layout yet, so its benches run on the schematic. signoff sim exits 1 when a row
+# misses, so a run counts as made when it prints a measured value for each of its rows.
+.PHONY: char-stage_bias
+char-stage_bias:
+	@mkdir -p $(CHAR)
+	@for bench in dc supply pd open; do \
+		echo "signoff sim signoff/ankerbias.toml $$bench --schematic -j 4 --out $(CHAR)/stage_bias_$$bench"; \
+		signoff sim signoff/ankerbias.toml $$bench --schematic -j 4 --out $(CHAR)/stage_bias_$$bench > $(CHAR)/stage_bias_$$bench.txt 2>&1; \
+		grep '^row' $(CHAR)/stage_bias_$$bench.txt; \
+		if ! grep -q '^row' $(CHAR)/stage_bias_$$bench.txt || grep -q '^row .*not measured' $(CHAR)/stage_bias_$$bench.txt; then \
+			tail -n 20 $(CHAR)/stage_bias_$$bench.txt; exit 1; fi; \
+	done
+	awk -f bench/sample_stats.awk $(CHAR)/stage_bias_dc/spec/dc/tt_sample_*/run.log > $(CHAR)/stage_bias_dc_mc_stats.txt
+	@cat $(CHAR)/stage_bias_dc_mc_stats.txt

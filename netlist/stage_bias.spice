@@ -53,7 +53,7 @@ XCD MB GND cap_cmim w=13u l=13u m=8
 
 * PULL-DOWNS
 * XRPD holds MB low without IREF or VDD, and XLK drains the PMOS leakage from CR without IREF, so MH stays
-* off. XLK takes about 2 uA from QR's 1.0 mA. The others act with PD high.
+* off. XLK takes about 5 uA from QR's 1.0 mA. The others act with PD high.
 XRPD MB GND GND rhigh w=0.5u l=36u b=0 m=1
 XLK CR VDD GND GND sg13_hv_nmos w=0.3u l=20u ng=1 m=1
 XDN NG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1

@@ -200,6 +200,93 @@ foreach {cell deck figure target percent} {
     puts "     $cell $figure = $value against $target ([format %+.2f [expr {100.0 * ($value / $target - 1)}]] %)"
 }
 
+# STAGE BIAS BENCHES AGAINST THE HAND CALCULATION
+# Each bench runs on the schematic at tt, 27 C and 3.3 V with the kit's models, in a copy that gets the corner's
+# libraries, parameters and the netlist after its title line, as signoff gives them. The hand values and their
+# derivation are in doc/stage_bias.rst, section Hand calculation. A factor of 2, a ratio error of the wrong sign,
+# IREF counted twice or the supply step taken the wrong way round each lands outside the tolerance.
+proc stage_bias_run {case bench netlist params} {
+    global root kit
+    set dir [file join $root build tests stage_bias_$case]
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set handle [open [file join $root bench $bench.sp]]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set header [list]
+    foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ} {
+        lappend header ".lib $library"
+    }
+    dict for {name value} $params {
+        lappend header ".param $name=$value"
+    }
+    lappend header ".temp 27" ".include $netlist"
+    set handle [open [file join $dir deck.sp] w]
+    puts $handle [join [linsert $lines 1 {*}$header] "\n"]
+    close $handle
+    lassign [run stage_bias_$case [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] status output
+    return [list $status $output]
+}
+
+# 1 when value lies within spread of target, both in the figure's own unit
+proc within_points {value target spread} {
+    return [expr {abs($value - $target) <= $spread}]
+}
+
+set schematic [file join $root netlist stage_bias.spice]
+set nominal {vdd 3.3 vcc 1.5 iref 100e-6}
+lassign [stage_bias_run dc dc $schematic $nominal] status output
+if {[catch {
+    set figures [dict create]
+    foreach name {iout_ma ratio_dev_pct bias_pct vce_max_v vce_qr_v vce_out_v} {
+        dict set figures $name [figure_read $output $name]
+    }
+} problem]} {
+    result stage_bias.dc_ran 0 "ngspice exited $status: $problem"
+} else {
+    result stage_bias.dc_ran 1
+    dict with figures {
+        result stage_bias.dc_iout [figure_within $iout_ma 8.1589 1] "iout_ma = $iout_ma, hand 8.1589 mA within 1 %"
+        result stage_bias.dc_ratio [within_points $ratio_dev_pct 2.19 0.5] "ratio_dev_pct = $ratio_dev_pct, hand +2.19 % within 0.5"
+        result stage_bias.dc_bias [figure_within $bias_pct 14.033 1] "bias_pct = $bias_pct, hand 14.033 % within 1 %"
+        result stage_bias.dc_vce_output_greater [expr {$vce_out_v > $vce_qr_v && $vce_max_v == $vce_out_v
+            && [figure_within $vce_max_v 1.5 0.1]}] "vce_max_v = $vce_max_v, output $vce_out_v V, QR $vce_qr_v V"
+    }
+}
+
+# With C at 0 V the reference is the largest, so vce_max_v must pick the other side.
+lassign [stage_bias_run dc_vcc_off dc $schematic [dict replace $nominal vcc 0]] status output
+if {[catch {
+    set figures [dict create]
+    foreach name {vce_max_v vce_qr_v vce_out_v} {
+        dict set figures $name [figure_read $output $name]
+    }
+} problem]} {
+    result stage_bias.dc_vce_reference_greater 0 "ngspice exited $status: $problem"
+} else {
+    dict with figures {
+        result stage_bias.dc_vce_reference_greater [expr {$vce_qr_v > $vce_out_v && $vce_max_v == $vce_qr_v}] \
+            "vce_max_v = $vce_max_v, output $vce_out_v V, QR $vce_qr_v V"
+    }
+}
+
+lassign [stage_bias_run supply supply $schematic $nominal] status output
+if {[catch {figure_read $output iout_change_pct} change]} {
+    result stage_bias.supply_change 0 "ngspice exited $status: $change"
+} else {
+    result stage_bias.supply_change [within_points $change 0.365 0.1] "iout_change_pct = $change, hand +0.365 % within 0.1"
+}
+
+# A bench on a netlist without the cell, or with a garbled device line, gives no figure.
+set cases_dir [file join $root tests cases]
+foreach {case netlist} [list missing_cell [file join $cases_dir stage_bias_missing.spice] \
+        garbled_cell [file join $cases_dir stage_bias_garbled.spice] empty_value [file join $cases_dir stage_bias_empty_value.spice] \
+        missing_file [file join $cases_dir no_such.spice]] {
+    lassign [stage_bias_run $case dc $netlist $nominal] status output
+    result stage_bias.dc_$case [catch {figure_read $output iout_ma}] "a figure came from a bad netlist: $status"
+}
+
 # THE FIGURE READER AND ITS COMPARISON
 # Just inside and just past 1 % of 300 on both sides, and outputs that must not give a figure.
 foreach {case value expected} {inside_high 302.99 1 past_high 303.01 0 inside_low 297.01 1 past_low 296.99 0} {

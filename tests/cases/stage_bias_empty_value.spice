@@ -1,0 +1,75 @@
+* stage_bias with an empty value for the length of MH
+
+.subckt stage_bias VDD GND IREF PD BIAS B C
+
+* POWER-DOWN INVERTER
+XIP PDB PD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+XIN PDB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* IREF SWITCH
+XSW IREF PDB NG GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+
+* NMOS MIRROR
+* Unit 2/8 um as in ref_mirror, with one more unit (XNS) for the cascode bias branch
+XNA NG NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=20
+XNB PG NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=2
+XNS VS NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1
+XNDA NG GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=8
+XNDB PG GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=2
+
+* PMOS MIRROR
+XPA PG PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XPB CR PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=100
+XPDB CR VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=6
+XPDA PG VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+
+* CASCODE BIAS
+* VG sits one MD gate-source voltage above Z. MD runs near MC's current density and source voltage,
+* so QR's collector follows Z, the source-gate voltage of the PMOS diode MZ, which hardly moves with
+* temperature at 5 uA.
+XPS VS VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
+XPS2 VG VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
+XMD VG VG Z GND sg13_hv_nmos w=2u l=1u ng=1 m=1
+XMZ GND GND Z Z sg13_hv_pmos w=4u l=6u ng=1 m=1
+
+* REFERENCE LOOP
+* MC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
+XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=10
+XQR QC BR GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XMH VDD CR MB GND sg13_hv_nmos w=20u l= ng=1 m=1
+
+* RR, RF AND MB DECOUPLING
+XRR0 MB R1 GND rppd w=2u l=2.045u b=0 m=1
+XRR1 R1 R2 GND rppd w=2u l=2.045u b=0 m=1
+XRR2 R2 R3 GND rppd w=2u l=2.045u b=0 m=1
+XRR3 R3 R4 GND rppd w=2u l=2.045u b=0 m=1
+XRR4 R4 R5 GND rppd w=2u l=2.045u b=0 m=1
+XRR5 R5 R6 GND rppd w=2u l=2.045u b=0 m=1
+XRR6 R6 R7 GND rppd w=2u l=2.045u b=0 m=1
+XRR7 R7 BR GND rppd w=2u l=2.045u b=0 m=1
+XRF MB BIAS GND rppd w=2u l=2.045u b=0 m=1
+XCD MB GND cap_cmim w=13u l=13u m=8
+* The loop compensation goes at CR or as an R-C branch beside XCD, never in series with it.
+
+* PULL-DOWNS
+* XRPD holds MB low without IREF or VDD, and XLK drains the PMOS leakage from CR without IREF, so MH stays
+* off. XLK takes about 5 uA from QR's 1.0 mA. The others act with PD high.
+XRPD MB GND GND rhigh w=0.5u l=36u b=0 m=1
+XLK CR VDD GND GND sg13_hv_nmos w=0.3u l=20u ng=1 m=1
+XDN NG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XUP PG PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XUS VS PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XDG VG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XDC CR PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XDM MB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* OUTPUT ARRAY
+XQ0 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ1 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ2 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ3 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ4 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ5 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ6 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQ7 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+.ends
