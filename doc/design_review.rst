@@ -17,8 +17,11 @@ of the stage bias cell), mirror_min, rings, feed_resistor, base_resistor, decap
 and passive_min, and all ten pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
 sign-off run, the ring-presence check runs in every make test, and the 10 uA
-branch of finding 5 is characterised in doc/ref_mirror.rst. Every other test
-below guards a part that is not built yet, so it is planned and has not run. The
+branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
+exists as a schematic, and its dc, supply, pd and open benches run on it in every
+sign-off run, so the tests of findings 1, 2, 5, 8, 9 and 10 have run on the
+schematic. Every other test below guards a part that is not built yet, so it is
+planned and has not run. The
 figures quoted in the first table come from the first review's own rough runs,
 which we did not repeat.
 
@@ -45,7 +48,8 @@ Findings of the first review
        permanent pull-down holds MB low without IREF or VDD.
      - Row power_down on the pd bench at every corner, 125 C, 3.0/3.3/3.6 V, with
        v(CR) printed beside ipd_ua.
-     - Planned. Waits for the stage bias cell and its pd bench.
+     - Run on the schematic. ipd_ua lies between 0.0026 and 0.0105 uA with v(CR)
+       below 14 uV (doc/stage_bias.rst). Waits for the layout.
    * - 2
      - Helper above its voltage rating. In nominal operation an npn13G2 follower
        sat at 2.05 to 2.83 V collector-emitter against the kit's 1.6 V, and its
@@ -54,7 +58,8 @@ Findings of the first review
      - MH is an sg13_hv_nmos source follower. A binding row holds every npn13G2 at
        or below 1.6 V.
      - Row vce_max on the dc bench at every corner, -40/27/125 C, 3.0/3.3/3.6 V.
-     - Planned. Waits for the stage bias cell and its dc bench.
+     - Run on the schematic. vce_max_v is the array's 1.5 V everywhere, and QR
+       reaches 1.4494 V at most. Waits for the layout.
    * - 3
      - Reference loop nearly unstable. At tt and 27 C, CR, MB and QR's base form a
        loop with a DC gain of several hundred and no dominant pole. The first
@@ -80,8 +85,10 @@ Findings of the first review
      - Row ratio_mc (40 fixed-seed samples, mean and 3 sigma within -8 to 8 %),
        and a hand check of the sigma formula at one value of RE in the mismatch
        study.
-     - Planned. Waits for the stage bias cell, the mismatch study and an emitter
-       resistor in npn_array, which has none yet.
+     - Partly run. On the schematic without degeneration, 40 samples give a mean
+       of +3.27 % and a sigma of 8.32 % (-21.7 to +28.2 % at 3 sigma). Waits for
+       the mismatch study and an emitter resistor in npn_array, which has none
+       yet.
    * - 5
      - Bias-share budget had no margin. A -4 % ratio gave 14.97 % against 15 %,
        and the plan's first ratio figures (-5 % at 27 C, -8 % at -40 C) gave 15.1
@@ -96,7 +103,9 @@ Findings of the first review
        ratio_dev_pct at 125 C and 3.6 V on the wcs corners and at -40 C and 3.0 V
        on every corner. The bench of ref_mirror (bench/ref_mirror.sp) prints the
        intermediate branch as ibranch_ua.
-     - Partly run. ``make char-ref_mirror`` on the extracted ref_mirror put the
+     - Run on the schematic. bias_pct reaches 14.634 % at most (fs_bcs, 125 C,
+       3.6 V, ratio +0.91 %), and the ratio is +2.04 % at tt and 27 C and above
+       +0.72 % everywhere (doc/stage_bias.rst). ``make char-ref_mirror`` on the extracted ref_mirror put the
        branch at 10.003 to 10.057 uA over every corner, -40/27/125 C and
        3.0/3.3/3.6 V (doc/ref_mirror.rst). The rows wait for the stage bias cell
        and its dc bench.
@@ -146,25 +155,31 @@ Findings of the first review
      - The bench models the reference as a 100 uA source whose compliance ends at
        VDD, so the cell must block the current rather than sink it.
      - The pd bench prints the IREF pin voltage beside ipd_ua.
-     - Planned. Waits for the pd bench.
+     - Run on the schematic. The IREF pin sits at the rail, and no more, at every
+       corner.
    * - 9
      - Collector-emitter match at one temperature only. A fixed rppd drop from CR
        to QR's collector matches the output's 1.5 V at one temperature, because
        CR moves by about -2 mV/K while C stays at 1.5 V.
      - minor
-     - No fix. The fixed drop is the planned arrangement, and the stretch row
-       shows what remains.
+     - An sg13_hv_nmos cascode holds QR's collector at a voltage that follows the
+       source-gate voltage of a PMOS diode near its zero temperature coefficient,
+       in place of the fixed drop. QR moves by less than 0.04 V from -40 to 125 C.
      - Row ratio_all (stretch), -3 to 3 % at every corner, temperature and supply.
-     - Planned. Waits for the stage bias cell and its dc bench.
+     - Run on the schematic. The ratio lies between +0.72 and +4.65 % and misses
+       the stretch row at 18 of 63 conditions, at the corners with a fast PMOS,
+       which put QR's collector 0.05 V lower.
    * - 10
      - Array not held off without IREF or VDD. With IREF missing, or VDD not yet up
        while C is at 1.5 V, nothing held MB and the array did not stay off at
        125 C.
      - minor
-     - A permanent high-value pull-down on MB.
+     - A permanent high-value pull-down on MB (XRPD), and a leaker on CR (XLK),
+       because the PMOS output's leakage otherwise lifts CR until MH turns on.
      - Row iref_open (stretch) on the open bench, at every corner, 27/125 C,
        3.0/3.6 V. The state with VDD off and C at 1.5 V has no bench yet.
-     - Planned. Waits for the stage bias cell and its open bench.
+     - Run on the schematic. The output draws 0.00073 uA at most. A first run
+       without XLK gave 0.21 uA at ss_wcs, 27 C, 3.0 V, with MB at 0.55 V.
    * - 11
      - Feed bench reading the array. With B joined to BIAS the feed bench would
        read the array's own input, about 25 ohm.
@@ -306,6 +321,16 @@ and the current out of C beside it. The row stands in the sign-off configuration
 as the stretch row vce_max_vcc_off and becomes binding with the stage bias cell
 and its dc bench.
 
+**Held on the schematic.** netlist/stage_bias.spice clamps QR's collector with an
+sg13_hv_nmos cascode (XMC) whose gate bias does not depend on CR. The dc bench
+runs the state as the condition vcc = 0 and prints ifeed_ua and v(CR) beside
+vce_max_v. Over every corner, -40/27/125 C and 3.0/3.3/3.6 V, QR stays between
+1.325 and 1.4557 V while the feed carries up to 98.4 uA and CR rises by up to
+0.122 V (doc/stage_bias.rst, section Collector supply off). The row stays a
+stretch row until it is met on the extracted netlist, because the locked pending
+list has no row under which a binding vce_max_vcc_off could stay open for want of
+the layout.
+
 Case 2. Bypassed emitter resistors and the array's input resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -443,8 +468,13 @@ the stage bias cell and its dc bench.
 ref_mirror now builds the chain with the larger NMOS pair (20 and 2 units of
 2/8 um) and the 2/2 um PMOS diode. Over 40 fixed-seed samples at tt, 27 C and
 3.3 V its extracted netlist gave the figures of doc/ref_mirror.rst, section
-Mismatch, inside the 3 % above. The chain together with the npn mirror's
-mismatch is still not run.
+Mismatch, inside the 3 % above.
+
+**Run on the schematic.** The dc bench of stage_bias prints iout_ma and QR's
+current iqr_ma over the 40 samples of iout_mc, MOS and npn mismatch together. QR's
+current stays within -2.49 and +2.48 % of its mean at 3 sigma. The output current
+spreads from 6.21 to 10.28 mA at 3 sigma, nearly all of it from the npn mirror,
+so iout_mc waits for the mismatch study like ratio_mc.
 
 What was not run
 ----------------
@@ -454,6 +484,5 @@ What was not run
 - Case 2 with the collectors loaded as in the stage, with the feed or a matching
   network at B, at other corners, and with cap_cmim in place of the ideal
   capacitor.
-- Case 3 at other corners and temperatures, and the chain together with the npn
-  mirror's mismatch.
+- Case 3 at other corners and temperatures.
 - The first review's own rough runs, whose figures the first table quotes.
