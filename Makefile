@@ -99,3 +99,6 @@ char-stage_bias:
 	done
 	awk -f bench/sample_stats.awk $(CHAR)/stage_bias_dc/spec/dc/tt_sample_*/run.log > $(CHAR)/stage_bias_dc_mc_stats.txt
 	@cat $(CHAR)/stage_bias_dc_mc_stats.txt
+	signoff sim signoff/ankerbias.toml pdstep --schematic -j 4 --at temp=-40,27,125 --at vdd=3.0,3.6 --out $(CHAR)/stage_bias_pdstep > $(CHAR)/stage_bias_pdstep.txt 2>&1 \
+		|| { cat $(CHAR)/stage_bias_pdstep.txt; exit 1; }
+	@grep -c '^pdstep .*qc_max_v=' $(CHAR)/stage_bias_pdstep.txt

@@ -3,7 +3,8 @@
 .subckt stage_bias VDD GND IREF PD BIAS B C
 
 * POWER-DOWN INVERTER
-XIP PDB PD VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 m=1
+* XIP is long, because PD may sit 0.6 V below a 3.6 V rail and XIP then leaks.
+XIP PDB PD VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 m=1
 XIN PDB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * IREF SWITCH
@@ -27,14 +28,14 @@ XPDA PG VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 * VG sits one MD gate-source voltage above Z. MD runs near MC's current density and source voltage,
 * so QR's collector follows Z, the source-gate voltage of the PMOS diode MZ, which hardly moves with
 * temperature at 5 uA.
-XPS VS VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
-XPS2 VG VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=1
-XMD VG VG Z GND sg13_hv_nmos w=2u l=1u ng=1 m=1
+XPS VS VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
+XPS2 VG VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
+XMD VG VG Z GND sg13_hv_nmos w=5u l=1u ng=1 m=1
 XMZ GND GND Z Z sg13_hv_pmos w=4u l=6u ng=1 m=1
 
 * REFERENCE LOOP
 * MC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
-XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=10
+XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=20
 XQR QC BR GND GND npn13G2 Nx=1 le=0.9u we=0.07u
 XMH VDD CR MB GND sg13_hv_nmos w=20u l=1u ng=1 m=1
 
@@ -53,14 +54,16 @@ XCD MB GND cap_cmim w=13u l=13u m=8
 
 * PULL-DOWNS
 * XRPD holds MB low without IREF or VDD, and XLK drains the PMOS leakage from CR without IREF, so MH stays
-* off. XLK takes about 5 uA from QR's 1.0 mA. The others act with PD high.
+* off. XLK takes 3 to 9 uA from QR's 1.0 mA.
+* With PD high, XDC sinks more than XPB sources, so CR and MH fall at once, and the weak XDG lets the cascode go
+* last. Released the other way round, QR was cut off while XPB still ran and MH drove the array to 79 mA.
 XRPD MB GND GND rhigh w=0.5u l=36u b=0 m=1
 XLK CR VDD GND GND sg13_hv_nmos w=0.3u l=20u ng=1 m=1
 XDN NG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XUP PG PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 XUS VS PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XDG VG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XDC CR PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XDG VG PD GND GND sg13_hv_nmos w=0.3u l=10u ng=1 m=1
+XDC CR PD GND GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 XDM MB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * OUTPUT ARRAY

@@ -247,9 +247,9 @@ if {[catch {
 } else {
     result stage_bias.dc_ran 1
     dict with figures {
-        result stage_bias.dc_iout [figure_within $iout_ma 8.1589 1] "iout_ma = $iout_ma, hand 8.1589 mA within 1 %"
-        result stage_bias.dc_ratio [within_points $ratio_dev_pct 2.19 0.5] "ratio_dev_pct = $ratio_dev_pct, hand +2.19 % within 0.5"
-        result stage_bias.dc_bias [figure_within $bias_pct 14.033 1] "bias_pct = $bias_pct, hand 14.033 % within 1 %"
+        result stage_bias.dc_iout [figure_within $iout_ma 8.1413 1] "iout_ma = $iout_ma, hand 8.1413 mA within 1 %"
+        result stage_bias.dc_ratio [within_points $ratio_dev_pct 1.97 0.5] "ratio_dev_pct = $ratio_dev_pct, hand +1.97 % within 0.5"
+        result stage_bias.dc_bias [figure_within $bias_pct 14.062 1] "bias_pct = $bias_pct, hand 14.062 % within 1 %"
         result stage_bias.dc_vce_output_greater [expr {$vce_out_v > $vce_qr_v && $vce_max_v == $vce_out_v
             && [figure_within $vce_max_v 1.5 0.1]}] "vce_max_v = $vce_max_v, output $vce_out_v V, QR $vce_qr_v V"
     }
@@ -275,7 +275,26 @@ lassign [stage_bias_run supply supply $schematic $nominal] status output
 if {[catch {figure_read $output iout_change_pct} change]} {
     result stage_bias.supply_change 0 "ngspice exited $status: $change"
 } else {
-    result stage_bias.supply_change [within_points $change 0.365 0.1] "iout_change_pct = $change, hand +0.365 % within 0.1"
+    result stage_bias.supply_change [within_points $change 0.368 0.1] "iout_change_pct = $change, hand +0.368 % within 0.1"
+}
+
+# Releasing PD must not lift QR's collector above its rating, and neither edge may pulse the output beyond
+# 5 % of its running current. The order of the power-down devices decides both.
+lassign [stage_bias_run pd_step pd_step $schematic $nominal] status output
+if {[catch {
+    set figures [dict create]
+    foreach name {iout_ma iout_peak_on_ma iout_peak_off_ma qc_max_v} {
+        dict set figures $name [figure_read $output $name]
+    }
+} problem]} {
+    result stage_bias.pd_step_ran 0 "ngspice exited $status: $problem"
+} else {
+    dict with figures {
+        result stage_bias.pd_step_release [expr {$qc_max_v <= 1.6 && $iout_peak_on_ma <= 1.05 * $iout_ma}] \
+            "after PD falls v(QC) peaks at $qc_max_v V and the output at $iout_peak_on_ma mA against $iout_ma mA"
+        result stage_bias.pd_step_assert [expr {$iout_peak_off_ma <= 1.05 * $iout_ma}] \
+            "after PD rises the output peaks at $iout_peak_off_ma mA against $iout_ma mA"
+    }
 }
 
 # A bench on a netlist without the cell, or with a garbled device line, gives no figure.
