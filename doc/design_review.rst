@@ -48,8 +48,9 @@ Findings of the first review
        permanent pull-down holds MB low without IREF or VDD.
      - Row power_down on the pd bench at every corner, 125 C, 3.0/3.3/3.6 V, with
        v(CR) printed beside ipd_ua.
-     - Run on the schematic. ipd_ua lies between 0.0026 and 0.0105 uA with v(CR)
-       below 14 uV (doc/stage_bias.rst). Waits for the layout.
+     - Run on the schematic. With PD at 3.0 V, ipd_ua lies between 0.0027 and
+       0.0245 uA with v(CR) below 1.5 uV (doc/stage_bias.rst). Waits for the
+       layout.
    * - 2
      - Helper above its voltage rating. In nominal operation an npn13G2 follower
        sat at 2.05 to 2.83 V collector-emitter against the kit's 1.6 V, and its
@@ -59,7 +60,7 @@ Findings of the first review
        or below 1.6 V.
      - Row vce_max on the dc bench at every corner, -40/27/125 C, 3.0/3.3/3.6 V.
      - Run on the schematic. vce_max_v is the array's 1.5 V everywhere, and QR
-       reaches 1.4494 V at most. Waits for the layout.
+       reaches 1.4567 V at most. Waits for the layout.
    * - 3
      - Reference loop nearly unstable. At tt and 27 C, CR, MB and QR's base form a
        loop with a DC gain of several hundred and no dominant pole. The first
@@ -86,7 +87,7 @@ Findings of the first review
        and a hand check of the sigma formula at one value of RE in the mismatch
        study.
      - Partly run. On the schematic without degeneration, 40 samples give a mean
-       of +3.27 % and a sigma of 8.32 % (-21.7 to +28.2 % at 3 sigma). Waits for
+       of +3.08 % and a sigma of 8.31 % (-21.8 to +28.0 % at 3 sigma). Waits for
        the mismatch study and an emitter resistor in npn_array, which has none
        yet.
    * - 5
@@ -103,9 +104,9 @@ Findings of the first review
        ratio_dev_pct at 125 C and 3.6 V on the wcs corners and at -40 C and 3.0 V
        on every corner. The bench of ref_mirror (bench/ref_mirror.sp) prints the
        intermediate branch as ibranch_ua.
-     - Run on the schematic. bias_pct reaches 14.634 % at most (fs_bcs, 125 C,
-       3.6 V, ratio +0.91 %), and the ratio is +2.04 % at tt and 27 C and above
-       +0.72 % everywhere (doc/stage_bias.rst). ``make char-ref_mirror`` on the extracted ref_mirror put the
+     - Run on the schematic. bias_pct reaches 14.648 % at most (fs_bcs, 125 C,
+       3.6 V), and the ratio is +1.85 % at tt and 27 C and above +0.63 %
+       everywhere (doc/stage_bias.rst). ``make char-ref_mirror`` on the extracted ref_mirror put the
        branch at 10.003 to 10.057 uA over every corner, -40/27/125 C and
        3.0/3.3/3.6 V (doc/ref_mirror.rst). The rows wait for the stage bias cell
        and its dc bench.
@@ -164,9 +165,10 @@ Findings of the first review
      - minor
      - An sg13_hv_nmos cascode holds QR's collector at a voltage that follows the
        source-gate voltage of a PMOS diode near its zero temperature coefficient,
-       in place of the fixed drop. QR moves by less than 0.04 V from -40 to 125 C.
+       in place of the fixed drop. QR moves by less than 0.014 V from -40 to
+       125 C.
      - Row ratio_all (stretch), -3 to 3 % at every corner, temperature and supply.
-     - Run on the schematic. The ratio lies between +0.72 and +4.65 % and misses
+     - Run on the schematic. The ratio lies between +0.64 and +4.28 % and misses
        the stretch row at 18 of 63 conditions, at the corners with a fast PMOS,
        which put QR's collector 0.05 V lower.
    * - 10
@@ -325,7 +327,7 @@ and its dc bench.
 sg13_hv_nmos cascode (XMC) whose gate bias does not depend on CR. The dc bench
 runs the state as the condition vcc = 0 and prints ifeed_ua and v(CR) beside
 vce_max_v. Over every corner, -40/27/125 C and 3.0/3.3/3.6 V, QR stays between
-1.325 and 1.4557 V while the feed carries up to 98.4 uA and CR rises by up to
+1.3397 and 1.4602 V while the feed carries up to 98.3 uA and CR rises by up to
 0.122 V (doc/stage_bias.rst, section Collector supply off). The row stays a
 stretch row until it is met on the extracted netlist, because the locked pending
 list has no row under which a binding vce_max_vcc_off could stay open for want of
@@ -473,8 +475,117 @@ Mismatch, inside the 3 % above.
 **Run on the schematic.** The dc bench of stage_bias prints iout_ma and QR's
 current iqr_ma over the 40 samples of iout_mc, MOS and npn mismatch together. QR's
 current stays within -2.49 and +2.48 % of its mean at 3 sigma. The output current
-spreads from 6.21 to 10.28 mA at 3 sigma, nearly all of it from the npn mirror,
+spreads from 6.20 to 10.26 mA at 3 sigma, nearly all of it from the npn mirror,
 so iout_mc waits for the mismatch study like ratio_mc.
+
+Review of the stage bias schematic
+----------------------------------
+
+The circuit choices that the plan leaves open (the fix for case 1, the
+power-down devices, the match of QR's collector-emitter voltage, the pull-downs)
+change the architecture, so one fresh reviewer got the specification, the plan,
+netlist/stage_bias.spice of commit 68ae88c and its benches, and tried to break
+the schematic with concrete cases. It ran ngspice decks of its own, by hand, at
+the corners named below. We reran its two serious cases in its own decks and in
+bench/pd_step.sp before and after the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Output pulse when PD rises. With the cell running, PD rising in 10 ns
+       pulled VG to GND in 4 ns while XPB's gate took 20 ns to rise, so QR was cut
+       off, CR ran to the rail and MH drove the array to 79 mA for 5 ns (tt,
+       27 C, 3.3 V), 33 to 79 mA over five corners.
+     - serious
+     - XDC grows to 10/0.45 um and sinks more than XPB sources, so CR and MH fall
+       at once. XDG shrinks to 0.3/10 um, so the cascode goes last.
+     - bench/pd_step.sp (iout_peak_off_ma), held to 5 % above the running
+       current by stage_bias.pd_step_assert in tests/run.tcl, and over every
+       corner by make char-stage_bias.
+     - Fixed. At most 0.2 % above the running current over 42 runs.
+   * - R2
+     - QR above 1.6 V when PD falls or VDD ramps fast. QR had no base drive yet,
+       XMC followed CR as a source follower, and XMC's gate capacitance dragged
+       the 5 uA node VG up. v(QC) reached 2.08 V for 36 ns with 0.24 mA in QR
+       (ss_wcs, -40 C, 3.6 V), and above 1.6 V at 19 of 21 conditions.
+     - serious
+     - XMC doubles to 200/0.45 um (less overdrive), XMD grows to 5/1 um and the
+       stack mirror XPS, XPS2 to 16/2 um. Each change alone left 1.60 to 1.86 V.
+     - bench/pd_step.sp (qc_max_v), held to 1.6 V by
+       stage_bias.pd_step_release, and over every corner by make
+       char-stage_bias. The startup bench of the next issue must print the same
+       figure for a fast VDD ramp.
+     - Fixed for PD release: 1.4801 V at most, its DC value. The reviewer's
+       0.1 us VDD ramps at tt, ss_wcs and ff_bcs gave 1.46 V at most after the
+       fix, by hand only.
+   * - R3
+     - The ratio follows the PMOS corner and IREF through Z. QR's collector is
+       1.34 V at ff and sf and 1.45 V at ss, and 1.317 V at 80 uA of IREF
+       against 1.459 V at 120 uA. ratio_all misses at 18 of 63 conditions.
+     - minor
+     - None yet. The mismatch study's emitter degeneration divides this
+       sensitivity as it divides the mismatch, and it moves QR's emitter, so the
+       reference of QC is chosen again there.
+     - Row ratio_all (stretch). A dc run at IREF of 80 and 120 uA has no bench.
+     - Open.
+   * - R4
+     - Cascode stack near the edge of saturation when hot. XMC had -0.017 to
+       -0.032 V of margin over vdsat at 125 C on the bcs corners (-0.105 V at
+       120 uA of IREF), XPS2 0.054 V at ss, 125 C, 3.0 V.
+     - minor
+     - XMC at 200/0.45 um has less overdrive, and XPS2 at 16/2 um keeps at least
+       0.405 V from source to drain. XMC keeps at least 0.269 V from drain to
+       source.
+     - The dc bench prints v(CR), v(QC) and v(VG), from which doc/stage_bias.rst
+       gives the least drops. No bench prints vdsat.
+     - Partly fixed. XMC's margin over vdsat was not rerun.
+   * - R5
+     - Power-down current with PD below the rail. The inverter conducted with PD
+       at 3.0 V and VDD at 3.6 V, 2.76 uA at ff_bcs, 125 C, and 14.8 uA with PD
+       at 2.7 V. The pd bench drove PD at the rail and could not see it.
+     - minor
+     - XIP becomes 0.5/10 um. The pd bench drives PD at 3.0 V, the least high
+       level of a 3.3 V CMOS driver.
+     - Row power_down on the pd bench.
+     - Fixed. 0.0245 uA at most.
+   * - R6
+     - XLK draws 2.7 to 8.5 uA, not the 2 uA its comment claimed.
+     - minor
+     - The comment says 3 to 9 uA.
+     - None. The dc figures carry it.
+     - Fixed.
+   * - R7
+     - No antenna diode on PD, though the plan puts one in the cell.
+     - minor
+     - The diode comes with the layout, because LVS needs it in both views at
+       once. A trial with the kit's dantenna stopped the pdstep transient at the
+       PD edge (timestep too small in the diode's internal node).
+     - lvs of stage_bias.
+     - Open, for the layout.
+
+Checked and not a fault, by the reviewer's own runs on commit 68ae88c:
+
+- vce_max_vcc_off over 63 conditions, 1.325 to 1.456 V, at most 1.4745 V over 40
+  samples at ss_wcs, 125 C, 3.6 V, and at most 1.541 V with IREF at 120 uA.
+- Other DC solutions: four starting states at four corners, with IREF on and
+  open, all landed on the expected state.
+- VDD at 0 V with C at 1.5 V at 125 C: 0.73 nA into C.
+- VDD swept from 0 to 3.6 V with IREF on, and a 10 us VDD ramp: the output never
+  above 1.015 times its final value, QR at most 1.45 V.
+- The cancellation of RR against RF: shorting both moves the ratio by 0.4 % at
+  most.
+- The MOS chain's mismatch, 2.5 % at 3 sigma against its 3 %.
+
+The reviewer did not run the loop's AC response, the feed bench, mismatch in a
+transient, or anything on a layout.
 
 What was not run
 ----------------
