@@ -518,7 +518,9 @@ bench/pd_step.sp before and after the fix.
        (ss_wcs, -40 C, 3.6 V), and above 1.6 V at 19 of 21 conditions.
      - serious
      - XMC doubles to 200/0.45 um (less overdrive), XMD grows to 5/1 um and the
-       stack mirror XPS, XPS2 to 16/2 um. Each change alone left 1.60 to 1.86 V.
+       stack mirror XPS, XPS2 to 16/2 um. In trial runs outside the repository
+       at ss_wcs, -40 C, 3.6 V, the wider XMC and XMD alone left 1.60 V and the
+       wider mirror alone 1.86 V.
      - bench/pd_step.sp (qc_max_v), held to 1.6 V by
        stage_bias.pd_step_release, and over every corner by make
        char-stage_bias. The startup bench of the next issue must print the same
