@@ -25,8 +25,8 @@ XPDB CR VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=6
 XPDA PG VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 
 * CASCODE BIAS
-* VG sits one MD gate-source voltage above Z. MD runs near MC's current density and source voltage,
-* so QR's collector follows Z, the source-gate voltage of the PMOS diode MZ, which hardly moves with
+* VG sits one XMD gate-source voltage above Z. XMD runs near XMC's current density and source voltage,
+* so QR's collector follows Z, the source-gate voltage of the PMOS diode XMZ, which hardly moves with
 * temperature at 5 uA.
 XPS VS VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
 XPS2 VG VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
@@ -34,7 +34,7 @@ XMD VG VG Z GND sg13_hv_nmos w=5u l=1u ng=1 m=1
 XMZ GND GND Z Z sg13_hv_pmos w=4u l=6u ng=1 m=1
 
 * REFERENCE LOOP
-* MC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
+* XMC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
 XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=20
 XQR QC BR GND GND npn13G2 Nx=1 le=0.9u we=0.07u
 XMH VDD CR MB GND sg13_hv_nmos w=20u l=1u ng=1 m=1

@@ -234,16 +234,20 @@ proc within_points {value target spread} {
     return [expr {abs($value - $target) <= $spread}]
 }
 
+# A dict of the named figures in text, or an error naming the first that can't be read
+proc figures_read {text names} {
+    set figures [dict create]
+    foreach name $names {
+        dict set figures $name [figure_read $text $name]
+    }
+    return $figures
+}
+
 set schematic [file join $root netlist stage_bias.spice]
 set nominal {vdd 3.3 vcc 1.5 iref 100e-6}
 lassign [stage_bias_run dc dc $schematic $nominal] status output
-if {[catch {
-    set figures [dict create]
-    foreach name {iout_ma ratio_dev_pct bias_pct vce_max_v vce_qr_v vce_out_v} {
-        dict set figures $name [figure_read $output $name]
-    }
-} problem]} {
-    result stage_bias.dc_ran 0 "ngspice exited $status: $problem"
+if {[catch {figures_read $output {iout_ma ratio_dev_pct bias_pct vce_max_v vce_qr_v vce_out_v}} figures]} {
+    result stage_bias.dc_ran 0 "ngspice exited $status: $figures"
 } else {
     result stage_bias.dc_ran 1
     dict with figures {
@@ -257,13 +261,8 @@ if {[catch {
 
 # With C at 0 V the reference is the largest, so vce_max_v must pick the other side.
 lassign [stage_bias_run dc_vcc_off dc $schematic [dict replace $nominal vcc 0]] status output
-if {[catch {
-    set figures [dict create]
-    foreach name {vce_max_v vce_qr_v vce_out_v} {
-        dict set figures $name [figure_read $output $name]
-    }
-} problem]} {
-    result stage_bias.dc_vce_reference_greater 0 "ngspice exited $status: $problem"
+if {[catch {figures_read $output {vce_max_v vce_qr_v vce_out_v}} figures]} {
+    result stage_bias.dc_vce_reference_greater 0 "ngspice exited $status: $figures"
 } else {
     dict with figures {
         result stage_bias.dc_vce_reference_greater [expr {$vce_qr_v > $vce_out_v && $vce_max_v == $vce_qr_v}] \
@@ -281,13 +280,8 @@ if {[catch {figure_read $output iout_change_pct} change]} {
 # Releasing PD must not lift QR's collector above its rating, and neither edge may pulse the output beyond
 # 5 % of its running current. The order of the power-down devices decides both.
 lassign [stage_bias_run pd_step pd_step $schematic $nominal] status output
-if {[catch {
-    set figures [dict create]
-    foreach name {iout_ma iout_peak_on_ma iout_peak_off_ma qc_max_v} {
-        dict set figures $name [figure_read $output $name]
-    }
-} problem]} {
-    result stage_bias.pd_step_ran 0 "ngspice exited $status: $problem"
+if {[catch {figures_read $output {iout_ma iout_peak_on_ma iout_peak_off_ma qc_max_v}} figures]} {
+    result stage_bias.pd_step_ran 0 "ngspice exited $status: $figures"
 } else {
     dict with figures {
         result stage_bias.pd_step_release [expr {$qc_max_v <= 1.6 && $iout_peak_on_ma <= 1.05 * $iout_ma}] \
@@ -311,6 +305,11 @@ foreach {case netlist} [list missing_cell [file join $cases_dir stage_bias_missi
 foreach {case value expected} {inside_high 302.99 1 past_high 303.01 0 inside_low 297.01 1 past_low 296.99 0} {
     result figure.within_$case [expr {[figure_within $value 300 1] == $expected}] "$value against 300 within 1 %"
 }
+foreach {case value expected} {inside_high 2.49 1 past_high 2.51 0 inside_low 1.51 1 past_low 1.49 0} {
+    result figure.within_points_$case [expr {[within_points $value 2.0 0.5] == $expected}] "$value against 2.0 within 0.5"
+}
+result figure.read_several [expr {![catch {figures_read "a = 1\nb = 2" {a b}} pair] && $pair eq {a 1 b 2}}] "read \"$pair\""
+result figure.read_several_missing [catch {figures_read "a = 1" {a b}}] "a figure read that the output lacks"
 foreach {case file} {one figure_one garbled figure_garbled twice figure_twice nan figure_nan none figure_none} {
     set handle [open [file join $root tests cases $file.txt]]
     set text [read $handle]
