@@ -24,12 +24,10 @@ meas tran iout_end find iout at=2.95u
 meas tran iout_peak_on max iout from=1u to=3u
 meas tran iout_peak_off max iout from=3u to=3.5u
 meas tran qc_max max v(xdut.qc) from=1u to=3u
-meas tran mb_max_off max v(xdut.mb) from=3u to=3.5u
 let iout_ma = 1e3 * iout_end
 let iout_peak_on_ma = 1e3 * iout_peak_on
 let iout_peak_off_ma = 1e3 * iout_peak_off
 let qc_max_v = qc_max
-let mb_max_off_v = mb_max_off
-print iout_ma iout_peak_on_ma iout_peak_off_ma qc_max_v mb_max_off_v
+print iout_ma iout_peak_on_ma iout_peak_off_ma qc_max_v
 .endc
 .end

@@ -67,9 +67,9 @@ Findings of the first review
        review's loop run of the npn-helper deck crossed over near 2 GHz with 13 to
        17 degrees of phase margin at every HBT corner and temperature.
      - serious
-     - The loop is compensated on purpose (a series resistor in the MB decoupling
-       or a capacitor at CR) for at least 45 degrees at every corner, and a binding
-       row holds it.
+     - The loop is compensated on purpose (at CR, or in an R-C branch beside the
+       plain MB decoupling, never in series with it) for at least 45 degrees at
+       every corner, and a binding row holds it.
      - Row loop_pm on the loop bench, which breaks the loop at MH's gate in a copy
        of the extracted netlist, at every corner, -40/27/125 C, 3.0/3.6 V.
      - Planned. Waits for the stage bias cell layout and its loop bench.
@@ -200,7 +200,9 @@ Findings of the first review
      - The start-up transient is bounded by its step count, and the first whole
        run is timed and written into the README.
      - The CI log's time for signoff run.
-     - Planned. Waits for the first whole sign-off run.
+     - Run. Every .ci/run prints "signoff run took N s", and the README gives
+       the time of a named run (131 s at commit a23f8a4). The startup bench is
+       not built yet, so its share is still to come.
 
 Cases from the second review
 ----------------------------
