@@ -63,6 +63,7 @@ test:
 	$(MAKE) unit
 	$(MAKE) ring-check
 	$(MAKE) signoff
+	$(MAKE) feed-hand
 
 clean:
 	rm -rf build
@@ -90,7 +91,7 @@ char-ref_mirror: $(if $(NETLIST),,build/gds/ref_mirror.gds)
 .PHONY: char-stage_bias
 char-stage_bias:
 	@mkdir -p $(CHAR)
-	@for bench in dc supply pd open; do \
+	@for bench in dc supply pd open feed loop startup; do \
 		echo "signoff sim signoff/ankerbias.toml $$bench --schematic -j 4 --out $(CHAR)/stage_bias_$$bench"; \
 		signoff sim signoff/ankerbias.toml $$bench --schematic -j 4 --out $(CHAR)/stage_bias_$$bench > $(CHAR)/stage_bias_$$bench.txt 2>&1; \
 		grep '^row' $(CHAR)/stage_bias_$$bench.txt; \
@@ -102,3 +103,12 @@ char-stage_bias:
 	signoff sim signoff/ankerbias.toml pdstep --schematic -j 4 --at temp=-40,27,125 --at vdd=3.0,3.6 --out $(CHAR)/stage_bias_pdstep > $(CHAR)/stage_bias_pdstep.txt 2>&1 \
 		|| { cat $(CHAR)/stage_bias_pdstep.txt; exit 1; }
 	@grep -c '^pdstep .*qc_max_v=' $(CHAR)/stage_bias_pdstep.txt
+	signoff sim signoff/ankerbias.toml loopstep --schematic --corner tt --at temp=27 --at vdd=3.3 --out $(CHAR)/stage_bias_loopstep \
+		> $(CHAR)/stage_bias_loopstep.txt 2>&1 || { cat $(CHAR)/stage_bias_loopstep.txt; exit 1; }
+	@grep '^loopstep' $(CHAR)/stage_bias_loopstep.txt
+	tclsh bench/feed_hand.tcl tests/cases/reference_base_impedances.txt $(CHAR)/stage_bias_feed/spec/values.csv
+
+# The feed hand check on the zfeed values of the last signoff run
+.PHONY: feed-hand
+feed-hand:
+	tclsh bench/feed_hand.tcl tests/cases/reference_base_impedances.txt build/signoff/ankerbias/spec/values.csv

@@ -13,6 +13,10 @@ VFEED bias b 0
 
 XDUT vdd 0 iref pd bias b c stage_bias
 
+* CR lies between 1.6 and 2.0 V at every corner. Starting the operating point there avoids a Newton failure
+* (NaN in QR's thermal node) that the supply bench met at ff_wcs, -40 C once XCC was added.
+.nodeset v(xdut.cr)=1.8
+
 .control
 set num_threads=1
 op

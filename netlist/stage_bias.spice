@@ -50,7 +50,11 @@ XRR6 R6 R7 GND rppd w=2u l=2.045u b=0 m=1
 XRR7 R7 BR GND rppd w=2u l=2.045u b=0 m=1
 XRF MB BIAS GND rppd w=2u l=2.045u b=0 m=1
 XCD MB GND cap_cmim w=13u l=13u m=8
-* The loop compensation goes at CR or as an R-C branch beside XCD, never in series with it.
+
+* LOOP COMPENSATION
+* XCC makes QR an integrator from MB (through RR) to CR, so the loop crosses over near 26 MHz, below MB's pole
+* at MH's transconductance against XCD. Nothing may go in series with XCD, which keeps MB low at 80 GHz.
+XCC CR BR cap_cmim w=20u l=20u m=1
 
 * PULL-DOWNS
 * XRPD holds MB low without IREF or VDD, and XLK drains the PMOS leakage from CR without IREF, so MH stays

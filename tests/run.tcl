@@ -291,6 +291,102 @@ if {[catch {figures_read $output {iout_ma iout_peak_on_ma iout_peak_off_ma qc_ma
     }
 }
 
+# BASE FEED AGAINST RF AND ITS OWN CAPACITANCE
+# Hand value in doc/stage_bias.rst, section Base feed: RF of 300.05 ohm with 0.384 fF at its BIAS end gives
+# 299.55 - 17.35j ohm at 80 GHz. The imaginary part is held to 15 %, so a factor of 2 in the capacitance fails.
+lassign [stage_bias_run feed feed $schematic $nominal] status output
+if {[catch {figures_read $output {zfeed_ohm zfeed_im_ohm rin_b_min_ohm}} figures]} {
+    result stage_bias.feed_ran 0 "ngspice exited $status: $figures"
+} else {
+    dict with figures {
+        result stage_bias.feed_zfeed [figure_within $zfeed_ohm 299.55 1] "zfeed_ohm = $zfeed_ohm, hand 299.55 ohm within 1 %"
+        result stage_bias.feed_reactance [figure_within $zfeed_im_ohm -17.35 15] "zfeed_im_ohm = $zfeed_im_ohm, hand -17.35 ohm within 15 %"
+        result stage_bias.feed_rin_b [expr {$rin_b_min_ohm > 0 && $rin_b_min_ohm < $zfeed_ohm}] "rin_b_min_ohm = $rin_b_min_ohm"
+    }
+}
+
+# START-UP AGAINST THE PMOS GATE'S CHARGE
+# Hand value in doc/stage_bias.rst, section Start-up: 1.38 pF on PG, pulled by 10 uA past |Vth| = 0.69 V and
+# then into a square-law diode with 0.79 V overdrive, settles to 2 % in 0.386 us.
+lassign [stage_bias_run startup startup $schematic $nominal] status output
+if {[catch {figure_read $output t_settle_us} settle]} {
+    result stage_bias.startup_settle 0 "ngspice exited $status: $settle"
+} else {
+    result stage_bias.startup_settle [figure_within $settle 0.386 10] "t_settle_us = $settle, hand 0.386 us within 10 %"
+}
+
+# LOOP PHASE MARGIN AGAINST THE RINGING AFTER A STEP
+# bench/loop.tcl measures the margin on the schematic and on a copy without XCC (the uncompensated loop). A
+# step of 1 uA into BIAS then rings at CR, and the ringing's period and decay must be those of the second-order
+# loop with the same margin and crossover. A margin read with the wrong sense, or a crossover off by 2, fails.
+source [file join $root bench loop_gain.tcl]
+source [file join $root bench ringing.tcl]
+set loop_dir [file join $root build tests stage_bias_loop]
+file delete -force $loop_dir
+file mkdir $loop_dir
+set handle [open [file join $loop_dir header.spice] w]
+foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ} {
+    puts $handle ".lib $library"
+}
+dict for {name value} $nominal {
+    puts $handle ".param $name=$value"
+}
+puts $handle ".temp 27"
+close $handle
+set handle [open $schematic]
+set text [read $handle]
+close $handle
+set handle [open [file join $loop_dir uncompensated.spice] w]
+puts $handle [join [lsearch -all -inline -not -regexp [split $text "\n"] {^XCC }] "\n"]
+close $handle
+foreach {case netlist} [list compensated $schematic uncompensated [file join $loop_dir uncompensated.spice]] {
+    set dir [file join $loop_dir $case]
+    file mkdir $dir
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set status [catch {exec env PDK=ihp-sg13g2 SIGNOFF_HEADER=[file join $loop_dir header.spice] SIGNOFF_NETLIST=$netlist \
+        SIGNOFF_DIR=$dir tclsh [file join $root bench loop.tcl] < /dev/null 2>@1} output]
+    if {$status || [catch {figures_read $output {pm_deg fc_mhz}} loop]} {
+        result stage_bias.loop_$case 0 "bench/loop.tcl: $output"
+        continue
+    }
+    lassign [stage_bias_run loop_step_$case loop_step $netlist $nominal] status output
+    set wave [file join $root build tests stage_bias_loop_step_$case loop_step.dat]
+    if {[catch {waveform_read $wave 2 0} waveform]} {
+        result stage_bias.loop_$case 0 "ngspice exited $status: $waveform"
+        continue
+    }
+    lassign $waveform times cr
+    set final [lindex $cr [lsearch -sorted -real -bisect $times 0.35e-6]]
+    set before [lindex $cr [lsearch -sorted -real -bisect $times 0.099e-6]]
+    set found [extremes $times $cr 0.1003e-6 0.2e-6]
+    dict with loop {
+        lassign [second_order $pm_deg [expr {$fc_mhz * 1e6}]] zeta fd decay
+    }
+    set predicted_overshoot [expr {100 * exp(-acos(-1) * $zeta / sqrt(1 - $zeta ** 2))}]
+    if {$case eq "uncompensated"} {
+        if {[catch {ringing $found $final} ring]} {
+            result stage_bias.loop_uncompensated 0 "pm_deg = [dict get $loop pm_deg]: $ring"
+            continue
+        }
+        lassign $ring period measured
+        result stage_bias.loop_uncompensated [expr {abs($period * $fd - 1) <= 0.1 && abs($measured - $decay) <= 0.08}] \
+            "pm_deg = [dict get $loop pm_deg], fc_mhz = [dict get $loop fc_mhz]: ringing at [format %.4g [expr {1e-6 / $period}]] MHz\
+            with [format %.3f $measured] a period, second order [format %.4g [expr {$fd / 1e6}]] MHz with [format %.3f $decay]"
+    } else {
+        # The response falls towards its final value, so any extreme beyond it is overshoot.
+        set overshoot 0
+        foreach extreme $found {
+            set beyond [expr {100 * ($final - [lindex $extreme 1]) / ($before - $final)}]
+            if {$beyond > $overshoot} {
+                set overshoot $beyond
+            }
+        }
+        result stage_bias.loop_compensated [expr {abs($overshoot - $predicted_overshoot) <= 5}] \
+            "pm_deg = [dict get $loop pm_deg]: overshoot [format %.2f $overshoot] % at CR, second order\
+            [format %.2f $predicted_overshoot] %"
+    }
+}
+
 # A bench on a netlist without the cell, or with a garbled device line, gives no figure.
 set cases_dir [file join $root tests cases]
 foreach {case netlist} [list missing_cell [file join $cases_dir stage_bias_missing.spice] \
@@ -451,6 +547,10 @@ foreach {case arguments} {
 # A FAILING CELL SCRIPT FAILS THE BUILD
 lassign [run batch_error $magic [list ANKERBIAS_RUN [file join $root tests cases failing_script.tcl]]] status output
 result batch.script_error [expr {$status != 0}] "Magic exited $status after a script error"
+
+source [file join $root tests feed_hand_tests.tcl]
+source [file join $root tests loop_gain_tests.tcl]
+source [file join $root tests ringing_tests.tcl]
 
 puts "$missed listed misses"
 puts "$passed passed, $failed failed"
