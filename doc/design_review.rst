@@ -18,9 +18,9 @@ and passive_min, and all ten pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
 sign-off run, the ring-presence check runs in every make test, and the 10 uA
 branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
-exists as a schematic, and its dc, supply, pd and open benches run on it in every
-sign-off run, so the tests of findings 1, 2, 5, 8, 9 and 10 have run on the
-schematic. Every other test below guards a part that is not built yet, so it is
+exists as a schematic, and its dc, supply, pd, open, feed, loop and startup
+benches run on it in every sign-off run, so the tests of findings 1, 2, 3, 5, 8,
+9, 10, 11 and 12 have run on the schematic. Every other test below guards a part that is not built yet, so it is
 planned and has not run. The
 figures quoted in the first table come from the first review's own rough runs,
 which we did not repeat.
@@ -72,7 +72,14 @@ Findings of the first review
        every corner, and a binding row holds it.
      - Row loop_pm on the loop bench, which breaks the loop at MH's gate in a copy
        of the extracted netlist, at every corner, -40/27/125 C, 3.0/3.6 V.
-     - Planned. Waits for the stage bias cell layout and its loop bench.
+     - Run on the schematic. XCC (0.60 pF from CR to QR's base) gives 65.94 to
+       75.61 degrees over the 42 conditions (make char-stage_bias on the
+       schematic of 1a365d2). The same bench gave 20.28 to 27.83 degrees on the
+       uncompensated netlist of ad5ca4b. At tt, 27 C, 3.3 V, tests/run.tcl holds
+       the ringing of v(CR) after a 1 uA step into BIAS to the second-order loop
+       of the measured margin (stage_bias.loop_compensated and
+       stage_bias.loop_uncompensated, doc/stage_bias.rst, section Second method).
+       Waits for the layout.
    * - 4
      - Degeneration for the 3 sigma ratio row underestimated. In 40 samples at tt
        the kit's area factor also scales each unit's own emitter resistance and
@@ -87,7 +94,8 @@ Findings of the first review
        and a hand check of the sigma formula at one value of RE in the mismatch
        study.
      - Partly run. On the schematic without degeneration, 40 samples give a mean
-       of +3.08 % and a sigma of 8.31 % (-21.8 to +28.0 % at 3 sigma). Waits for
+       of +3.04 % and a sigma of 8.76 % (-23.3 to +29.3 % at 3 sigma, make
+       char-stage_bias on the schematic of 1a365d2). Waits for
        the mismatch study and an emitter resistor in npn_array, which has none
        yet.
    * - 5
@@ -191,8 +199,10 @@ Findings of the first review
        labelled nets keep their names.
      - Row zfeed on the feed bench, and the feed-short fault entries against zfeed
        and lvs.
-     - Planned. Waits for the stage bias cell, its feed bench and the fault
-       entries.
+     - Run on the schematic. bench/feed.sp reads 272.41 to 327.75 ohm over 21
+       conditions (make char-stage_bias on the schematic of 1a365d2), and
+       stage_bias.feed_zfeed holds the tt value to a hand value of RF and its own
+       capacitance. The fault entries wait for the layout.
    * - 12
      - Sign-off run time. A whole run holds about 250 simulations plus the faults'
        re-runs inside CI's time limit.
@@ -401,6 +411,13 @@ mismatch study and the stage bias cell's feed bench. The row stands in the
 sign-off configuration as the stretch row zin_b_positive on the figure
 feed.rin_b_min_ohm.
 
+**Run on the schematic, without a bypass.** The feed bench (bench/feed.sp) now
+prints rin_b_min_ohm with B joined to BIAS, and signoff run measures
+zin_b_positive at every corner, -40/27/125 C. Without emitter resistors the least
+real part is 8.88 to 12.22 ohm over the 21 conditions (make char-stage_bias on
+the schematic of 1a365d2), at 100 GHz, where the array's own base resistance is
+left. The attempts of the mismatch study, with their bypasses, still wait.
+
 Case 3. MOS mirror mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -525,11 +542,11 @@ bench/pd_step.sp before and after the fix.
        wider mirror alone 1.86 V.
      - bench/pd_step.sp (qc_max_v), held to 1.6 V by
        stage_bias.pd_step_release, and over every corner by make
-       char-stage_bias. The startup bench of the next issue must print the same
-       figure for a fast VDD ramp.
-     - Fixed for PD release: 1.4801 V at most, its DC value. The reviewer's
-       0.1 us VDD ramps at tt, ss_wcs and ff_bcs gave 1.46 V at most after the
-       fix, by hand only.
+       char-stage_bias. The startup bench prints the same figure for a VDD
+       ramp of 0.1 us (qc_max_ramp_v).
+     - Fixed. PD release gives 1.4801 V at most, its DC value. The 0.1 us VDD
+       ramp of the startup bench gives at most 1.4762 V over every corner at
+       -40/125 C (make char-stage_bias on the schematic of 1a365d2).
    * - R3
      - The ratio follows the PMOS corner and IREF through Z. QR's collector is
        1.34 V at ff and sf and 1.45 V at ss, and 1.317 V at 80 uA of IREF
@@ -550,7 +567,10 @@ bench/pd_step.sp before and after the fix.
        source.
      - The dc bench prints v(CR), v(QC) and v(VG), from which doc/stage_bias.rst
        gives the least drops. No bench prints vdsat.
-     - Partly fixed. XMC's margin over vdsat was not rerun.
+     - Partly fixed. At ff_bcs, 125 C, 3.6 V, XMC keeps 0.026 V over its vdsat
+       (0.269 against 0.243 V, read from the model's operating point in a
+       scratch deck at that one condition). There QR's self-heating outweighs
+       the loop below 50 kHz (doc/stage_bias.rst, section Reference loop).
    * - R5
      - Power-down current with PD below the rail. The inverter conducted with PD
        at 3.0 V and VDD at 3.6 V, 2.76 uA at ff_bcs, 125 C, and 14.8 uA with PD

@@ -108,6 +108,9 @@ section Current budget).
    * - XCD
      - decoupling of MB
      - 8 cap_cmim units of 13 x 13 um
+   * - XCC
+     - loop compensation, CR to QR's base
+     - cap_cmim of 20 x 20 um (0.60 pF)
    * - XRPD
      - permanent pull-down of MB
      - rhigh 0.5/36 um
@@ -127,9 +130,26 @@ section Current budget).
      - output array
      - eight npn13G2, Nx=1, each its own instance
 
-The loop through MH, MB, RR, QR and CR is not compensated yet. The compensation
-comes with the loop bench, at CR or as an R-C branch beside XCD, never in series
-with it.
+Reference loop
+~~~~~~~~~~~~~~
+
+QR, MH and MB form a loop. CR drives MH, MH drives MB, MB biases QR through RR,
+and QR pulls on CR through XMC. CR is a high-impedance node, so it sets the first
+pole. MB is the second, at MH's transconductance and MB's resistive load against
+XCD's 2.04 pF, between 50 and 150 MHz. Without compensation the loop crossed over
+near 390 MHz with 20 to 25 degrees of margin.
+
+XCC (0.60 pF) from CR to QR's base BR closes a Miller loop around QR and XMC. QR
+then acts as an integrator fed from MB through RR, and the loop gain above CR's
+pole falls as 1 / (2 pi f RR XCC) times MB's follower gain (about 0.35, since RF
+and RR load MB). The crossover moves to 22 to 30 MHz, below MB's pole, and the
+margin rises to 66 to 76 degrees over every corner (section Reference loop
+below). XCC's right-half-plane zero, QR's transconductance over XCC, lies near
+10 GHz.
+
+XCC sits at CR, as the plan asks. Nothing is placed in series with XCD, which
+keeps MB below 1 ohm at 80 GHz, and XCC adds no load to MB, so the feed and the
+start-up are unchanged by it (sections Base feed and Start-up).
 
 Power-down
 ~~~~~~~~~~
@@ -196,6 +216,26 @@ sets no seed.
        largest v(QC) after release), iout_peak_on_ma and iout_peak_off_ma (the
        largest output current after each edge) and iout_ma just before the second
        edge. No row reads it yet.
+   * - feed
+     - bench/feed.sp
+     - zfeed_ohm, the magnitude of the impedance into BIAS at 80 GHz with B joined
+       to BIAS only for DC through a 1 mH bench inductor (zfeed_re_ohm and
+       zfeed_im_ohm beside it), and rin_b_min_ohm, the least real part of the
+       impedance at B from 100 MHz to 100 GHz with B joined to BIAS. Ports only.
+   * - loop
+     - bench/loop.tcl, bench/loop.sp
+     - pm_deg and fc_mhz, the phase margin and crossover of the loop broken at MH's
+       gate, with gain_low_db (the loop gain at 1 kHz)
+   * - startup
+     - bench/startup.sp
+     - t_settle_us, from PD starting to fall until the output current stays within
+       2 % of its value at 3.2 us, and for a second cell whose rail rises from 0 V
+       in 0.1 us with PD low: qc_max_ramp_v and ramp_peak_pct
+   * - loopstep
+     - bench/loop_step.sp
+     - a transient with 1 uA stepped into BIAS at 0.1 us and IREF raised by 5 % at
+       0.4 us: cr_step_mv, iref_step_overshoot_pct and the waveform of v(CR) and
+       the output current. No row reads it.
 
 IREF comes from its own bench supply in dc and supply, so the VDD source carries
 the cell's current alone and IREF is counted once. In pd and pdstep the reference is a
@@ -205,6 +245,27 @@ dc bench joins BIAS to B through a 0 V source, which reads the array's base
 current (ifeed_ua). With the IREF pin open, the open bench starts its operating
 point from IREF at 0 V, because ngspice's source stepping otherwise failed at
 ff_bcs, 27 C, 3.6 V and three more conditions.
+
+The loop bench is a command bench. bench/loop.tcl copies the netlist that signoff
+gives, moves the gate of every sg13_hv_nmos with its gate on CR and MB on its
+source or drain to a new net LOOPF, and adds CR and LOOPF to the cell's ports.
+bench/loop.sp joins them again through a 0 V source, so the operating point is
+kept, and runs two ac sweeps from 1 kHz to 100 GHz, one driving that source and
+one driving a current into CR. The loop gain follows from Middlebrook's double
+injection (bench/loop_gain.tcl), which counts MH's gate capacitance on CR, and
+the margin is taken at every unity crossing, the least one reported. The edit
+matches CR and MB also as the pieces CR__N and MB__N of an extracted net, so the
+same bench runs on the layout's netlist once CR and MB are labelled there.
+
+The dc, supply, feed, loop and loopstep benches start the operating point with
+CR at 1.8 V (a nodeset). Once XCC was added, the supply bench's first operating
+point at ff_wcs, -40 C failed with NaN in QR's thermal node. The same deck
+converged with XCC placed last in the netlist, so the failure depends on the
+order of the netlist, and an extracted netlist may meet it anywhere.
+
+The startup transient runs with a 2 ns maximum step, and the deck fails a run
+that takes more than 20000 time points, so its length is bounded by a count. Each
+run takes about 1620 points.
 
 Operating point
 ---------------
@@ -348,13 +409,18 @@ ratio_dev_pct and 0.1 points for iout_change_pct) on every make test.
 Results over corners
 --------------------
 
-Every figure in this section comes from ``make char-stage_bias`` on the schematic
+The tables of this section come from ``make char-stage_bias`` on the schematic
 of commit ededbfe, run on 2026-12-20 (ngspice 45, one thread a run). It runs
 ``signoff sim signoff/ankerbias.toml BENCH --schematic`` for dc, supply, pd and
 open over the seven corners of the specification at the temperatures and
 supplies of each row and the 40 fixed-seed samples at tt, and pdstep at every
-corner, -40/27/125 C and 3.0/3.6 V. The signoff run of make test repeats all but
-pdstep.
+corner, -40/27/125 C and 3.0/3.6 V. The same target on the schematic of commit
+1a365d2, which adds XCC and the feed, loop, startup and loopstep benches, gave the
+same worst figures for the dc, supply, pd and open rows (supply +0.4648 %, ratio
++1.8512 % at tt, pdstep's v(QC) at most 1.4794 V). Only the mismatch rows moved,
+for the reason given in section Mismatch, and the summary below gives them and
+the new rows from that run. The signoff run of make test repeats all but pdstep
+and loopstep.
 
 .. list-table:: Worst figure of each row on the schematic
    :header-rows: 1
@@ -374,8 +440,8 @@ pdstep.
      - tt
    * - ratio_mc
      - -8 to 8 %
-     - -21.84 to +27.99 % (missed)
-     - tt, mean +3.08 %, sigma 8.31 %, 40 samples
+     - -23.25 to +29.33 % (missed)
+     - tt, mean +3.04 %, sigma 8.76 %, 40 samples (1a365d2)
    * - bias_share
      - at most 15 %
      - 14.648 %
@@ -392,6 +458,22 @@ pdstep.
      - at most 5 uA
      - 0.024468 uA
      - ff_bcs, 125 C, 3.6 V
+   * - zfeed
+     - at least 100 ohm
+     - 272.41 ohm
+     - ff_bcs, -40 C (1a365d2)
+   * - loop_pm
+     - at least 45 degrees
+     - 65.94 degrees
+     - ff_bcs, -40 C, 3.6 V (1a365d2)
+   * - startup (stretch)
+     - at most 1 us
+     - 0.4581 us
+     - ss_wcs, 125 C (1a365d2)
+   * - zin_b_positive (project, stretch)
+     - at least 0 ohm
+     - 8.882 ohm
+     - sf_wcs, -40 C, at 100 GHz (1a365d2)
    * - vce_max_vcc_off (project, stretch for now)
      - at most 1.6 V
      - 1.4602 V
@@ -402,8 +484,8 @@ pdstep.
      - ff_bcs, -40 C, 3.0 V
    * - iout_mc (project, stretch)
      - 7.2 to 8.8 mA
-     - 6.20 to 10.26 mA (missed)
-     - tt, mean 8.227 mA, sigma 0.677 mA, 40 samples
+     - 6.07 to 10.38 mA (missed)
+     - tt, mean 8.225 mA, sigma 0.717 mA, 40 samples (1a365d2)
    * - iref_open (stretch)
      - at most 5 uA
      - 0.00073 uA
@@ -532,11 +614,255 @@ value there. Neither edge lifts the output above its running current by more tha
 commit 68ae88c gave 1.90 V and a 79 mA pulse at tt, 27 C, 3.3 V in the same deck,
 and the design review's own decks gave up to 2.08 V with 0.24 mA in QR.
 
+Reference loop
+~~~~~~~~~~~~~~
+
+The loop bench at every corner, -40/27/125 C and 3.0/3.6 V (make char-stage_bias
+on the schematic of commit 1a365d2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18
+
+   * - Corner
+     - Phase margin (degrees)
+     - Crossover (MHz)
+     - Loop gain at 1 kHz (dB)
+   * - tt
+     - 67.03 to 72.86
+     - 24.5 to 26.0
+     - 59.1 to 72.4
+   * - ss_wcs
+     - 68.45 to 75.61
+     - 22.0 to 23.5
+     - 50.7 to 68.1
+   * - ff_bcs
+     - 65.94 to 70.64
+     - 27.8 to 30.2
+     - 68.9 to 78.0
+   * - ss_bcs
+     - 66.15 to 71.07
+     - 24.1 to 26.3
+     - 58.7 to 74.9
+   * - ff_wcs
+     - 68.36 to 75.33
+     - 25.1 to 26.8
+     - 55.9 to 68.8
+   * - sf_wcs
+     - 66.77 to 71.47
+     - 22.8 to 24.2
+     - 64.2 to 78.0
+   * - fs_bcs
+     - 67.79 to 74.74
+     - 25.9 to 27.9
+     - 54.3 to 69.0
+
+The least margin is 65.94 degrees at ff_bcs, -40 C, 3.6 V, and every corner has
+its least at -40 C and 3.6 V. The same bench on the uncompensated netlist of
+commit ad5ca4b gave 20.28 to 27.83 degrees at 360 to 436 MHz.
+
+.. image:: stage_bias_loop.svg
+
+doc/stage_bias_loop.svg is drawn by doc/plot_loop.py from the loop gains that
+the loop test of tests/run.tcl writes at tt, 27 C, 3.3 V, with and without XCC.
+
+QR heats with its own collector-emitter voltage, and the loop feels it below
+about 10 MHz. CR moves QR's collector a little through XMC, QR's temperature
+follows its dissipation, and its current follows its temperature. This is the
+step in the gain between 1 and 10 MHz. At ff_bcs, 125 C, 3.6 V, where XMC runs
+0.03 V above its saturation voltage, the path outweighs the loop below about
+50 kHz, and the loop gain there turns negative (about -4000) with an open-loop
+pole in the right half-plane. The closed loop encircles it once and is stable, and above that
+pole the gain is that of the other conditions. The bench therefore reads no sign
+at low frequency, and the margin is taken with the phase brought into -180 to
+180 degrees.
+
+Second method
+~~~~~~~~~~~~~
+
+A step of IREF does not show the loop. IREF reaches CR through the PMOS mirror,
+whose gate PG is a pole near 2.7 MHz (1.38 pF against XPA's 23 uS at tt, 27 C),
+and the loop's response is over before that pole lets the step through. With
+IREF raised by 5 % at tt, 27 C, 3.3 V, the output rises with no overshoot
+(iref_step_overshoot_pct = 0) with and without XCC, and the second-order loop of
+each margin predicts less than its own overshoot after that filter.
+
+A step of current into BIAS reaches MB through RF, inside the loop, and shows
+the loop directly. The loopstep bench steps 1 uA into BIAS and writes v(CR). The
+test stage_bias.loop_* of tests/run.tcl reads the ringing (the period and the
+ratio of one extreme to the next of the same sign) and compares it with the
+second-order loop of the same margin and crossover from the loop bench, both at
+tt, 27 C, 3.3 V. One run of the test at commit 1a365d2 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20
+
+   * - Figure
+     - Without XCC
+     - With XCC
+     - Tolerance of the test
+   * - Margin and crossover, loop bench
+     - 22.52 degrees, 387.3 MHz
+     - 69.63 degrees, 25.98 MHz
+     -
+   * - Ringing, second order
+     - 394.9 MHz, 0.279 a period
+     - 1.64 % overshoot
+     -
+   * - Ringing at CR, transient
+     - 377.4 MHz, 0.289 a period
+     - 0 % overshoot
+     - 10 % on frequency, 0.08 on decay, 5 points on overshoot
+
+The uncompensated loop rings as its margin predicts. A margin read with the wrong
+sense would be negative, and the second-order prediction then has no damping, so
+the test fails. The compensated response falls to its final value without
+crossing it, as 70 degrees predicts within the test's 5 points.
+
+Base feed
+~~~~~~~~~
+
+The feed bench at every corner and -40/27/125 C (make char-stage_bias on the
+schematic of commit 1a365d2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22
+
+   * - Corner
+     - zfeed_ohm, -40/27/125 C
+     - rin_b_min_ohm, -40/27/125 C
+   * - tt
+     - 298.47, 298.78, 300.92
+     - 9.969, 10.349, 10.983
+   * - ss_wcs
+     - 324.51, 325.07, 327.75
+     - 10.737, 11.251, 12.040
+   * - ff_bcs
+     - 272.41, 272.46, 274.07
+     - 9.255, 9.539, 10.057
+   * - ss_bcs
+     - 272.41, 272.47, 274.07
+     - 9.296, 9.579, 10.095
+   * - ff_wcs
+     - 324.51, 325.06, 327.74
+     - 10.717, 11.232, 12.022
+   * - sf_wcs
+     - 324.50, 325.06, 327.74
+     - 8.882, 9.209, 9.758
+   * - fs_bcs
+     - 272.42, 272.47, 274.08
+     - 11.030, 11.484, 12.222
+
+zfeed follows the rppd sheet resistance of the res corner (234, 260 and 286 ohm
+per square) and stays above 272 ohm against the 100 ohm row. The least real part
+at B lies at 100 GHz, where the array's own base resistance is left, and is
+positive everywhere. The array has no emitter resistors or bypass yet, so this is
+the figure the mismatch study must keep positive.
+
+The hand value at tt, 27 C takes RF and its own capacitance from the kit's rppd
+model. RF is 260 ohm per square over 2.045 / 2.006 um (the model widens the
+drawn 2 um by 6 nm) plus 17.5 ohm at each head, 300.05 ohm. Each end carries
+90 aF/um2 over half the body and head area (2.905 um2) and 25 aF/um over half
+the perimeter (4.905 um), 0.384 fF. The MB end is shorted by XCD (0.98 ohm at
+80 GHz), so the BIAS end's 0.384 fF shunts RF alone. With omega R C = 0.0579 at
+80 GHz, Z = R / (1 + j omega R C) = 299.55 - 17.35j ohm. The bench gives
+298.78 ohm with 298.33 - 16.30j (-0.26 % and -6 %).
+stage_bias.feed_zfeed and stage_bias.feed_reactance hold these to 1 % and 15 %,
+so a factor of 2 in the capacitance fails the second.
+
+Feed hand check
+~~~~~~~~~~~~~~~
+
+bench/feed_hand.tcl compares the feed with the base input impedances of the
+reference design's three stages (High Power Millimeter-Wave Signal Generation in
+Advanced SiGe and CMOS Process, chapter 2, section 2.3.1 "Single-Ended PA"),
+written in tests/cases/reference_base_impedances.txt. The share is the part of the
+base drive current that the feed takes when it sits in parallel with the base,
+the feed taken as a resistance of the given magnitude. The script uses the least
+zfeed of a values.csv, here 272.41 ohm at ff_bcs, -40 C from make char-stage_bias
+on the schematic of commit 1a365d2, and printed:
+
+=====  ==========  ============  ==========  ====================  ================  ======================
+Stage  Zb (ohm)    \|Zb\| (ohm)  300/\|Zb\|  Share at 300 ohm (%)  zfeed_min/\|Zb\|  Share at zfeed_min (%)
+=====  ==========  ============  ==========  ====================  ================  ======================
+Q1     10.5-10.1j  14.569        20.59       4.69                  18.70             5.15
+Q2     7-3.3j      7.739         38.77       2.52                  35.20             2.77
+Q3     4.5-1j      4.610         65.08       1.51                  59.09             1.66
+=====  ==========  ============  ==========  ====================  ================  ======================
+
+The least ratio with 300 ohm is 20.59 at Q1, which has the greatest \|Zb\| (14.569 ohm).
+The least ratio with zfeed_min is 18.70 at Q1, which has the greatest \|Zb\| (14.569 ohm).
+
+At its least, the feed takes 5.15 % of the drive of a base like the reference's
+first stage, against 4.69 % for the reference's own 300 ohm. make test runs the
+same script on the values of its sign-off run (make feed-hand).
+
+Start-up
+~~~~~~~~
+
+The startup bench at every corner and -40/125 C (make char-stage_bias on the
+schematic of commit 1a365d2):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 22
+
+   * - Corner
+     - t_settle_us, -40 C
+     - t_settle_us, 125 C
+     - qc_max_ramp_v, -40/125 C
+   * - tt
+     - 0.356
+     - 0.450
+     - 1.4059, 1.4183
+   * - ss_wcs
+     - 0.361
+     - 0.458
+     - 1.4558, 1.4762
+   * - ff_bcs
+     - 0.353
+     - 0.446
+     - 1.3569, 1.3599
+   * - ss_bcs
+     - 0.359
+     - 0.455
+     - 1.4513, 1.4590
+   * - ff_wcs
+     - 0.354
+     - 0.449
+     - 1.3617, 1.3769
+   * - sf_wcs
+     - 0.358
+     - 0.453
+     - 1.3622, 1.3710
+   * - fs_bcs
+     - 0.355
+     - 0.450
+     - 1.4496, 1.4667
+
+Every start-up settles within 0.458 us against the stretch row's 1 us. With the
+0.1 us VDD ramp QR stays within 1.4762 V, and the output never rises more than
+0.003 % above its final value. The netlist without XCC gave 0.351 to 0.453 us in
+the same deck, so the compensation costs at most 0.005 us.
+
+The start-up is set by the PMOS gate PG, not by the loop. At tt, 27 C, PG carries
+1.38 pF (XPB's 1.343 pF, XPA's 13 fF and the rest) and is discharged by XNB's
+10 uA. PG must first fall by |Vth| = 0.69 V before XPB conducts, which takes
+1.38 pF x 0.69 V / 10 uA = 95 ns. From there the square-law diode XPA takes the
+current, and its overdrive x follows C dx/dt = I (1 - (x / x0)^2), so the output
+current goes as tanh^2(t / tau) with tau = C x0 / I = 1.38 pF x 0.794 V / 10 uA =
+110 ns. It is within 2 % after tau atanh(sqrt(0.98)) = 2.64 tau = 290 ns, so the
+hand value is 0.386 us. The bench gives 0.393 us at tt, 27 C (+1.8 %), and
+stage_bias.startup_settle holds it to 10 %.
+
 Mismatch
 ~~~~~~~~
 
 The 40 samples at tt, 27 C and 3.3 V (fixed seeds 1 to 40) give, from
-bench/sample_stats.awk over the run logs:
+bench/sample_stats.awk over the run logs of make char-stage_bias on the schematic
+of commit 1a365d2:
 
 .. list-table::
    :header-rows: 1
@@ -548,15 +874,15 @@ bench/sample_stats.awk over the run logs:
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - ratio_dev_pct
-     - 3.0780
-     - 8.3052
-     - -21.838
-     - 27.994
+     - 3.0398
+     - 8.7648
+     - -23.255
+     - 29.334
    * - iout_ma
-     - 8.2274
-     - 0.67701
-     - 6.1964
-     - 10.258
+     - 8.2248
+     - 0.71680
+     - 6.0744
+     - 10.375
    * - iqr_ma
      - 0.99762
      - 0.0082679
@@ -564,9 +890,14 @@ bench/sample_stats.awk over the run logs:
      - 1.0224
    * - v(QC) (V)
      - 1.4013
-     - 0.0066335
+     - 0.0066157
      - 1.3814
-     - 1.4212
+     - 1.4211
+
+XCC sits ahead of the array in the netlist and draws its own sample, so every
+device after it draws other numbers than in the run of commit ededbfe (mean
++3.08 % and sigma 8.31 % for the ratio then). The difference between the two is
+the spread of a 40-sample estimate.
 
 The MOS chain alone (iqr_ma) stays within -2.49 and +2.48 % of its mean at
 3 sigma, inside the 3 % that design review finding 10 gives it. The cascode stack
@@ -583,13 +914,19 @@ Not run
 
 - No layout, so no figure here is after extraction. The ratio rows still judge an
   ideal emitter return.
-- No feed, loop or startup bench. The loop is not compensated. pdstep is the only
-  transient, with 10 ns edges, no mismatch and no fast VDD ramp in the committed
-  benches (the design review ran ramps of 0.1 and 10 us by hand).
+- No transient runs with mismatch. The loop's margin and the start-up have no
+  mismatch samples, and the second method ran at tt, 27 C, 3.3 V only.
+- The loop bench reads one break at MH's gate. The margin of the Miller loop
+  around QR (CR to BR through XCC) was not read on its own, and no gain margin is
+  printed.
+- The VDD ramp of the startup bench is 0.1 us only. The design review's 10 us
+  ramp was run by hand.
+- The feed bench has no stray capacitance on BIAS or B. The layout's extraction
+  brings it.
 - The state with VDD off and C at 1.5 V has no committed bench. The design review
   ran it by hand at 125 C (0.73 nA).
-- The bench's IREF is ideal in dc, supply and open. Only pd and pdstep model the
-  reference's compliance.
+- The bench's IREF is ideal in dc, supply, open, feed, loop and loopstep. Only pd,
+  pdstep and startup model the reference's compliance.
 - The antenna diode on PD is not in the schematic. It comes with the layout. A
   trial with the kit's dantenna on PD stopped the pdstep transient at the PD edge
   with "timestep too small" in the diode's internal node.

@@ -302,6 +302,7 @@ if {[catch {figures_read $output {zfeed_ohm zfeed_im_ohm rin_b_min_ohm}} figures
         result stage_bias.feed_zfeed [figure_within $zfeed_ohm 299.55 1] "zfeed_ohm = $zfeed_ohm, hand 299.55 ohm within 1 %"
         result stage_bias.feed_reactance [figure_within $zfeed_im_ohm -17.35 15] "zfeed_im_ohm = $zfeed_im_ohm, hand -17.35 ohm within 15 %"
         result stage_bias.feed_rin_b [expr {$rin_b_min_ohm > 0 && $rin_b_min_ohm < $zfeed_ohm}] "rin_b_min_ohm = $rin_b_min_ohm"
+        puts "     zfeed_ohm = $zfeed_ohm, zfeed_im_ohm = $zfeed_im_ohm, rin_b_min_ohm = $rin_b_min_ohm"
     }
 }
 
@@ -313,6 +314,7 @@ if {[catch {figure_read $output t_settle_us} settle]} {
     result stage_bias.startup_settle 0 "ngspice exited $status: $settle"
 } else {
     result stage_bias.startup_settle [figure_within $settle 0.386 10] "t_settle_us = $settle, hand 0.386 us within 10 %"
+    puts "     t_settle_us = $settle"
 }
 
 # LOOP PHASE MARGIN AGAINST THE RINGING AFTER A STEP
@@ -369,6 +371,9 @@ foreach {case netlist} [list compensated $schematic uncompensated [file join $lo
             continue
         }
         lassign $ring period measured
+        puts "     uncompensated: pm_deg = [dict get $loop pm_deg], fc_mhz = [dict get $loop fc_mhz], second order\
+            [format %.4g [expr {$fd / 1e6}]] MHz with [format %.3f $decay] a period, ringing at CR\
+            [format %.4g [expr {1e-6 / $period}]] MHz with [format %.3f $measured] a period"
         result stage_bias.loop_uncompensated [expr {abs($period * $fd - 1) <= 0.1 && abs($measured - $decay) <= 0.08}] \
             "pm_deg = [dict get $loop pm_deg], fc_mhz = [dict get $loop fc_mhz]: ringing at [format %.4g [expr {1e-6 / $period}]] MHz\
             with [format %.3f $measured] a period, second order [format %.4g [expr {$fd / 1e6}]] MHz with [format %.3f $decay]"
@@ -381,6 +386,8 @@ foreach {case netlist} [list compensated $schematic uncompensated [file join $lo
                 set overshoot $beyond
             }
         }
+        puts "     compensated: pm_deg = [dict get $loop pm_deg], fc_mhz = [dict get $loop fc_mhz], second order\
+            overshoot [format %.2f $predicted_overshoot] %, at CR [format %.2f $overshoot] %, [llength $found] extremes"
         result stage_bias.loop_compensated [expr {abs($overshoot - $predicted_overshoot) <= 5}] \
             "pm_deg = [dict get $loop pm_deg]: overshoot [format %.2f $overshoot] % at CR, second order\
             [format %.2f $predicted_overshoot] %"
