@@ -34,3 +34,31 @@ proc figure_within {value target percent} {
     }
     return [expr {abs($value - $target) <= abs($target) * $percent / 100.0}]
 }
+
+# The rows of numbers in a file that ngspice's wrdata wrote, each row width numbers wide. A missing file, a row
+# of another width and a word that is not a finite number are errors. Blank lines are skipped.
+proc wrdata_numbers {path width} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        if {[llength $words] != $width} {
+            error "$path line $number has [llength $words] numbers, not $width"
+        }
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path line $number: \"$word\" is not a number"
+            }
+        }
+        lappend rows [list $number $words]
+    }
+    return $rows
+}

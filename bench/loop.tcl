@@ -1,8 +1,3 @@
-# Command bench of the reference loop's phase margin: signoff runs it once for each corner and condition, in
-# the project's root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. It breaks the netlist at MH's
-# gate, runs bench/loop.sp there with ngspice, and prints pm_deg and fc_mhz. Any failure exits non-zero.
-# Only the figures go to standard output; ngspice's output goes to loop.out in the run's folder.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench loop_gain.tcl]
 
@@ -13,6 +8,7 @@ proc slurp {path} {
     return $text
 }
 
+# Only the figures go to standard output. ngspice writes to loop.out in the run's folder, and any failure exits 1.
 if {[catch {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($name)] || $env($name) eq ""} {

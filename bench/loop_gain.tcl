@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+
 # COMPLEX NUMBERS
 # A complex number is a list {re im}.
 proc c_add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
@@ -110,26 +112,9 @@ proc loop_break {text {cell stage_bias}} {
 # frequency, real and imaginary part. Returns a list of rows {f {re im} {re im} ...} with count vectors.
 # A missing file, a short or garbled row, a frequency that differs between the vectors, or no row is an error.
 proc wrdata_read {path count} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set rows {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[llength $words] != 3 * $count} {
-            error "$path line $number has [llength $words] numbers, not [expr {3 * $count}]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                error "$path line $number: \"$word\" is not a number"
-            }
-        }
+    foreach numbered [wrdata_numbers $path [expr {3 * $count}]] {
+        lassign $numbered number words
         set f [lindex $words 0]
         set row [list $f]
         for {set i 0} {$i < $count} {incr i} {

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+
 # SECOND-ORDER PREDICTION
 # Damping, ringing frequency and decay per period of the closed loop that a second-order loop with phase
 # margin pm (degrees) and crossover fc (Hz) would have:
@@ -32,27 +34,10 @@ proc second_order {pm fc} {
 # Time and one vector of an ngspice wrdata file with count real vectors, each written after its own scale.
 # Rows that are short, not numbers or not rising in time are errors, as is a missing or empty file.
 proc waveform_read {path count column} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set times {}
     set values {}
-    set number 0
-    foreach line [split $text "\n"] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} continue
-        if {[llength $words] != 2 * $count} {
-            error "$path line $number has [llength $words] numbers, not [expr {2 * $count}]"
-        }
-        foreach word $words {
-            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
-                error "$path line $number: \"$word\" is not a number"
-            }
-        }
+    foreach numbered [wrdata_numbers $path [expr {2 * $count}]] {
+        lassign $numbered number words
         set time [lindex $words 0]
         if {[llength $times] && $time <= [lindex $times end]} {
             error "$path line $number: time does not rise"
