@@ -205,13 +205,16 @@ foreach {cell deck figure target percent} {
 # libraries, parameters and the netlist after its title line, as signoff gives them. The hand values and their
 # derivation are in doc/stage_bias.rst, section Hand calculation. A factor of 2, a ratio error of the wrong sign,
 # IREF counted twice or the supply step taken the wrong way round each lands outside the tolerance.
-proc stage_bias_run {case bench netlist params} {
+proc stage_bias_run {case bench netlist params {deck ""}} {
     global root kit
     set dir [file join $root build tests stage_bias_$case]
     file delete -force $dir
     file mkdir $dir
     file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set handle [open [file join $root bench $bench.sp]]
+    if {$deck eq ""} {
+        set deck [file join $root bench $bench.sp]
+    }
+    set handle [open $deck]
     set lines [split [read $handle] "\n"]
     close $handle
     set header [list]
@@ -316,6 +319,20 @@ if {[catch {figure_read $output t_settle_us} settle]} {
     result stage_bias.startup_settle [figure_within $settle 0.386 10] "t_settle_us = $settle, hand 0.386 us within 10 %"
     puts "     t_settle_us = $settle"
 }
+
+# The bound on the transient's length: a copy of the deck whose limit lies just under the 1620 or so points of a
+# run must stop with an error and give no figure.
+set handle [open [file join $root bench startup.sp]]
+set text [read $handle]
+close $handle
+file mkdir [file join $root build tests]
+set bounded [file join $root build tests startup_bound.sp]
+set handle [open $bounded w]
+puts $handle [string map {"if points > 20000" "if points > 1000"} $text]
+close $handle
+lassign [stage_bias_run startup_bound startup $schematic $nominal $bounded] status output
+result stage_bias.startup_bound [expr {$status != 0 && [catch {figure_read $output t_settle_us}]
+    && [string match "*more than 20000 points*" $output]}] "exited $status with a limit of 1000 points"
 
 # LOOP PHASE MARGIN AGAINST THE RINGING AFTER A STEP
 # bench/loop.tcl measures the margin on the schematic and on a copy without XCC (the uncompensated loop). A
