@@ -136,13 +136,14 @@ Reference loop
 QR, MH and MB form a loop. CR drives MH, MH drives MB, MB biases QR through RR,
 and QR pulls on CR through XMC. CR is a high-impedance node, so it sets the first
 pole. MB is the second, at MH's transconductance and MB's resistive load against
-XCD's 2.04 pF, between 50 and 150 MHz. Without compensation the loop crossed over
+XCD's 2.04 pF, near 80 MHz at tt, 27 C. Without compensation the loop crossed over
 near 390 MHz with 20 to 25 degrees of margin.
 
 XCC (0.60 pF) from CR to QR's base BR closes a Miller loop around QR and XMC. QR
 then acts as an integrator fed from MB through RR, and the loop gain above CR's
-pole falls as 1 / (2 pi f RR XCC) times MB's follower gain (about 0.35, since RF
-and RR load MB). The crossover moves to 22 to 30 MHz, below MB's pole, and the
+pole falls as 1 / (2 pi f RR XCC) times MB's follower gain (0.30 at tt, 27 C,
+since RF and RR load MB, read from v(MB) / v(LOOPF) in a scratch copy of the loop
+deck). The crossover moves to 22 to 30 MHz, below MB's pole, and the
 margin rises to 66 to 76 degrees over every corner (section Reference loop
 below). XCC's right-half-plane zero, QR's transconductance over XCC, lies near
 10 GHz.
