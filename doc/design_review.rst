@@ -211,13 +211,17 @@ Findings of the first review
        run is timed and written into the README.
      - The CI log's time for signoff run.
      - Run. Every .ci/run prints "signoff run took N s", and the README gives
-       the time of a named run (131 s at commit a23f8a4). The startup bench is
-       not built yet, so its share is still to come.
+       the time of a named run. With the feed, loop and startup benches the run
+       of commit 424aa8d took 130 s, 54 s of it in the spec rows, and each
+       startup transient takes about 1620 points against its limit of 20000.
 
 Cases from the second review
 ----------------------------
 
-A second review of the plan, made by reading only, raised three more cases. We ran
+A second review of the plan, made by reading only, raised three more cases,
+findings 8, 9 and 10 of Design review of the stage bias cell plan, section Second
+review. This note calls them cases 1, 2 and 3, because its first table numbers the
+first review's minor findings 8 to 12. We ran
 one rough ngspice deck a case at schematic level, with hand-written stand-ins for
 the parts that are not built. Every run used the kit's typical sections at 27 C
 and one thread. The figures show the size of each effect. They are no sign-off
@@ -244,8 +248,8 @@ figures, and they will move once the real parts replace the stand-ins.
      - tt with mismatch (mos_tt_mismatch), 27 C, VDD 3.3 V
      - 40 operating points, one fixed seed a sample (1 to 40)
 
-Case 1. Collector supply off with VDD on
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Case 1 (finding 8). Collector supply off with VDD on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With VDD on, PD low and IREF on, the collector supply may be off while the bias
 cell runs. The array's base-collector junctions then conduct and pull B down, RF
@@ -345,8 +349,8 @@ stretch row until it is met on the extracted netlist, because the locked pending
 list has no row under which a binding vce_max_vcc_off could stay open for want of
 the layout.
 
-Case 2. Bypassed emitter resistors and the array's input resistance
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Case 2 (finding 9). Bypassed emitter resistors and the array's input resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The mismatch study may bypass each unit's 200 ohm emitter resistor with about
 0.4 pF to keep the array's gain at 80 GHz (the plan, section Mismatch). A
@@ -418,8 +422,8 @@ real part is 8.88 to 12.22 ohm over the 21 conditions (make char-stage_bias on
 the schematic of 1a365d2), at 100 GHz, where the array's own base resistance is
 left. The attempts of the mismatch study, with their bypasses, still wait.
 
-Case 3. MOS mirror mismatch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Case 3 (finding 10). MOS mirror mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The only mismatch row is ratio_mc on Iout / (8 Iqr), which divides out any error
 in QR's 1.0 mA. That current passes through a one-tenth-width NMOS and a PMOS
