@@ -35,15 +35,21 @@ proc figure_within {value target percent} {
     return [expr {abs($value - $target) <= abs($target) * $percent / 100.0}]
 }
 
+# The whole text of a file
+proc text_read {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # The rows of numbers in a file that ngspice's wrdata wrote, each row width numbers wide. A missing file, a row
 # of another width and a word that is not a finite number are errors. Blank lines are skipped.
 proc wrdata_numbers {path width} {
     if {![file readable $path]} {
         error "no file $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [text_read $path]
     set rows {}
     set number 0
     foreach line [split $text "\n"] {

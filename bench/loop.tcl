@@ -1,13 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench loop_gain.tcl]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Only the figures go to standard output. ngspice writes to loop.out in the run's folder, and any failure exits 1.
 if {[catch {
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -16,12 +9,12 @@ if {[catch {
         }
     }
     set dir $env(SIGNOFF_DIR)
-    lassign [loop_break [slurp $env(SIGNOFF_NETLIST)]] netlist gate count
+    lassign [loop_break [text_read $env(SIGNOFF_NETLIST)]] netlist gate count
     set handle [open [file join $dir loop_cells.spice] w]
     puts $handle $netlist
     close $handle
     set deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ [file join $dir loop_cells.spice]] \
-        [slurp [file join $root bench loop.sp]]]
+        [text_read [file join $root bench loop.sp]]]
     # The deck's nets cr and loopf meet the two new ports, whatever the gate net is called inside the cell.
     set handle [open [file join $dir loop.sp] w]
     puts $handle $deck
@@ -30,7 +23,7 @@ if {[catch {
     # wrdata writes into the working folder
     cd $dir
     set status [catch {exec ngspice -b loop.sp < /dev/null > [file join $dir loop.out] 2>@1} message]
-    set log [slurp [file join $dir loop.out]]
+    set log [text_read [file join $dir loop.out]]
     if {$status || [regexp -nocase -line {^\s*error} $log]} {
         error "ngspice failed in $dir: [string range $message 0 300]"
     }

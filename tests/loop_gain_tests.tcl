@@ -1,13 +1,6 @@
 # THE LOOP BENCH PROCS
 source [file join $root bench loop_gain.tcl]
 
-proc loop_test_slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # 1 when the complex value lies within relative of target
 proc loop_test_close {value target relative} {
     if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
@@ -70,7 +63,7 @@ apply {{root} {
 
     # BREAK IN THE SCHEMATIC
     if {[catch {
-        set schematic [loop_test_slurp [file join $root netlist stage_bias.spice]]
+        set schematic [text_read [file join $root netlist stage_bias.spice]]
         lassign [loop_break $schematic] text gate count
     } problem]} {
         result loop_gain.break_schematic 0 $problem
@@ -100,8 +93,8 @@ apply {{root} {
     # Only X0 and X7 are MH. The cell above has the same line as X0 and keeps it, and X3, X4 and X5 touch CR but
     # are not MH. Lines are compared word by word, because the joined X0 is written again with single spaces.
     if {[catch {
-        set extracted [loop_test_slurp [file join $cases loop_break_extracted.spice]]
-        set expected [loop_test_slurp [file join $cases loop_break_extracted_expected.spice]]
+        set extracted [text_read [file join $cases loop_break_extracted.spice]]
+        set expected [text_read [file join $cases loop_break_extracted_expected.spice]]
         lassign [loop_break $extracted] text gate count
     } problem]} {
         result loop_gain.break_extracted 0 $problem
@@ -132,7 +125,7 @@ apply {{root} {
         twice              {subcircuit stage_bias is defined twice}
     } {
         set path [file join $cases loop_break_$case.spice]
-        if {[catch {loop_test_slurp $path} netlist]} {
+        if {[catch {text_read $path} netlist]} {
             result loop_gain.break_refuses_$case 0 $netlist
             continue
         }
