@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+
 namespace eval feed_hand {
     # REFERENCE
     variable reference 300 ;# R_b of the reference PA in ohm
@@ -49,9 +51,7 @@ namespace eval feed_hand {
         if {![file isfile $file]} {
             error "no case file at $file"
         }
-        set handle [open $file]
-        set lines [split [read $handle] "\n"]
-        close $handle
+        set lines [split [::text_read $file] "\n"]
         set stages {}
         set names {}
         set number 0
@@ -130,9 +130,7 @@ namespace eval feed_hand {
         if {![file isfile $file]} {
             error "no values file at $file"
         }
-        set handle [open $file]
-        set lines [split [read $handle] "\n"]
-        close $handle
+        set lines [split [::text_read $file] "\n"]
         set header [csv_fields [string trimright [lindex $lines 0] "\r"]]
         set columns [dict create]
         foreach name {row where value unit netlist} {
