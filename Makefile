@@ -112,3 +112,46 @@ char-stage_bias:
 .PHONY: feed-hand
 feed-hand:
 	tclsh bench/feed_hand.tcl tests/cases/reference_base_impedances.txt build/signoff/ankerbias/spec/values.csv
+
+# MISMATCH STUDY
+# Each attempt runs in a copy of the benches and the configuration, with study/mismatch/ATTEMPT.patch applied
+# to the schematic. The chosen attempt is netlist/stage_bias.spice itself. Per attempt: the dc bench whole
+# (corners and the 40 samples of ratio_mc and iout_mc), the feed bench whole for zin_b_positive, the array's
+# gain at tt, 27 C, 3.3 V, and the headroom at -40 C and 3.0 V. The sigma check adds 300 samples and QR's r.
+STUDY := build/study
+ATTEMPTS := chosen plain shared none
+
+.PHONY: study-mismatch $(ATTEMPTS:%=study-%)
+study-mismatch: $(ATTEMPTS:%=study-%)
+	signoff sim signoff/ankerbias.toml unit_r --schematic --corner tt --at temp=27 --at vdd=3.3 --out $(STUDY)/unit_r \
+		> $(STUDY)/unit_r.txt 2>&1 || { cat $(STUDY)/unit_r.txt; exit 1; }
+	@grep '^unit_r' $(STUDY)/unit_r.txt
+	signoff sim signoff/ankerbias.toml dc --schematic --corner tt --at temp=27 --at vdd=3.3 --samples 300 -j 8 \
+		--out $(STUDY)/chosen_mc300 > $(STUDY)/chosen_mc300.txt 2>&1 || true
+	awk -f bench/sample_stats.awk $(STUDY)/chosen_mc300/spec/dc/tt_temp_27.0_vdd_3.3_sample_*/run.log \
+		| grep -E '^(figure|ratio_dev_pct|iout_ma) '
+	@for attempt in $(ATTEMPTS); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt; done
+
+# signoff sim exits 1 when a row misses, which an attempt may do, so each run counts as made when every
+# condition printed its figures.
+$(ATTEMPTS:%=study-%): study-%:
+	rm -rf $(STUDY)/$* && mkdir -p $(STUDY)/$*
+	cp -r bench signoff netlist $(STUDY)/$*/
+	if [ $* != chosen ]; then patch -s $(STUDY)/$*/netlist/stage_bias.spice < study/mismatch/$*.patch; fi
+	cd $(STUDY)/$* && for bench in dc feed gain headroom; do \
+		case $$bench in \
+			dc|feed) where="";; \
+			gain) where="--corner tt --at temp=27 --at vdd=3.3";; \
+			headroom) where="--at temp=-40 --at vdd=3.0";; \
+		esac; \
+		signoff sim signoff/ankerbias.toml $$bench --schematic $$where -j 8 --out $$bench > $$bench.txt 2>&1; \
+		if grep -q "^$$bench .*: ngspice\|^row .*not measured" $$bench.txt || ! grep -q "^$$bench .*=" $$bench.txt; then \
+			grep "^$$bench\|^row" $$bench.txt | head -n 5; exit 1; fi; \
+	done
+	cd $(STUDY)/$* && { \
+		awk -f bench/sample_stats.awk dc/spec/dc/tt_sample_*/run.log | grep -E '^(figure|ratio_dev_pct|iout_ma) '; \
+		grep -E '^row (ratio_typ|ratio_mc|iout_mc|bias_share|ratio_all|zin_b_positive),' dc.txt feed.txt | cut -d: -f2-; \
+		grep '^gain' gain.txt; \
+		grep '^headroom ss' headroom.txt; \
+	} > summary.txt
+	@cat $(STUDY)/$*/summary.txt

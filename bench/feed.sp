@@ -19,9 +19,12 @@ IZF 0 biasa DC 0 AC 0
 XJ vdd 0 irefj pd bj bj c stage_bias
 IZB 0 bj DC 0 AC 0
 
-* CR lies between 1.6 and 2.0 V at every corner. Starting the operating point there avoids a Newton failure
-* (NaN in QR's thermal node) that the supply bench met at ff_wcs, -40 C once XCC was added.
-.nodeset v(xa.cr)=1.8 v(xj.cr)=1.8
+* Newton's first guess puts every npn13G2 thermal node at 0 K, and from there the self-heating can run away
+* to NaN (QR at ff_wcs, -40 C once XCC was added, the degenerated array at 3 of 63 dc conditions). The
+* operating point therefore starts with the thermal nodes near their running rise of 15 K and CR at 2.0 V.
+.nodeset v(xa.cr)=2.0 v(xj.cr)=2.0
++ v(xa.xqr.t)=15 v(xa.xq0.t)=15 v(xa.xq1.t)=15 v(xa.xq2.t)=15 v(xa.xq3.t)=15 v(xa.xq4.t)=15 v(xa.xq5.t)=15 v(xa.xq6.t)=15 v(xa.xq7.t)=15
++ v(xj.xqr.t)=15 v(xj.xq0.t)=15 v(xj.xq1.t)=15 v(xj.xq2.t)=15 v(xj.xq3.t)=15 v(xj.xq4.t)=15 v(xj.xq5.t)=15 v(xj.xq6.t)=15 v(xj.xq7.t)=15
 
 .control
 set num_threads=1

@@ -11,9 +11,11 @@ VFEED bias b 0
 
 XDUT vdd 0 iref pd bias b c stage_bias
 
-* CR lies between 1.6 and 2.0 V at every corner. Starting the operating point there avoids a Newton failure
-* (NaN in QR's thermal node) that the supply bench met at ff_wcs, -40 C once XCC was added.
-.nodeset v(xdut.cr)=1.8
+* Newton's first guess puts every npn13G2 thermal node at 0 K, and from there the self-heating can run away
+* to NaN (QR at ff_wcs, -40 C once XCC was added, the degenerated array at 3 of 63 dc conditions). The
+* operating point therefore starts with the thermal nodes near their running rise of 15 K and CR at 2.0 V.
+.nodeset v(xdut.cr)=2.0
++ v(xdut.xqr.t)=15 v(xdut.xq0.t)=15 v(xdut.xq1.t)=15 v(xdut.xq2.t)=15 v(xdut.xq3.t)=15 v(xdut.xq4.t)=15 v(xdut.xq5.t)=15 v(xdut.xq6.t)=15 v(xdut.xq7.t)=15
 
 .control
 set num_threads=1

@@ -36,8 +36,16 @@ XMZ GND GND Z Z sg13_hv_pmos w=4u l=6u ng=1 m=1
 * REFERENCE LOOP
 * XMC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
 XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=20
-XQR QC BR GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+XQR QC BR ER GND npn13G2 Nx=1 le=0.9u we=0.07u
 XMH VDD CR MB GND sg13_hv_nmos w=20u l=1u ng=1 m=1
+
+* QR DEGENERATION
+* Four segments of the array's 200 ohm emitter resistor, two in series and two in parallel, so QR's drop
+* matches a unit's at 1 mA and the kit's per-instance rppd mismatch is averaged over four.
+XRQ0 ER EM GND rppd w=2u l=1.275u b=0 m=1
+XRQ1 ER EM GND rppd w=2u l=1.275u b=0 m=1
+XRQ2 EM GND GND rppd w=2u l=1.275u b=0 m=1
+XRQ3 EM GND GND rppd w=2u l=1.275u b=0 m=1
 
 * RR, RF AND MB DECOUPLING
 XRR0 MB R1 GND rppd w=2u l=2.045u b=0 m=1
@@ -71,12 +79,34 @@ XDC CR PD GND GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 XDM MB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * OUTPUT ARRAY
-XQ0 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ1 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ2 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ3 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ4 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ5 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ6 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
-XQ7 C B GND GND npn13G2 Nx=1 le=0.9u we=0.07u
+* 200 ohm of rppd under every unit scales the ratio's spread from the kit's 10 % npn13G2 area mismatch by
+* r / (r + 200 ohm), with r near 55 ohm.
+XQ0 C B E0 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE0 E0 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ1 C B E1 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE1 E1 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ2 C B E2 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE2 E2 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ3 C B E3 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE3 E3 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ4 C B E4 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE4 E4 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ5 C B E5 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE5 E5 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ6 C B E6 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE6 E6 GND GND rppd w=2u l=1.275u b=0 m=1
+XQ7 C B E7 GND npn13G2 Nx=1 le=0.9u we=0.07u
+XRE7 E7 GND GND rppd w=2u l=1.275u b=0 m=1
+
+* EMITTER BYPASS
+* 0.39 pF across each emitter resistor gives back the gain at 80 GHz. The caps come last, so the mismatch
+* draws of every other device stay those of the netlist without them.
+XCE0 E0 GND cap_cmim w=16u l=16u m=1
+XCE1 E1 GND cap_cmim w=16u l=16u m=1
+XCE2 E2 GND cap_cmim w=16u l=16u m=1
+XCE3 E3 GND cap_cmim w=16u l=16u m=1
+XCE4 E4 GND cap_cmim w=16u l=16u m=1
+XCE5 E5 GND cap_cmim w=16u l=16u m=1
+XCE6 E6 GND cap_cmim w=16u l=16u m=1
+XCE7 E7 GND cap_cmim w=16u l=16u m=1
 .ends
