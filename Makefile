@@ -117,7 +117,8 @@ feed-hand:
 # Each attempt runs in a copy of the benches and the configuration, with study/mismatch/ATTEMPT.patch applied
 # to the schematic. The chosen attempt is netlist/stage_bias.spice itself. Per attempt: the dc bench whole
 # (corners and the 40 samples of ratio_mc and iout_mc), the feed bench whole for zin_b_positive, the array's
-# gain at tt, 27 C, 3.3 V, and the headroom at -40 C and 3.0 V. The sigma check adds 300 samples and QR's r.
+# gain at tt, 27 C, 3.3 V, and the headroom at -40 C and 3.0 V. The sigma check adds QR's r and 300 samples of the
+# chosen and the shared attempt.
 STUDY := build/study
 ATTEMPTS := chosen plain shared none
 
@@ -126,10 +127,13 @@ study-mismatch: $(ATTEMPTS:%=study-%)
 	signoff sim signoff/ankerbias.toml unit_r --schematic --corner tt --at temp=27 --at vdd=3.3 --out $(STUDY)/unit_r \
 		> $(STUDY)/unit_r.txt 2>&1 || { cat $(STUDY)/unit_r.txt; exit 1; }
 	@grep '^unit_r' $(STUDY)/unit_r.txt
-	signoff sim signoff/ankerbias.toml dc --schematic --corner tt --at temp=27 --at vdd=3.3 --samples 300 -j 8 \
-		--out $(STUDY)/chosen_mc300 > $(STUDY)/chosen_mc300.txt 2>&1 || true
-	awk -f bench/sample_stats.awk $(STUDY)/chosen_mc300/spec/dc/tt_temp_27.0_vdd_3.3_sample_*/run.log \
-		| grep -E '^(figure|ratio_dev_pct|iout_ma) '
+	for attempt in chosen shared; do \
+		(cd $(STUDY)/$$attempt && signoff sim signoff/ankerbias.toml dc --schematic --corner tt --at temp=27 --at vdd=3.3 \
+			--samples 300 -j 8 --out mc300 > mc300.txt 2>&1); \
+		echo "== $$attempt, 300 samples"; \
+		awk -f bench/sample_stats.awk $(STUDY)/$$attempt/mc300/spec/dc/tt_temp_27.0_vdd_3.3_sample_*/run.log \
+			| grep -E '^(figure|ratio_dev_pct|iout_ma) ' || exit 1; \
+	done
 	@for attempt in $(ATTEMPTS); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt; done
 
 # signoff sim exits 1 when a row misses, which an attempt may do, so each run counts as made when every

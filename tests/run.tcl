@@ -224,7 +224,7 @@ proc stage_bias_run {case bench netlist params {deck ""}} {
     dict for {name value} $params {
         lappend header ".param $name=$value"
     }
-    lappend header ".temp 27" ".include $netlist"
+    lappend header ".option reltol=1e-4 rshunt=1e12" ".temp 27" ".include $netlist"
     set handle [open [file join $dir deck.sp] w]
     puts $handle [join [linsert $lines 1 {*}$header] "\n"]
     close $handle
@@ -254,9 +254,9 @@ if {[catch {figures_read $output {iout_ma ratio_dev_pct bias_pct vce_max_v vce_q
 } else {
     result stage_bias.dc_ran 1
     dict with figures {
-        result stage_bias.dc_iout [figure_within $iout_ma 8.1413 1] "iout_ma = $iout_ma, hand 8.1413 mA within 1 %"
-        result stage_bias.dc_ratio [within_points $ratio_dev_pct 1.97 0.5] "ratio_dev_pct = $ratio_dev_pct, hand +1.97 % within 0.5"
-        result stage_bias.dc_bias [figure_within $bias_pct 14.062 1] "bias_pct = $bias_pct, hand 14.062 % within 1 %"
+        result stage_bias.dc_iout [figure_within $iout_ma 8.0033 1] "iout_ma = $iout_ma, hand 8.0033 mA within 1 %"
+        result stage_bias.dc_ratio [within_points $ratio_dev_pct 0.39 0.5] "ratio_dev_pct = $ratio_dev_pct, hand +0.39 % within 0.5"
+        result stage_bias.dc_bias [figure_within $bias_pct 14.313 1] "bias_pct = $bias_pct, hand 14.313 % within 1 %"
         result stage_bias.dc_vce_output_greater [expr {$vce_out_v > $vce_qr_v && $vce_max_v == $vce_out_v
             && [figure_within $vce_max_v 1.5 0.1]}] "vce_max_v = $vce_max_v, output $vce_out_v V, QR $vce_qr_v V"
     }
@@ -277,7 +277,7 @@ lassign [stage_bias_run supply supply $schematic $nominal] status output
 if {[catch {figure_read $output iout_change_pct} change]} {
     result stage_bias.supply_change 0 "ngspice exited $status: $change"
 } else {
-    result stage_bias.supply_change [within_points $change 0.368 0.1] "iout_change_pct = $change, hand +0.368 % within 0.1"
+    result stage_bias.supply_change [within_points $change 0.503 0.1] "iout_change_pct = $change, hand +0.503 % within 0.1"
 }
 
 # Releasing PD must not lift QR's collector above its rating, and neither edge may pulse the output beyond
@@ -309,6 +309,43 @@ if {[catch {figures_read $output {zfeed_ohm zfeed_im_ohm rin_b_min_ohm}} figures
     }
 }
 
+# ARRAY GAIN AGAINST ONE UNIT BY S-PARAMETERS
+# The gain bench reads Y-parameters of the eight degenerated units in the cell, bench/unit_gain.sp the
+# S-parameters of one such unit with ideal bias. h21 and MSG don't depend on the unit count, so both must agree
+# to 3 % and 0.3 dB. A swapped port turns MSG negative in dB, and a factor of 2 in either current fails.
+lassign [stage_bias_run gain array_gain $schematic $nominal] status output
+lassign [stage_bias_run unit_gain unit_gain $schematic $nominal [file join $root bench unit_gain.sp]] unit_status unit_output
+if {[catch {figures_read $output {iunit_ma h21 msg_db}} cell]} {
+    result stage_bias.gain_h21 0 "ngspice exited $status: $cell"
+} elseif {[catch {figures_read $unit_output {ic_degen_ma h21_degen msg_degen_db}} unit]} {
+    result stage_bias.gain_h21 0 "ngspice exited $unit_status: $unit"
+} else {
+    set h21 [dict get $cell h21]
+    set msg_db [dict get $cell msg_db]
+    set h21_degen [dict get $unit h21_degen]
+    set msg_degen_db [dict get $unit msg_degen_db]
+    result stage_bias.gain_bias [expr {[figure_within [dict get $cell iunit_ma] 1.0 0.5]
+        && [figure_within [dict get $unit ic_degen_ma] 1.0 0.5]}] "cell [dict get $cell iunit_ma] mA a unit, unit deck [dict get $unit ic_degen_ma] mA"
+    result stage_bias.gain_h21 [figure_within $h21 $h21_degen 3] "h21 = $h21 in the cell, $h21_degen by S-parameters, within 3 %"
+    result stage_bias.gain_msg [within_points $msg_db $msg_degen_db 0.3] "msg_db = $msg_db in the cell, $msg_degen_db by S-parameters, within 0.3 dB"
+}
+
+# HEADROOM AGAINST THE RAIL AND THE PMOS OVERDRIVE
+# vsd_pb_v must be the rail less v(CR), and vdsat of XPB lies between half and all of its gate overdrive
+# (about 1/n of it in strong inversion), so a factor of 2 or the wrong device fails.
+lassign [stage_bias_run headroom headroom $schematic $nominal] status output
+if {[catch {figures_read $output {headroom_pb_v vsd_pb_v vdd_less_cr_v vdsat_pb_v vsg_pb_v vth_pb_v}} figures]} {
+    result stage_bias.headroom_rail 0 "ngspice exited $status: $figures"
+} else {
+    dict with figures {
+        set overdrive [expr {$vsg_pb_v - $vth_pb_v}]
+        result stage_bias.headroom_rail [expr {abs($vsd_pb_v - $vdd_less_cr_v) < 1e-3
+            && abs($headroom_pb_v - ($vsd_pb_v - $vdsat_pb_v)) < 1e-3}] "vsd_pb_v = $vsd_pb_v, rail less v(CR) $vdd_less_cr_v V"
+        result stage_bias.headroom_vdsat [expr {$vdsat_pb_v > 0.5 * $overdrive && $vdsat_pb_v < $overdrive}] \
+            "vdsat_pb_v = $vdsat_pb_v against an overdrive of $overdrive V"
+    }
+}
+
 # START-UP AGAINST THE PMOS GATE'S CHARGE
 # Hand value in doc/stage_bias.rst, section Start-up: 1.38 pF on PG, pulled by 10 uA past |Vth| = 0.69 V and
 # then into a square-law diode with 0.79 V overdrive, settles to 2 % in 0.386 us.
@@ -320,7 +357,7 @@ if {[catch {figure_read $output t_settle_us} settle]} {
     puts "     t_settle_us = $settle"
 }
 
-# The bound on the transient's length: a copy of the deck whose limit lies just under the 1620 or so points of a
+# The bound on the transient's length: a copy of the deck whose limit lies well under the 1700 or so points of a
 # run must stop with an error and give no figure.
 set handle [open [file join $root bench startup.sp]]
 set text [read $handle]
@@ -350,6 +387,7 @@ foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ r
 dict for {name value} $nominal {
     puts $handle ".param $name=$value"
 }
+puts $handle ".option reltol=1e-4 rshunt=1e12"
 puts $handle ".temp 27"
 close $handle
 set handle [open $schematic]
