@@ -72,9 +72,10 @@ Findings of the first review
        every corner, and a binding row holds it.
      - Row loop_pm on the loop bench, which breaks the loop at MH's gate in a copy
        of the extracted netlist, at every corner, -40/27/125 C, 3.0/3.6 V.
-     - Run on the schematic. XCC (0.60 pF from CR to QR's base) gives 65.94 to
-       75.61 degrees over the 42 conditions (make char-stage_bias on the
-       schematic of 1a365d2). The same bench gave 20.28 to 27.83 degrees on the
+     - Run on the schematic. XCC (0.60 pF from CR to QR's base) gives 62.44 to
+       69.71 degrees over the 42 conditions with the emitter resistors of the
+       mismatch study (make char-stage_bias on the schematic of c4216a3), and
+       gave 65.94 to 75.61 degrees without them (1a365d2). The same bench gave 20.28 to 27.83 degrees on the
        uncompensated netlist of ad5ca4b. At tt, 27 C, 3.3 V, tests/run.tcl holds
        the ringing of v(CR) after a 1 uA step into BIAS to the second-order loop
        of the measured margin (stage_bias.loop_compensated and
@@ -93,11 +94,15 @@ Findings of the first review
      - Row ratio_mc (40 fixed-seed samples, mean and 3 sigma within -8 to 8 %),
        and a hand check of the sigma formula at one value of RE in the mismatch
        study.
-     - Partly run. On the schematic without degeneration, 40 samples give a mean
-       of +3.04 % and a sigma of 8.76 % (-23.3 to +29.3 % at 3 sigma, make
-       char-stage_bias on the schematic of 1a365d2). Waits for
-       the mismatch study and an emitter resistor in npn_array, which has none
-       yet.
+     - Run on the schematic. doc/mismatch_study.rst records three attempts at
+       200 ohm a unit (make study-mismatch on the schematic of c4216a3). The
+       chosen one, rppd under every unit bypassed by 16 x 16 um of cap_cmim, gives
+       a mean of +0.24 % and a sigma of 2.04 % over the 40 samples of ratio_mc
+       (-5.89 to +6.37 % at 3 sigma), against +3.04 % and 8.77 % without
+       degeneration. The sigma check: QR's r is 51.1 ohm (bench/unit_r.sp), the
+       plan's formula gives 2.157 %, 2.275 % with the rppd's own mismatch, and
+       300 samples give 2.218 %. Waits for the emitter resistors and caps in
+       npn_array and for the layout.
    * - 5
      - Bias-share budget had no margin. A -4 % ratio gave 14.97 % against 15 %,
        and the plan's first ratio figures (-5 % at 27 C, -8 % at -40 C) gave 15.1
@@ -176,9 +181,12 @@ Findings of the first review
        in place of the fixed drop. QR moves by less than 0.014 V from -40 to
        125 C.
      - Row ratio_all (stretch), -3 to 3 % at every corner, temperature and supply.
-     - Run on the schematic. The ratio lies between +0.64 and +4.28 % and misses
-       the stretch row at 18 of 63 conditions, at the corners with a fast PMOS,
-       which put QR's collector 0.05 V lower.
+     - Run on the schematic. With the emitter resistors of the mismatch study the
+       ratio lies between +0.10 and +0.63 % over the 63 conditions, and the
+       stretch row is met (make study-mismatch on the schematic of c4216a3).
+       Without them it lay between +0.64 and +4.28 % and missed at 18 of 63
+       conditions, at the corners with a fast PMOS, which put QR's collector
+       0.05 V lower.
    * - 10
      - Array not held off without IREF or VDD. With IREF missing, or VDD not yet up
        while C is at 1.5 V, nothing held MB and the array did not stay off at
@@ -200,7 +208,7 @@ Findings of the first review
      - Row zfeed on the feed bench, and the feed-short fault entries against zfeed
        and lvs.
      - Run on the schematic. bench/feed.sp reads 272.41 to 327.75 ohm over 21
-       conditions (make char-stage_bias on the schematic of 1a365d2), and
+       conditions (make char-stage_bias on the schematic of c4216a3), and
        stage_bias.feed_zfeed holds the tt value to a hand value of RF and its own
        capacitance. The fault entries wait for the layout.
    * - 12
@@ -213,7 +221,8 @@ Findings of the first review
      - Run. Every .ci/run prints "signoff run took N s", and the README gives
        the time of a named run. With the feed, loop and startup benches the run
        of commit 424aa8d took 130 s, 54 s of it in the spec rows, and each
-       startup transient takes about 1620 points against its limit of 20000.
+       startup transient takes about 1620 points against its limit of 20000 (about 1700 at
+       reltol 1e-4 since the mismatch study).
 
 Cases from the second review
 ----------------------------
@@ -420,7 +429,16 @@ prints rin_b_min_ohm with B joined to BIAS, and signoff run measures
 zin_b_positive at every corner, -40/27/125 C. Without emitter resistors the least
 real part is 8.88 to 12.22 ohm over the 21 conditions (make char-stage_bias on
 the schematic of 1a365d2), at 100 GHz, where the array's own base resistance is
-left. The attempts of the mismatch study, with their bypasses, still wait.
+left.
+
+**Run on the schematic, with the bypass.** Each attempt of doc/mismatch_study.rst
+records the least real part over the 21 conditions (make study-mismatch on the
+schematic of c4216a3). The chosen one, 200 ohm bypassed by 0.387 pF a unit, reads
+6.95 ohm at sf_wcs, -40 C, near 100 GHz, and a scratch run at that corner read
+320 ohm or more from 100 MHz to 3.2 GHz, where the case found -311 ohm without the
+feed. The feed's 300 ohm to the decoupled bus outweighs the array's negative
+conductance there. A scratch run with 0.15 pF a unit went to -2.18 ohm near
+40 GHz, so a smaller bypass needs base damping. The row waits for the layout.
 
 Case 3 (finding 10). MOS mirror mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -499,7 +517,9 @@ Mismatch, inside the 3 % above.
 current iqr_ma over the 40 samples of iout_mc, MOS and npn mismatch together. QR's
 current stays within -2.49 and +2.48 % of its mean at 3 sigma. The output current
 spreads from 6.20 to 10.26 mA at 3 sigma, nearly all of it from the npn mirror,
-so iout_mc waits for the mismatch study like ratio_mc.
+so iout_mc waited for the mismatch study like ratio_mc. With the study's emitter
+resistors the output spreads from 7.42 to 8.55 mA at 3 sigma, and the stretch row
+is met on the schematic (make study-mismatch on the schematic of c4216a3).
 
 Review of the stage bias schematic
 ----------------------------------
@@ -548,19 +568,23 @@ bench/pd_step.sp before and after the fix.
        stage_bias.pd_step_release, and over every corner by make
        char-stage_bias. The startup bench prints the same figure for a VDD
        ramp of 0.1 us (qc_max_ramp_v).
-     - Fixed. PD release gives 1.4801 V at most, its DC value. The 0.1 us VDD
-       ramp of the startup bench gives at most 1.4762 V over every corner at
-       -40/125 C (make char-stage_bias on the schematic of 1a365d2).
+     - Fixed. PD release gives 1.5001 V at most against GND, with QR's emitter
+       near 0.2 V, and the 0.1 us VDD ramp of the startup bench gives at most
+       1.4968 V over every corner at -40/125 C (make char-stage_bias on the
+       schematic of c4216a3, with the emitter resistors of the mismatch study).
+       Before them the figures were 1.4801 and 1.4762 V (1a365d2).
    * - R3
      - The ratio follows the PMOS corner and IREF through Z. QR's collector is
        1.34 V at ff and sf and 1.45 V at ss, and 1.317 V at 80 uA of IREF
        against 1.459 V at 120 uA. ratio_all misses at 18 of 63 conditions.
      - minor
-     - None yet. The mismatch study's emitter degeneration divides this
-       sensitivity as it divides the mismatch, and it moves QR's emitter, so the
-       reference of QC is chosen again there.
+     - The mismatch study's 200 ohm under every unit and QR divides this
+       sensitivity as it divides the mismatch. QR's emitter and the array's rise
+       together, so QC keeps its reference.
      - Row ratio_all (stretch). A dc run at IREF of 80 and 120 uA has no bench.
-     - Open.
+     - Fixed on the schematic. ratio_all reads +0.10 to +0.63 % over the 63
+       conditions (make char-stage_bias on the schematic of c4216a3). The runs
+       at 80 and 120 uA of IREF were not repeated.
    * - R4
      - Cascode stack near the edge of saturation when hot. XMC had -0.017 to
        -0.032 V of margin over vdsat at 125 C on the bcs corners (-0.105 V at
@@ -569,12 +593,13 @@ bench/pd_step.sp before and after the fix.
      - XMC at 200/0.45 um has less overdrive, and XPS2 at 16/2 um keeps at least
        0.405 V from source to drain. XMC keeps at least 0.269 V from drain to
        source.
-     - The dc bench prints v(CR), v(QC) and v(VG), from which doc/stage_bias.rst
-       gives the least drops. No bench prints vdsat.
-     - Partly fixed. At ff_bcs, 125 C, 3.6 V, XMC keeps 0.026 V over its vdsat
-       (0.269 against 0.243 V, read from the model's operating point in a
-       scratch deck at that one condition). There QR's self-heating outweighs
-       the loop below 50 kHz (doc/stage_bias.rst, section Reference loop).
+     - bench/headroom.sp prints the drain-source voltage over vdsat of XPB and
+       XMC from the model's operating point.
+     - Fixed on the schematic. The emitter resistors lift CR by about 0.2 V, and
+       XMC keeps at least 0.260 V over its vdsat (ss_bcs, 125 C, 3.6 V) over the
+       63 conditions of bench/headroom.sp on the schematic of c4216a3, against
+       0.026 V before. XPB pays for it and keeps at least 0.216 V (ss_wcs, 125 C,
+       3.0 V). XPS2 was not re-read.
    * - R5
      - Power-down current with PD below the rail. The inverter conducted with PD
        at 3.0 V and VDD at 3.6 V, 2.76 uA at ff_bcs, 125 C, and 14.8 uA with PD

@@ -58,9 +58,18 @@ This arrangement answers two cases of the design review at once:
   below).
 
 QR's collector sits near 1.40 V at tt rather than at the array's 1.5 V. QR then
-dissipates less than an output unit, runs cooler, and the npn ratio error comes
-out at about +1.9 %, which keeps the bias share away from its 15 % (the plan,
-section Current budget).
+dissipates less than an output unit and runs cooler, so the array runs a little
+above 1:8.
+
+Every array unit sits over 200 ohm of rppd (XRE0 to XRE7), and QR over four such
+segments, two in series and two in parallel (XRQ0 to XRQ3). The drop of about
+0.2 V divides the kit's 10 % area mismatch of each npn13G2 by (r + RE) / r,
+about 4.9 with r = 51 ohm, and the ratio error from QR's cooler collector by the
+same order. A 16 x 16 um cap_cmim (0.387 pF) across each array resistor (XCE0 to
+XCE7) makes the emitter nearly a ground again at 80 GHz. doc/mismatch_study.rst
+gives the three attempts behind this choice and their cost. At tt, 27 C the ratio
+error comes out at +0.31 %, below the +1 to +2 % the plan asked for, and the
+bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
 
 .. list-table:: Devices
    :header-rows: 1
@@ -99,6 +108,9 @@ section Current budget).
    * - XQR
      - npn reference
      - one npn13G2, Nx=1
+   * - XRQ0 to XRQ3
+     - QR's emitter resistor, 200 ohm
+     - four rppd segments of 2/1.275 um, two by two
    * - XMH
      - helper, source follower from VDD to MB
      - 20/1 um NMOS
@@ -129,6 +141,12 @@ section Current budget).
    * - XQ0 to XQ7
      - output array
      - eight npn13G2, Nx=1, each its own instance
+   * - XRE0 to XRE7
+     - emitter resistor of each array unit, 200 ohm
+     - one rppd segment of 2/1.275 um each
+   * - XCE0 to XCE7
+     - bypass of each array unit's emitter resistor
+     - cap_cmim of 16 x 16 um (0.387 pF) each
 
 Reference loop
 ~~~~~~~~~~~~~~
@@ -143,10 +161,10 @@ XCC (0.60 pF) from CR to QR's base BR closes a Miller loop around QR and XMC. QR
 then acts as an integrator fed from MB through RR, and the loop gain above CR's
 pole falls as 1 / (2 pi f RR XCC) times MB's follower gain (0.30 at tt, 27 C,
 since RF and RR load MB, read from v(MB) / v(LOOPF) in a scratch copy of the loop
-deck). The crossover moves to 22 to 30 MHz, below MB's pole, and the
-margin rises to 66 to 76 degrees over every corner (section Reference loop
-below). XCC's right-half-plane zero, QR's transconductance over XCC, lies near
-10 GHz.
+deck on the schematic of commit 1a365d2). The crossover moves to 25 to 33 MHz, below MB's pole, and the
+margin rises to 62 to 70 degrees over every corner (section Reference loop
+below). XCC's right-half-plane zero, QR's degenerated transconductance (4.0 mS)
+over XCC, lies near 1 GHz.
 
 XCC sits at CR, as the plan asks. Nothing is placed in series with XCD, which
 keeps MB below 1 ohm at 80 GHz, and XCC adds no load to MB, so the feed and the
@@ -258,21 +276,36 @@ the margin is taken at every unity crossing, the least one reported. The edit
 matches CR and MB also as the pieces CR__N and MB__N of an extracted net, so the
 same bench runs on the layout's netlist once CR and MB are labelled there.
 
-The dc, supply, feed, loop and loopstep benches start the operating point with
-CR at 1.8 V (a nodeset). Once XCC was added, the supply bench's first operating
-point at ff_wcs, -40 C failed with NaN in QR's thermal node. The same deck
-converged with XCC placed last in the netlist, so the failure depends on the
-order of the netlist, and an extracted netlist may meet it anywhere.
+Newton's first guess puts every npn13G2 thermal node at 0 K, and from there the
+self-heating can run away to NaN. Once XCC was added, the supply bench's first
+operating point at ff_wcs, -40 C failed that way in QR, and with the emitter
+resistors the dc bench failed at 3 of 63 conditions and the open bench at 11 of
+28. The dc, supply, feed, loop and loopstep benches therefore start the nine
+thermal nodes at 15 K, near their running rise, and CR at 2.0 V (nodesets). The
+open bench starts them at 0 K, the rise of an idle device. The nodesets name the
+schematic's instances (xdut.xq0.t and so on), and ngspice only warns about a
+nodeset on a missing node, so an extracted netlist with renamed devices may meet
+the failures again.
+
+Every simulation runs with reltol 1e-4 and rshunt 1e12 ([spice] in
+signoff/ankerbias.toml, and the headers that tests/run.tcl writes). At ngspice's
+default reltol of 1e-3 the operating point of the reference loop depended on
+Newton's starting point: three nodesets at ss_bcs, -40 C, 3.0 V gave QR 0.983,
+0.992 and 1.002 mA and the ratio -0.31 to +0.14 %, and at 1e-4 they agree to
+0.01 points. rshunt puts 1 pA/V on every node. Without it the rppd segments'
+nodes went singular in gmin stepping, and the supply and open benches lost the
+operating point at 2 of 275 conditions.
 
 The startup transient runs with a 2 ns maximum step, and the deck fails a run
 that takes more than 20000 time points, so its length is bounded by a count. Each
-run takes about 1620 points.
+run takes about 1700 points.
 
 Operating point
 ---------------
 
 At tt, 27 C, VDD 3.3 V and C at 1.5 V, ``make char-stage_bias`` on the schematic
-of commit ededbfe printed:
+of commit c4216a3 printed the figures below. The emitter voltages come from a
+scratch copy of the dc bench that also printed them.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +321,7 @@ of commit ededbfe printed:
      - 1.8146 V
      - as in ref_mirror's bench
    * - v(CR)
-     - 1.8289 V
+     - 2.0805 V
      - MB plus MH's gate-source voltage
    * - v(VG)
      - 2.4613 V
@@ -297,31 +330,37 @@ of commit ededbfe printed:
      - 1.4040 V
      -
    * - v(QC)
-     - 1.4021 V
-     - QR's collector-emitter voltage
+     - 1.4099 V
+     - QR's collector
+   * - v(ER)
+     - 0.1994 V
+     - QR's emitter, over 200.09 ohm
+   * - v(E0) to v(E7)
+     - 0.2000 V
+     - the array's emitters
    * - v(MB)
-     - 0.87665 V
+     - 1.0777 V
      -
    * - v(B)
-     - 0.87281 V
+     - 1.0738 V
      -
    * - QR collector current
-     - 0.99800 mA
+     - 0.99655 mA
      -
    * - Output current
-     - 8.1318 mA
-     - 1.0165 mA a unit
+     - 7.9971 mA
+     - 0.99964 mA a unit
    * - Array base current
-     - 12.835 uA
+     - 13.108 uA
      - through RF
    * - Current into VDD
-     - 1.0449 mA
+     - 1.0456 mA
      -
    * - ratio_dev_pct
-     - +1.8512 %
+     - +0.30965 %
      -
    * - bias_pct
-     - 14.080 %
+     - 14.325 %
      -
 
 Hand calculation
@@ -330,38 +369,43 @@ Hand calculation
 We check each dc figure at tt, 27 C and 3.3 V against a calculation from the
 chain. Inputs from other runs:
 
-- ref_mirror at the same corner (doc/ref_mirror.rst): the NMOS stage reads
-  +0.29497 % with PG at 1.8146 V, as here, and the PMOS stage -0.040672 % with its
-  output at 1.9 V. Its lambda of 0.0050237 /V moves the PMOS stage to
-  -0.040672 + 100 x 0.0050237 x (1.9 - 1.8289) = -0.0050 % with CR at 1.8289 V.
-  Its output current at 1.9 V is 0.99926 mA at a 3.0 V rail and 1.0051 mA at
-  3.6 V.
+- ref_mirror's bench (bench/ref_mirror.sp) at the same corner with OUT moved from
+  1.9 V to v(CR) of the dc bench, in a scratch copy: the NMOS stage reads
+  +0.29497 % with PG at 1.8146 V, as here, and XPB gives 1.0015 mA with OUT at
+  2.0805 V. At a 3.0 V rail it gives 0.99734 mA at 2.0819 V, and at 3.6 V
+  1.0043 mA at 2.0786 V.
 - bench/stage_bias_parts.sp (plain ngspice, mos_tt and res_typ, 27 C): XLK takes
-  4.8882 uA with its drain at 1.8289 V, 4.0108 uA at 3.0 V and 5.7007 uA at 3.6 V,
-  and XRPD takes 7.4997 uA at 0.87665 V.
+  4.9748 uA with its drain at 2.0805 V, 4.0411 uA at 3.0 V and 5.8909 uA at 3.6 V,
+  and XRPD takes 9.2196 uA at 1.0777 V.
 
 The chain:
 
-- XPB = 100 uA x 0.1 x 1.0029497 x 100 x 0.999950 = 1.002900 mA
-- Iqr = XPB - XLK = 1.002900 - 0.004888 = 0.998012 mA
+- XPB = 1.0015 mA
+- Iqr = XPB - XLK = 1.0015 - 0.0049748 = 0.99653 mA
 
-The npn ratio follows from QR's lower collector-emitter voltage, 1.5 - 1.4021 =
-0.0979 V. An output unit at the same base voltage runs hotter by rth x Ic x 0.0979 V,
-where rth = 3260 x 4^0.9 = 11352 K/W (the model's rth at Nx = 1). At a fixed
-intrinsic base-emitter voltage the collector current rises by
+The npn ratio follows from QR's lower collector-emitter voltage. QR's emitter
+sits at 0.1994 V and an array unit's at 0.2000 V, so QR sees 1.4099 - 0.1994 =
+1.2105 V and the array 1.5 - 0.2000 = 1.3000 V, a difference of 0.0895 V. An
+output unit at the same base voltage runs hotter by rth x Ic x 0.0895 V, where
+rth = 3260 x 4^0.9 = 11352 K/W (the model's rth at Nx = 1). At a fixed intrinsic
+base-emitter voltage the collector current rises by
 a = (XIS + (EA - Vbe') / Vt) / (NF T) a kelvin. With XIS = 2.3, EA = 1.056 V,
 NF = 1.018, Vbe' = 0.873 - 0.028 = 0.845 V and T = 317 K (27 C plus 17 K of
 self-heating, Vt = 27.3 mV), a = 0.0311 /K. At 1 mA a unit runs at 44 % of its
 IKF (2.25 mA), where the high-injection term takes 0.235 of each change of the
 transfer current, so a' = 0.765 a = 0.0238 /K and the effective thermal voltage is
-Vt / 0.765 = 35.7 mV. With the emitter resistance (28 ohm, 28 mV at 1 mA) and the
-heating that the extra current brings,
+Vt / 0.765 = 35.7 mV. These figures come from the netlist without degeneration,
+whose units ran 2 K hotter at 1.5 V. With the model's emitter resistance (28 ohm)
+and the external 200.25 ohm, 228 mV at 1 mA, and the heating that the extra
+current brings,
 
    d ln Ic = a' rth Ic dVce / (1 + Ic RE / Vt' - a' rth Ic Vce)
-           = 0.2702 /V x 0.0979 V / (1 + 0.785 - 0.405) = 1.917 %
+           = 0.2702 /V x 0.0895 V / (1 + 6.394 - 0.351) = 0.343 %
 
-and the Early voltage of 189 V adds 0.0979 / 189 = 0.052 %, so the hand ratio
-error is +1.97 %, or -20.1 % for every volt that QR's collector rises.
+and the Early voltage of 189 V adds 0.0895 / 189 = 0.047 %, so the hand ratio
+error is +0.39 %, or about -4.4 % for every volt that QR's collector rises. The
+degeneration divides the ratio's sensitivity to QR's collector, and with it the
+spread over corners, by 4.6 against -20.1 % a volt without it.
 
 .. list-table:: Hand calculation against the dc and supply benches, tt, 27 C, 3.3 V
    :header-rows: 1
@@ -374,54 +418,55 @@ error is +1.97 %, or -20.1 % for every volt that QR's collector rises.
      - Difference
    * - ratio_dev_pct
      - self-heating and Early effect as above
-     - +1.97 %
-     - +1.8512 %
-     - -0.12 points
+     - +0.39 %
+     - +0.30965 %
+     - -0.08 points
    * - iout_ma
-     - 8 x 0.998012 mA x 1.0197
-     - 8.1413 mA
-     - 8.1318 mA
-     - -0.12 %
+     - 8 x 0.99653 mA x 1.0039
+     - 8.0033 mA
+     - 7.9971 mA
+     - -0.08 %
    * - bias_pct
-     - (XPB 1.002900 + XPA 0.010030 + XNS and XPS2 2 x 0.005015 + MH 0.021908
-       + IREF 0.1) mA / 8.1413 mA, with MH the array's 12.835 uA, QR's 1.573 uA
-       and XRPD's 7.500 uA
-     - 14.062 %
-     - 14.080 %
-     - +0.13 %
+     - (XPB 1.0015 + XPA 0.010030 + XNS and XPS2 2 x 0.005015 + MH 0.023957
+       + IREF 0.1) mA / 8.0033 mA, with MH the array's 13.108 uA, QR's 1.629 uA
+       and XRPD's 9.220 uA
+     - 14.313 %
+     - 14.325 %
+     - +0.08 %
    * - vce_max_v
-     - the larger of v(C) = 1.5 V and v(QC)
+     - the larger of v(C) = 1.5 V and v(QC), both against GND
      - 1.5 V
      - 1.5 V
      - 0
    * - iout_change_pct
-     - XPB 0.999606 to 1.005471 mA from ref_mirror with CR at 1.8311 and
-       1.8266 V, less XLK (Iqr +0.419 %), and v(QC) up by 2.6 mV (-0.052 points)
-     - +0.368 %
-     - +0.3427 %
-     - -0.025 points
+     - XPB 0.99734 to 1.0043 mA from ref_mirror with OUT at v(CR), less XLK
+       (Iqr +0.514 %), and v(QC) up by 2.6 mV (-0.011 points)
+     - +0.503 %
+     - +0.50829 %
+     - +0.005 points
 
-A factor of 2 in any figure, a ratio error of the wrong sign (-1.97 %), IREF
-counted twice (15.29 %) or the rail step taken the wrong way round (-0.34 %) would
-each land far outside these differences. tests/run.tcl holds the dc and supply
+A factor of 2 in any figure, a ratio error of the wrong sign (-0.39 %), IREF
+counted twice (15.56 %) or the rail step taken the wrong way round (-0.51 %) would
+each land outside these differences. tests/run.tcl holds the dc and supply
 benches to these hand values (within 1 % for iout_ma and bias_pct, 0.5 points for
-ratio_dev_pct and 0.1 points for iout_change_pct) on every make test.
+ratio_dev_pct and 0.1 points for iout_change_pct) on every make test. The bench
+figures are those of make char-stage_bias on the schematic of commit c4216a3.
+
+vce_max_v reads each collector against GND. With the emitters 0.2 V up, that
+overstates the collector-emitter voltage by the emitter drop, so the row is held
+on a bound from above.
 
 Results over corners
 --------------------
 
 The tables of this section come from ``make char-stage_bias`` on the schematic
-of commit ededbfe, run on 2026-12-20 (ngspice 45, one thread a run). It runs
-``signoff sim signoff/ankerbias.toml BENCH --schematic`` for dc, supply, pd and
-open over the seven corners of the specification at the temperatures and
-supplies of each row and the 40 fixed-seed samples at tt, and pdstep at every
-corner, -40/27/125 C and 3.0/3.6 V. The same target on the schematic of commit
-1a365d2, which adds XCC and the feed, loop, startup and loopstep benches, gave the
-same worst figures for the dc, supply, pd and open rows (supply +0.4648 %, ratio
-+1.8512 % at tt, pdstep's v(QC) at most 1.4794 V). Only the mismatch rows moved,
-for the reason given in section Mismatch, and the summary below gives them and
-the new rows from that run. The signoff run of make test repeats all but pdstep
-and loopstep.
+of commit c4216a3, run on 2026-12-20 (ngspice 45, one thread a run, reltol 1e-4,
+rshunt 1e12). It runs ``signoff sim signoff/ankerbias.toml BENCH --schematic``
+for dc, supply, pd, open, feed, loop and startup over the seven corners of the
+specification at the temperatures and supplies of each row and the 40 fixed-seed
+samples at tt, pdstep at every corner, -40/27/125 C and 3.0/3.6 V, and loopstep at
+tt, 27 C, 3.3 V. Every row is met on the schematic. The signoff run of make test
+repeats all but pdstep and loopstep.
 
 .. list-table:: Worst figure of each row on the schematic
    :header-rows: 1
@@ -433,68 +478,68 @@ and loopstep.
      - Where
    * - iout
      - 7.2 to 8.8 mA
-     - 8.0069 and 8.3294 mA
-     - ss_wcs, 27 C, 3.0 V and ff_bcs, -40 C, 3.6 V
+     - 7.9156 and 8.0533 mA
+     - ss_wcs, 125 C, 3.0 V and ff_bcs, 125 C, 3.6 V
    * - ratio_typ
      - -3 to 3 %
-     - +1.8512 %
+     - +0.30965 %
      - tt
    * - ratio_mc
      - -8 to 8 %
-     - -23.25 to +29.33 % (missed)
-     - tt, mean +3.04 %, sigma 8.76 %, 40 samples (1a365d2)
+     - -5.89 to +6.37 %
+     - tt, mean +0.24 %, sigma 2.04 %, 40 samples
    * - bias_share
      - at most 15 %
-     - 14.648 %
+     - 14.782 %
      - fs_bcs, 125 C, 3.6 V
    * - vce_max
      - at most 1.6 V
      - 1.5 V
-     - the array at every condition, QR at most 1.4567 V (ss_wcs, 27 C, 3.6 V)
+     - the array at every condition, QR at most 1.4651 V (ss_wcs, 125 C, 3.6 V), both against GND
    * - supply
      - -2 to 2 %
-     - +0.4647 %
+     - +0.9651 %
      - ss_wcs, 125 C
    * - power_down
      - at most 5 uA
-     - 0.024468 uA
+     - 0.024675 uA
      - ff_bcs, 125 C, 3.6 V
    * - zfeed
      - at least 100 ohm
      - 272.41 ohm
-     - ff_bcs, -40 C (1a365d2)
+     - ff_bcs, -40 C
    * - loop_pm
      - at least 45 degrees
-     - 65.94 degrees
-     - ff_bcs, -40 C, 3.6 V (1a365d2)
+     - 62.44 degrees
+     - ff_bcs, -40 C, 3.6 V
    * - startup (stretch)
      - at most 1 us
-     - 0.4581 us
-     - ss_wcs, 125 C (1a365d2)
+     - 0.4583 us
+     - ss_wcs, 125 C
    * - zin_b_positive (project, stretch)
      - at least 0 ohm
-     - 8.882 ohm
-     - sf_wcs, -40 C, at 100 GHz (1a365d2)
+     - 6.949 ohm
+     - sf_wcs, -40 C, near 100 GHz
    * - vce_max_vcc_off (project, stretch for now)
      - at most 1.6 V
-     - 1.4602 V
-     - QR at ss_wcs, 125 C, 3.6 V
+     - 1.4936 V
+     - QR at ss_wcs, 125 C, 3.0 V
    * - ratio_all (stretch)
      - -3 to 3 %
-     - +4.2758 % (missed at 18 of 63)
-     - ff_bcs, -40 C, 3.0 V
+     - +0.097 to +0.626 %
+     - ss_wcs, 125 C, 3.6 V and ff_bcs, -40 C, 3.0 V
    * - iout_mc (project, stretch)
      - 7.2 to 8.8 mA
-     - 6.07 to 10.38 mA (missed)
-     - tt, mean 8.225 mA, sigma 0.717 mA, 40 samples (1a365d2)
+     - 7.42 to 8.55 mA
+     - tt, mean 7.989 mA, sigma 0.188 mA, 40 samples
    * - iref_open (stretch)
      - at most 5 uA
-     - 0.00073 uA
-     - ff_bcs, 125 C
-   * - zfeed, loop_pm, startup, zin_b_positive
-     -
-     - not measured
-     - the feed, loop and startup benches come with the next issue
+     - 0.00077 uA
+     - 125 C
+
+Without the emitter resistors (make char-stage_bias on the schematic of commit
+1a365d2) ratio_mc missed at -23.25 to +29.33 %, iout_mc at 6.07 to 10.38 mA and
+ratio_all at 18 of 63 conditions, and the loop kept 65.94 degrees.
 
 The ratio error over temperature at 3.3 V:
 
@@ -515,103 +560,109 @@ build/char/stage_bias_dc.txt.
      - QC, 27 C
      - QC, 125 C
    * - tt
-     - 2.2714
-     - 1.8512
-     - 1.8855
-     - 1.3902
-     - 1.4021
-     - 1.3972
+     - 0.36189
+     - 0.30965
+     - 0.31689
+     - 1.3975
+     - 1.4099
+     - 1.4075
    * - ss_wcs
-     - 0.94766
-     - 0.65647
-     - 0.65572
-     - 1.4416
-     - 1.4554
-     - 1.4542
+     - 0.15303
+     - 0.10431
+     - 0.10119
+     - 1.4494
+     - 1.4636
+     - 1.4637
    * - ff_bcs
-     - 4.2482
-     - 3.5780
-     - 3.5943
-     - 1.3399
-     - 1.3498
-     - 1.3409
+     - 0.62115
+     - 0.57029
+     - 0.59587
+     - 1.3467
+     - 1.3574
+     - 1.3525
    * - ss_bcs
-     - 1.6669
-     - 1.2208
-     - 1.3863
-     - 1.4395
-     - 1.4518
-     - 1.4451
+     - 0.21926
+     - 0.16442
+     - 0.17745
+     - 1.4465
+     - 1.4597
+     - 1.4577
    * - ff_wcs
-     - 2.4673
-     - 2.0282
-     - 1.9225
-     - 1.3419
-     - 1.3533
-     - 1.3491
+     - 0.45372
+     - 0.39617
+     - 0.39055
+     - 1.3494
+     - 1.3611
+     - 1.3582
    * - sf_wcs
-     - 4.0837
-     - 3.4230
-     - 3.4714
-     - 1.3481
-     - 1.3591
-     - 1.3523
+     - 0.50483
+     - 0.45701
+     - 0.47287
+     - 1.3559
+     - 1.3676
+     - 1.3639
    * - fs_bcs
-     - 1.0924
-     - 0.80342
-     - 0.80788
-     - 1.4326
-     - 1.4454
-     - 1.4426
+     - 0.21193
+     - 0.15829
+     - 0.15849
+     - 1.4394
+     - 1.4526
+     - 1.4516
 
-The ratio follows QR's collector voltage at about -20 % a volt, as the hand
-calculation gives. Z is the source-gate voltage of a PMOS, so the corners with a
-fast PMOS (ff and sf) put QR near 1.35 V and the ratio near +3.5 %, and those with
-a slow PMOS near 1.45 V and +1 %. That spread, not temperature, is what misses
-the stretch row ratio_all. At -40 C the ratio also reads about 0.5 points higher
-than at 27 C for nearly the same QC, because the same temperature step between QR
-and the array moves the current more at a lower thermal voltage. QC follows IREF
-too, since the stack's 5 uA comes from it: the design review measured 1.317 V at
-80 uA and 1.459 V at 120 uA.
+The ratio follows QR's collector voltage at about -4.4 % a volt, as the hand
+calculation gives, a fifth of the slope without the emitter resistors. The
+corners with a fast PMOS (ff and sf) still put QR near 1.36 V and the ratio
+highest, +0.4 to +0.6 %, and those with a slow PMOS near 1.45 V and +0.1 to +0.2 %,
+but the whole spread is 0.53 points against the stretch row's 6. v(QC) is read
+against GND and includes QR's emitter at about 0.2 V.
 
 Headroom
 ~~~~~~~~
 
-Over the 63 conditions of the dc bench the least source-drain voltage of XPB is
-1.0179 V (ss_wcs, -40 C, 3.0 V, CR at 1.9821 V). XMC keeps at least 0.269 V from
-drain to source (ff_bcs, 125 C, 3.6 V) and XPS2 at least 0.405 V (ss_wcs, 27 C,
-3.0 V). The IREF pin reaches 1.4084 V at most (ss_wcs, 125 C, 3.0 V).
+bench/headroom.sp reads drain-source voltage and vdsat from the model's operating
+point. Over its 63 conditions (every corner, -40/27/125 C, 3.0/3.3/3.6 V, on the
+schematic of c4216a3) XPB keeps at least 0.216 V over its vdsat (0.850 V across
+it at ss_wcs, 125 C, 3.0 V, where vdsat is 0.634 V) and 0.282 V at ss_wcs, -40 C,
+3.0 V. The emitter resistors took 0.267 V of it at that condition, their 0.2 V
+drop and MH's body effect on top. XMC gains the same and keeps at least 0.260 V over its vdsat
+(ss_bcs, 125 C, 3.6 V). Over the dc bench's 63 conditions v(CR) lies between
+1.8541 and 2.2490 V, and the IREF pin reaches 1.4084 V at most (ss_wcs, 125 C,
+3.0 V).
 
 Collector supply off
 ~~~~~~~~~~~~~~~~~~~~
 
 With C at 0 V, VDD on, PD low and IREF on, the array's base-collector junctions
-draw up to 98.3 uA through RF (fs_bcs, 125 C, 3.6 V) and CR rises by up to
-0.122 V (ss_wcs, 125 C, 3.6 V). QR's collector moves by 6.8 mV at most, and its
-collector-emitter voltage stays between 1.3397 and 1.4602 V over every corner,
--40/27/125 C and 3.0/3.3/3.6 V, against 1.6 V. The row vce_max_vcc_off is met on
-the schematic. It stays a stretch row, because the locked pending list has no row
-for it, so as a binding row it could not be listed as open for want of the
-layout. It turns binding with the layout, in the change that first meets it on
-the extracted netlist.
+clamp B, and RF draws 346 to 552 uA from MB (ff_wcs, 125 C, 3.6 V at most). That
+is about five times the 98.3 uA without the emitter resistors, because MB now
+sits 0.2 V higher above the clamp. CR rises by up to 0.619 V to carry it
+(sf_wcs, 125 C, 3.6 V), and the cascode holds QR's collector within 31.6 mV of
+its value with C at 1.5 V. v(QC) stays between 1.3585 and 1.4936 V against GND
+over every corner, -40/27/125 C and 3.0/3.3/3.6 V, against 1.6 V. The row
+vce_max_vcc_off is met on the schematic. It stays a stretch row, because the
+locked pending list has no row for it, so as a binding row it could not be listed
+as open for want of the layout. It turns binding with the layout, in the change
+that first meets it on the extracted netlist.
 
 Power-down and IREF open
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With PD at 3.0 V, ipd_ua lies between 0.0027 and 0.0245 uA at 125 C (all corners,
+With PD at 3.0 V, ipd_ua lies between 0.0028 and 0.0247 uA at 125 C (all corners,
 3.0/3.3/3.6 V), mostly leakage into VDD. The IREF pin sits at the rail, v(CR)
 below 1.5 uV and v(MB) below 0.7 uV. With the IREF pin open the output draws at
-most 0.00073 uA (ff_bcs, 125 C), with v(CR) below 2.2 mV and v(MB) below 43 uV.
+most 0.00077 uA (125 C), with v(CR) below 2.2 mV and v(MB) below 43 uV.
 Without XLK a first run of the open bench put v(CR) at 1.37 V, v(MB) at 0.55 V and
 the output at 0.21 uA at ss_wcs, 27 C, 3.0 V.
 
 Power-down edges
 ~~~~~~~~~~~~~~~~
 
-Over the 42 runs of pdstep (every corner, -40/27/125 C, 3.0/3.6 V, 10 ns edges),
-v(QC) peaks at 1.4801 V after PD falls (ss_wcs, 125 C, 3.6 V), which is its DC
-value there. Neither edge lifts the output above its running current by more than
-0.2 % (8.3722 mA against 8.356 mA at ff_bcs, -40 C, 3.6 V). The schematic of
+Over the 42 runs of pdstep (every corner, -40/27/125 C, 3.0/3.6 V, 10 ns edges,
+make char-stage_bias on the schematic of commit c4216a3), v(QC) peaks at
+1.5001 V against GND after PD falls (ss_wcs, 125 C, 3.6 V), 35 mV above its DC
+value there, with QR's emitter near 0.2 V. Neither edge lifts the output above its
+running current by more than 0.09 % (8.0181 mA against 8.0115 mA at ss_bcs,
+-40 C, 3.6 V). The schematic of
 commit 68ae88c gave 1.90 V and a 79 mA pulse at tt, 27 C, 3.3 V in the same deck,
 and the design review's own decks gave up to 2.08 V with 0.24 mA in QR.
 
@@ -619,7 +670,7 @@ Reference loop
 ~~~~~~~~~~~~~~
 
 The loop bench at every corner, -40/27/125 C and 3.0/3.6 V (make char-stage_bias
-on the schematic of commit 1a365d2):
+on the schematic of commit c4216a3):
 
 .. list-table::
    :header-rows: 1
@@ -630,37 +681,44 @@ on the schematic of commit 1a365d2):
      - Crossover (MHz)
      - Loop gain at 1 kHz (dB)
    * - tt
-     - 67.03 to 72.86
-     - 24.5 to 26.0
-     - 59.1 to 72.4
+     - 62.57 to 65.77
+     - 27.5 to 29.2
+     - 42.7 to 56.5
    * - ss_wcs
-     - 68.45 to 75.61
-     - 22.0 to 23.5
-     - 50.7 to 68.1
+     - 62.90 to 69.71
+     - 25.1 to 27.2
+     - 32.6 to 54.3
    * - ff_bcs
-     - 65.94 to 70.64
-     - 27.8 to 30.2
-     - 68.9 to 78.0
+     - 62.44 to 64.35
+     - 31.8 to 32.8
+     - 49.0 to 58.1
    * - ss_bcs
-     - 66.15 to 71.07
-     - 24.1 to 26.3
-     - 58.7 to 74.9
+     - 62.62 to 65.01
+     - 27.8 to 28.7
+     - 44.3 to 57.7
    * - ff_wcs
-     - 68.36 to 75.33
-     - 25.1 to 26.8
-     - 55.9 to 68.8
+     - 62.78 to 67.80
+     - 28.6 to 30.7
+     - 40.0 to 55.1
    * - sf_wcs
-     - 66.77 to 71.47
-     - 22.8 to 24.2
-     - 64.2 to 78.0
+     - 63.04 to 64.89
+     - 25.7 to 27.1
+     - 44.4 to 56.6
    * - fs_bcs
-     - 67.79 to 74.74
-     - 25.9 to 27.9
-     - 54.3 to 69.0
+     - 62.60 to 67.71
+     - 29.8 to 31.5
+     - 40.0 to 56.2
 
-The least margin is 65.94 degrees at ff_bcs, -40 C, 3.6 V, and every corner has
-its least at -40 C and 3.6 V. The same bench on the uncompensated netlist of
-commit ad5ca4b gave 20.28 to 27.83 degrees at 360 to 436 MHz.
+The least margin is 62.44 degrees at ff_bcs, -40 C, 3.6 V, and every corner has
+its least at -40 C and 3.6 V. The emitter resistors cut QR's transconductance
+from about 37 mS to 1 / (r + RE) = 4.0 mS, so the loop gain at 1 kHz fell by
+10 to 20 dB (65.94 to 75.61 degrees at 22 to 30 MHz on the schematic of commit
+1a365d2, before them). The crossover stays near 25 to 33 MHz, because above CR's
+pole the Miller loop around QR sets the gain through RR and XCC, whatever QR's
+transconductance. XCC's right-half-plane zero, QR's transconductance over XCC,
+falls from near 10 GHz to near 1 GHz, still 30 times the crossover. The same bench
+on the uncompensated netlist of commit ad5ca4b gave 20.28 to 27.83 degrees at 360
+to 436 MHz.
 
 .. image:: stage_bias_loop.svg
 
@@ -670,13 +728,14 @@ the loop test of tests/run.tcl writes at tt, 27 C, 3.3 V, with and without XCC.
 QR heats with its own collector-emitter voltage, and the loop feels it below
 about 10 MHz. CR moves QR's collector a little through XMC, QR's temperature
 follows its dissipation, and its current follows its temperature. This is the
-step in the gain between 1 and 10 MHz. At ff_bcs, 125 C, 3.6 V, where XMC runs
-0.03 V above its saturation voltage, the path outweighs the loop below about
-50 kHz, and the loop gain there turns negative (about -4000) with an open-loop
-pole in the right half-plane. The closed loop encircles it once and is stable, and above that
-pole the gain is that of the other conditions. The bench therefore reads no sign
-at low frequency, and the margin is taken with the phase brought into -180 to
-180 degrees.
+step in the gain between 1 and 10 MHz. Before the emitter resistors, at ff_bcs,
+125 C, 3.6 V, where XMC ran 0.03 V above its saturation voltage, the path
+outweighed the loop below about 50 kHz, and the loop gain there turned negative
+(about -4000) with an open-loop pole in the right half-plane. With them XMC keeps
+at least 0.26 V over vdsat, and the loop gain at 1 kHz is positive at all 42
+conditions (from +42.8 at ss_wcs, 125 C, 3.0 V up to +677 at ff_bcs, 125 C,
+3.6 V). The bench still reads no sign at low frequency, and the margin is taken
+with the phase brought into -180 to 180 degrees.
 
 Second method
 ~~~~~~~~~~~~~
@@ -693,7 +752,7 @@ the loop directly. The loopstep bench steps 1 uA into BIAS and writes v(CR). The
 test stage_bias.loop_* of tests/run.tcl reads the ringing (the period and the
 ratio of one extreme to the next of the same sign) and compares it with the
 second-order loop of the same margin and crossover from the loop bench, both at
-tt, 27 C, 3.3 V. One run of the test at commit 1a365d2 gave:
+tt, 27 C, 3.3 V. One run of the test (make unit on commit c4216a3) gave:
 
 .. list-table::
    :header-rows: 1
@@ -704,28 +763,31 @@ tt, 27 C, 3.3 V. One run of the test at commit 1a365d2 gave:
      - With XCC
      - Tolerance of the test
    * - Margin and crossover, loop bench
-     - 22.52 degrees, 387.3 MHz
-     - 69.63 degrees, 25.98 MHz
+     - 25.02 degrees, 206.7 MHz
+     - 63.41 degrees, 29.11 MHz
      -
    * - Ringing, second order
-     - 394.9 MHz, 0.279 a period
-     - 1.64 % overshoot
+     - 211.7 MHz, 0.239 a period
+     - 5.95 % overshoot
      -
    * - Ringing at CR, transient
-     - 377.4 MHz, 0.289 a period
-     - 0 % overshoot
+     - 204.1 MHz, 0.213 a period
+     - 4.40 % overshoot
      - 10 % on frequency, 0.08 on decay, 5 points on overshoot
 
 The uncompensated loop rings as its margin predicts. A margin read with the wrong
 sense would be negative, and the second-order prediction then has no damping, so
-the test fails. The compensated response falls to its final value without
-crossing it, as 70 degrees predicts within the test's 5 points.
+the test fails. The compensated response overshoots by 4.40 % against the 5.95 %
+that 63 degrees predicts. Before the emitter resistors (commit 1a365d2) the same
+test gave 22.52 degrees at 387.3 MHz without XCC and 69.63 degrees with it, and
+the degeneration moved the uncompensated loop's crossover down to 207 MHz with
+QR's transconductance.
 
 Base feed
 ~~~~~~~~~
 
 The feed bench at every corner and -40/27/125 C (make char-stage_bias on the
-schematic of commit 1a365d2):
+schematic of commit c4216a3):
 
 .. list-table::
    :header-rows: 1
@@ -736,31 +798,32 @@ schematic of commit 1a365d2):
      - rin_b_min_ohm, -40/27/125 C
    * - tt
      - 298.47, 298.78, 300.92
-     - 9.969, 10.349, 10.983
+     - 8.543, 9.091, 9.918
    * - ss_wcs
      - 324.51, 325.07, 327.75
-     - 10.737, 11.251, 12.040
+     - 9.627, 10.258, 11.185
    * - ff_bcs
      - 272.41, 272.46, 274.07
-     - 9.255, 9.539, 10.057
+     - 7.366, 7.903, 8.701
    * - ss_bcs
      - 272.41, 272.47, 274.07
-     - 9.296, 9.579, 10.095
+     - 7.571, 8.085, 8.856
    * - ff_wcs
      - 324.51, 325.06, 327.74
-     - 10.717, 11.232, 12.022
+     - 9.509, 10.150, 11.088
    * - sf_wcs
      - 324.50, 325.06, 327.74
-     - 8.882, 9.209, 9.758
+     - 6.949, 7.534, 8.367
    * - fs_bcs
      - 272.42, 272.47, 274.08
-     - 11.030, 11.484, 12.222
+     - 9.945, 10.514, 11.387
 
 zfeed follows the rppd sheet resistance of the res corner (234, 260 and 286 ohm
 per square) and stays above 272 ohm against the 100 ohm row. The least real part
-at B lies at 100 GHz, where the array's own base resistance is left, and is
-positive everywhere. The array has no emitter resistors or bypass yet, so this is
-the figure the mismatch study must keep positive.
+at B lies near 100 GHz, where the array's own base resistance is left, and is
+positive everywhere. The emitter bypass lowers it from 8.88 to 6.95 ohm at
+sf_wcs, -40 C, and below a few GHz the feed's 300 ohm outweighs the negative
+resistance that the bypass brings (doc/mismatch_study.rst).
 
 The hand value at tt, 27 C takes RF and its own capacitance from the kit's rppd
 model. RF is 260 ohm per square over 2.045 / 2.006 um (the model widens the
@@ -783,7 +846,7 @@ written in tests/cases/reference_base_impedances.txt. The share is the part of t
 base drive current that the feed takes when it sits in parallel with the base,
 the feed taken as a resistance of the given magnitude. The script uses the least
 zfeed of a values.csv, here 272.41 ohm at ff_bcs, -40 C from make char-stage_bias
-on the schematic of commit 1a365d2, and printed:
+on the schematic of commit c4216a3, and printed:
 
 =====  ==========  ============  ==========  ====================  ================  ======================
 Stage  Zb (ohm)    \|Zb\| (ohm)  300/\|Zb\|  Share at 300 ohm (%)  zfeed_min/\|Zb\|  Share at zfeed_min (%)
@@ -804,7 +867,7 @@ Start-up
 ~~~~~~~~
 
 The startup bench at every corner and -40/125 C (make char-stage_bias on the
-schematic of commit 1a365d2):
+schematic of commit c4216a3):
 
 .. list-table::
    :header-rows: 1
@@ -817,36 +880,38 @@ schematic of commit 1a365d2):
    * - tt
      - 0.356
      - 0.450
-     - 1.4059, 1.4183
+     - 1.4224, 1.4404
    * - ss_wcs
-     - 0.361
+     - 0.362
      - 0.458
-     - 1.4558, 1.4762
+     - 1.4733, 1.4968
    * - ff_bcs
-     - 0.353
+     - 0.352
      - 0.446
-     - 1.3569, 1.3599
+     - 1.3724, 1.3842
    * - ss_bcs
-     - 0.359
+     - 0.360
      - 0.455
-     - 1.4513, 1.4590
+     - 1.4667, 1.4836
    * - ff_wcs
      - 0.354
      - 0.449
-     - 1.3617, 1.3769
+     - 1.3789, 1.3971
    * - sf_wcs
      - 0.358
      - 0.453
-     - 1.3622, 1.3710
+     - 1.3800, 1.3949
    * - fs_bcs
      - 0.355
-     - 0.450
-     - 1.4496, 1.4667
+     - 0.449
+     - 1.4653, 1.4867
 
-Every start-up settles within 0.458 us against the stretch row's 1 us. With the
-0.1 us VDD ramp QR stays within 1.4762 V, and the output never rises more than
-0.003 % above its final value. The netlist without XCC gave 0.351 to 0.453 us in
-the same deck, so the compensation costs at most 0.005 us.
+Every start-up settles within 0.458 us against the stretch row's 1 us, as before
+the emitter resistors (0.353 to 0.458 us on the schematic of commit 1a365d2).
+With the 0.1 us VDD ramp QR's collector stays within 1.4968 V against GND, and
+the output never rises more than 0.0001 % above its final value. The netlist
+without XCC gave 0.351 to 0.453 us in the same deck, so the compensation costs at
+most 0.005 us.
 
 The start-up is set by the PMOS gate PG, not by the loop. At tt, 27 C, PG carries
 1.38 pF (XPB's 1.343 pF, XPA's 13 fF and the rest) and is discharged by XNB's
@@ -863,7 +928,7 @@ Mismatch
 
 The 40 samples at tt, 27 C and 3.3 V (fixed seeds 1 to 40) give, from
 bench/sample_stats.awk over the run logs of make char-stage_bias on the schematic
-of commit 1a365d2:
+of commit c4216a3:
 
 .. list-table::
    :header-rows: 1
@@ -875,46 +940,55 @@ of commit 1a365d2:
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - ratio_dev_pct
-     - 3.0398
-     - 8.7648
-     - -23.255
-     - 29.334
+     - 0.24134
+     - 2.0443
+     - -5.8917
+     - 6.3744
    * - iout_ma
-     - 8.2248
-     - 0.71680
-     - 6.0744
-     - 10.375
+     - 7.9889
+     - 0.18849
+     - 7.4235
+     - 8.5544
    * - iqr_ma
-     - 0.99762
-     - 0.0082679
-     - 0.97282
-     - 1.0224
+     - 0.99617
+     - 0.0082307
+     - 0.97148
+     - 1.0209
+   * - bias_pct
+     - 14.341
+     - 0.28819
+     - 13.476
+     - 15.205
    * - v(QC) (V)
-     - 1.4013
-     - 0.0066157
-     - 1.3814
-     - 1.4211
+     - 1.4092
+     - 0.0066417
+     - 1.3892
+     - 1.4291
 
-XCC sits ahead of the array in the netlist and draws its own sample, so every
-device after it draws other numbers than in the run of commit ededbfe (mean
-+3.08 % and sigma 8.31 % for the ratio then). The difference between the two is
-the spread of a 40-sample estimate.
+The 200 ohm under every unit divides the kit's npn13G2 area mismatch by
+(r + RE) / r, about 4.9, and the ratio's sigma falls from 8.76 % (40 samples on the
+schematic of commit 1a365d2, without the resistors) to 2.04 %, with the
+rppd's own 1.5 % mismatch in it. doc/mismatch_study.rst gives the attempts, the
+sigma check against the plan's formula over 300 samples, and the choice. ratio_mc
+and iout_mc are met on the schematic.
 
-The MOS chain alone (iqr_ma) stays within -2.49 and +2.48 % of its mean at
+The MOS chain alone (iqr_ma) stays within -2.48 and +2.48 % of its mean at
 3 sigma, inside the 3 % that design review finding 10 gives it. The cascode stack
-moves QR's collector by 6.6 mV at one sigma, about 0.13 % of ratio. The npn
-mirror's own spread (the kit's 10 % area factor on each instance, with no
-emitter degeneration yet) is nearly all of the ratio's sigma, so ratio_mc and
-iout_mc miss until the mismatch study adds degeneration. The schematic writes the
-MOS mirrors with m, and each such instance draws one mismatch for all its units,
-so the MOS figures are an estimate until the extracted netlist gives every finger
-its own.
+moves QR's collector by 6.6 mV at one sigma, about 0.03 % of ratio now. bias_pct
+reaches 15.006 % in one sample, and its mean plus 3 sigma is 15.21 %. No row holds
+the bias share under mismatch, since bias_share is judged at the corners. The
+schematic writes the MOS mirrors with m, and each such instance draws one
+mismatch for all its units, so the MOS figures are an estimate until the
+extracted netlist gives every finger its own.
 
 Not run
 -------
 
 - No layout, so no figure here is after extraction. The ratio rows still judge an
-  ideal emitter return.
+  ideal emitter return, and no lead runs from an emitter to its bypass cap.
+- The benches' starting points name the schematic's npn13G2 instances (their
+  thermal nodes). On an extracted netlist with renamed devices ngspice only warns,
+  and the convergence failures that the nodesets cure may come back.
 - No transient runs with mismatch. The loop's margin and the start-up have no
   mismatch samples, and the second method ran at tt, 27 C, 3.3 V only.
 - The loop bench reads one break at MH's gate. The margin of the Miller loop

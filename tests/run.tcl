@@ -346,6 +346,20 @@ if {[catch {figures_read $output {headroom_pb_v vsd_pb_v vdd_less_cr_v vdsat_pb_
     }
 }
 
+# QR'S INCREMENTAL RESISTANCE AGAINST THE HAND CALCULATION
+# Hand value in doc/mismatch_study.rst, section Sigma check: Vt' / Ic + the model's 28 ohm of emitter resistance
+# less the self-heating term a' rth Vce Vt' at QR's 1.21 V gives 52.0 ohm. The external 200 ohm is outside r, so
+# counting it, or reading r per unit of the whole array, fails.
+lassign [stage_bias_run unit_r unit_r $schematic $nominal] status output
+if {[catch {figures_read $output {r_qr_ohm re_qr_ohm}} figures]} {
+    result stage_bias.unit_r 0 "ngspice exited $status: $figures"
+} else {
+    dict with figures {
+        result stage_bias.unit_r [figure_within $r_qr_ohm 52.0 5] "r_qr_ohm = $r_qr_ohm, hand 52.0 ohm within 5 %"
+        result stage_bias.unit_re [figure_within $re_qr_ohm 200.25 1] "re_qr_ohm = $re_qr_ohm, rppd formula 200.25 ohm within 1 %"
+    }
+}
+
 # START-UP AGAINST THE PMOS GATE'S CHARGE
 # Hand value in doc/stage_bias.rst, section Start-up: 1.38 pF on PG, pulled by 10 uA past |Vth| = 0.69 V and
 # then into a square-law diode with 0.79 V overdrive, settles to 2 % in 0.386 us.
