@@ -4,6 +4,8 @@ import math
 import re
 import sys
 
+from svg_frame import frame
+
 study = sys.argv[1] if len(sys.argv) > 1 else "build/study"
 target = sys.argv[2] if len(sys.argv) > 2 else "doc/mismatch_study.svg"
 
@@ -26,22 +28,11 @@ for attempt, _ in ATTEMPTS:
 
 # AXES
 width, height, left, right, top, bottom = 480, 300, 50, 20, 20, 45
-low, high = -25.0, 30.0
 def x(index):
     return left + (index + 0.5) / len(ATTEMPTS) * (width - left - right)
-def y(value):
-    return top + (high - value) / (high - low) * (height - top - bottom)
 
-parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
-         f"<!-- drawn by doc/plot_mismatch.py from {study} -->",
-         f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" fill="none" stroke="#888"/>']
-for value in range(-20, 31, 10):
-    parts.append(f'<text x="{left - 6}" y="{y(value) + 4:.1f}" text-anchor="end">{value}</text>')
-    parts.append(f'<line x1="{left}" x2="{width - right}" y1="{y(value):.1f}" y2="{y(value):.1f}" stroke="#eee"/>')
-for limit in (-8, 8):
-    parts.append(f'<line x1="{left}" x2="{width - right}" y1="{y(limit):.1f}" y2="{y(limit):.1f}" stroke="#888" stroke-dasharray="4 3"/>')
-parts.append(f'<text x="14" y="{(top + height - bottom) / 2:.1f}" text-anchor="middle" '
-             f'transform="rotate(-90 14 {(top + height - bottom) / 2:.1f})">ratio_dev_pct (%)</text>')
+parts, y = frame("doc/plot_mismatch.py", study, (width, height, left, right, top, bottom), (-25.0, 30.0), range(-20, 31, 10),
+                 (-8, 8), "ratio_dev_pct (%)")
 
 # SAMPLES AND 3 SIGMA
 for index, (attempt, label) in enumerate(ATTEMPTS):

@@ -2,6 +2,8 @@
 import re
 import sys
 
+from svg_frame import frame
+
 source = sys.argv[1] if len(sys.argv) > 1 else "build/char/stage_bias_dc.txt"
 target = sys.argv[2] if len(sys.argv) > 2 else "doc/stage_bias_ratio.svg"
 
@@ -23,24 +25,14 @@ if missing:
 
 # AXES
 width, height, left, right, top, bottom = 480, 300, 60, 110, 20, 45
-low, high = -4.0, 6.0
 def x(temp):
     return left + (temp + 40) / 165.0 * (width - left - right)
-def y(value):
-    return top + (high - value) / (high - low) * (height - top - bottom)
 
-parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" font-family="sans-serif" font-size="11">',
-         f"<!-- drawn by doc/plot_ratio.py from {source} -->",
-         f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{height - top - bottom}" fill="none" stroke="#888"/>']
-for value in range(-4, 7, 2):
-    parts.append(f'<text x="{left - 6}" y="{y(value) + 4:.1f}" text-anchor="end">{value}</text>')
-    parts.append(f'<line x1="{left}" x2="{width - right}" y1="{y(value):.1f}" y2="{y(value):.1f}" stroke="#eee"/>')
-for limit in (-3, 3):
-    parts.append(f'<line x1="{left}" x2="{width - right}" y1="{y(limit):.1f}" y2="{y(limit):.1f}" stroke="#888" stroke-dasharray="4 3"/>')
+parts, y = frame("doc/plot_ratio.py", source, (width, height, left, right, top, bottom), (-4.0, 6.0), range(-4, 7, 2),
+                 (-3, 3), "ratio_dev_pct (%)")
 for temp in TEMPS:
     parts.append(f'<text x="{x(temp):.1f}" y="{height - bottom + 16}" text-anchor="middle">{temp}</text>')
 parts.append(f'<text x="{(left + width - right) / 2:.1f}" y="{height - 8}" text-anchor="middle">Temperature (C)</text>')
-parts.append(f'<text x="14" y="{(top + height - bottom) / 2:.1f}" transform="rotate(-90 14 {(top + height - bottom) / 2:.1f})" text-anchor="middle">ratio_dev_pct (%)</text>')
 
 # CURVES
 for index, (corner, colour) in enumerate(zip(CORNERS, COLOURS)):
