@@ -17,8 +17,8 @@ whatever its size, so a 200 ohm segment (2 by 1.275 um, 17.5 % of it in the
 heads) varies by about 1.48 %. That enters the ratio as RE / (r + RE) of the
 mean of the array's resistors against QR's.
 
-Without degeneration the spec's 8 % row is out of reach: 40 samples give a sigma
-of 8.77 % and -23.3 to +29.3 % at 3 sigma (table below, attempt none). Every
+Without degeneration the 8 % row is far out of reach. 40 samples give a sigma of
+8.77 % and -23.3 to +29.3 % at 3 sigma (table below, attempt none). Every
 attempt below puts about 200 mV under each unit, the figure the plan starts from.
 The attempts differ in where the resistance sits and whether it is bypassed.
 
@@ -42,8 +42,8 @@ C, shared
 
 Each attempt is a patch to netlist/stage_bias.spice in study/mismatch/, except
 B, which is the schematic itself. The array's bypass caps come last in the
-netlist, so A and B draw the same mismatch for every other device and share their
-DC figures exactly. C's resistors differ in number, so its samples draw other
+netlist, so A and B draw the same mismatch for every other device, and their DC
+figures agree to the fourth digit. C's resistors differ in number, so its samples draw other
 numbers. study/mismatch/none.patch restores the array without degeneration, the
 schematic of commit c6fe897.
 
@@ -51,9 +51,9 @@ Results
 -------
 
 Every figure comes from ``make study-mismatch`` on the schematic of commit
-c4216a3, run on 2026-12-20 (ngspice 45, one thread a run, reltol 1e-4, rshunt 1e12). It copies
-the benches and the configuration into build/study/ATTEMPT, patches the
-schematic, and runs ``signoff sim`` for:
+c4216a3, run on 2026-12-20 (ngspice 45, one thread a run, reltol 1e-4, rshunt
+1e12), unless a scratch run is named. It copies the benches and the configuration
+into build/study/ATTEMPT, patches the schematic, and runs ``signoff sim`` for:
 
 - dc at every corner and condition and over the 40 fixed-seed samples of the rows
   ratio_mc and iout_mc (tt, 27 C, 3.3 V), with bench/sample_stats.awk over the
