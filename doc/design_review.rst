@@ -220,9 +220,9 @@ Findings of the first review
      - The CI log's time for signoff run.
      - Run. Every .ci/run prints "signoff run took N s", and the README gives
        the time of a named run. With the feed, loop and startup benches the run
-       of commit 424aa8d took 130 s, 54 s of it in the spec rows, and each
-       startup transient takes about 1620 points against its limit of 20000 (about 1700 at
-       reltol 1e-4 since the mismatch study).
+       of commit dabc48b took 139 s, 60 s of it in the spec rows, and each
+       startup transient takes about 1700 points at reltol 1e-4 against its
+       limit of 20000.
 
 Cases from the second review
 ----------------------------
