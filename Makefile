@@ -134,7 +134,7 @@ study-mismatch: $(ATTEMPTS:%=study-%)
 		awk -f bench/sample_stats.awk $(STUDY)/$$attempt/mc300/spec/dc/tt_temp_27.0_vdd_3.3_sample_*/run.log \
 			| grep -E '^(figure|ratio_dev_pct|iout_ma) ' || exit 1; \
 	done
-	@for attempt in $(ATTEMPTS); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt; done
+	@for attempt in $(ATTEMPTS); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt || exit 1; done
 
 # signoff sim exits 1 when a row misses, which an attempt may do, so each run counts as made when every
 # condition printed its figures.
