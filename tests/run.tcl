@@ -470,6 +470,10 @@ foreach {case netlist} [list missing_cell [file join $cases_dir stage_bias_missi
         missing_file [file join $cases_dir no_such.spice]] {
     lassign [stage_bias_run $case dc $netlist $nominal] status output
     result stage_bias.dc_$case [catch {figure_read $output iout_ma}] "a figure came from a bad netlist: $status"
+    foreach {bench deck figure} {gain array_gain h21 headroom headroom headroom_pb_v unit_r unit_r r_qr_ohm} {
+        lassign [stage_bias_run ${bench}_$case $deck $netlist $nominal] status output
+        result stage_bias.${bench}_$case [catch {figure_read $output $figure}] "a figure came from a bad netlist: $status"
+    }
 }
 
 # THE FIGURE READER AND ITS COMPARISON
