@@ -218,7 +218,12 @@ it, so the stretch row is met. The ratio now centres at +0.31 % at tt, 27 C
 rather than the +1 to +2 % the plan asked for, and bias_share reaches 14.78 % at
 fs_bcs, 125 C, 3.6 V against 15 %. Across the 40 samples at tt, 27 C, 3.3 V
 bias_pct reaches 15.006 % (mean 14.34 %, sigma 0.29 %), which no row holds,
-because bias_share is judged at the corners only.
+because bias_share is judged at the corners only. Centring the ratio at the
+plan's +1 to +2 % would cost ratio_mc its margin. By arithmetic, not by a run,
+segments under QR 1.5 % longer would add about 3 mV to QR's drop and 1.2 points to
+the ratio (0.39 % a millivolt through r + RE), and the 300-sample mean plus
+3 sigma would reach about 8.1 %. We keep the ratio where it is and the bias share
+at 0.22 points under its limit.
 
 What npn_array must draw
 ------------------------
