@@ -80,7 +80,7 @@ XDM MB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * OUTPUT ARRAY
 * 200 ohm of rppd under every unit scales the ratio's spread from the kit's 10 % npn13G2 area mismatch by
-* r / (r + 200 ohm), with r near 55 ohm.
+* r / (r + 200 ohm), with r near 51 ohm.
 XQ0 C B E0 GND npn13G2 Nx=1 le=0.9u we=0.07u
 XRE0 E0 GND GND rppd w=2u l=1.275u b=0 m=1
 XQ1 C B E1 GND npn13G2 Nx=1 le=0.9u we=0.07u

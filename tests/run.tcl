@@ -205,8 +205,11 @@ foreach {cell deck figure target percent} {
 # libraries, parameters and the netlist after its title line, as signoff gives them. The hand values and their
 # derivation are in doc/stage_bias.rst, section Hand calculation. A factor of 2, a ratio error of the wrong sign,
 # IREF counted twice or the supply step taken the wrong way round each lands outside the tolerance.
+# The [spice] options of signoff/ankerbias.toml, for the decks that the tests write themselves
+set spice_options ".option reltol=1e-4 rshunt=1e12"
+
 proc stage_bias_run {case bench netlist params {deck ""}} {
-    global root kit
+    global root kit spice_options
     set dir [file join $root build tests stage_bias_$case]
     file delete -force $dir
     file mkdir $dir
@@ -224,7 +227,7 @@ proc stage_bias_run {case bench netlist params {deck ""}} {
     dict for {name value} $params {
         lappend header ".param $name=$value"
     }
-    lappend header ".option reltol=1e-4 rshunt=1e12" ".temp 27" ".include $netlist"
+    lappend header $spice_options ".temp 27" ".include $netlist"
     set handle [open [file join $dir deck.sp] w]
     puts $handle [join [linsert $lines 1 {*}$header] "\n"]
     close $handle
@@ -401,7 +404,7 @@ foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ r
 dict for {name value} $nominal {
     puts $handle ".param $name=$value"
 }
-puts $handle ".option reltol=1e-4 rshunt=1e12"
+puts $handle $spice_options
 puts $handle ".temp 27"
 close $handle
 set handle [open $schematic]
