@@ -19,7 +19,7 @@ namespace eval ankerbias::cmim {
 }
 
 proc ankerbias::cmim_array_defaults {} {
-    return {rows 1 columns 1 w 10.0 l 10.0 origin {0 0}}
+    return {rows 1 columns 1 w 10.0 l 10.0 origin {0 0} tab below}
 }
 
 proc ankerbias::cmim_unit_fF {w l} {
@@ -40,6 +40,9 @@ proc ankerbias::cmim_array_check {params} {
         error "cmim_array: w l must give at most $cmim::max_area um2 a unit (MIM.g), got [format %.2f $area]"
     }
     point cmim_array $params origin
+    if {[dict get $params tab] ni {below none}} {
+        error "cmim_array: tab must be below or none, got \"[dict get $params tab]\""
+    }
     return $params
 }
 
@@ -77,9 +80,11 @@ proc ankerbias::cmim_array_draw {params} {
         }
     }
     rect metal6 {*}$top
-    set plate [list [expr {$ox - $e}] [expr {$oy - $e - $cmim::tab}] [expr {$x2 + $e}] [expr {$y2 + $e}]]
+    # Without the tab the caller joins the plate where it needs to
+    set tab [expr {[dict get $params tab] eq "below" ? $cmim::tab : 0.0}]
+    set plate [list [expr {$ox - $e}] [expr {$oy - $e - $tab}] [expr {$x2 + $e}] [expr {$y2 + $e}]]
     rect metal5 {*}$plate
-    set bottom [list [expr {$ox - $e}] [expr {$oy - $e - $cmim::tab}] [expr {$x2 + $e}] [expr {$oy - $e}]]
+    set bottom [list [expr {$ox - $e}] [expr {$oy - $e - $tab}] [expr {$x2 + $e}] [expr {$oy - $e}]]
     return [dict create top $top bottom $bottom plate $plate extent $plate \
         capacitance_fF [expr {$rows * $columns * [cmim_unit_fF $w $l]}]]
 }

@@ -11,7 +11,7 @@ namespace eval ankerbias::npn {
 }
 
 proc ankerbias::npn_array_defaults {} {
-    return {units 8 reference "" origin {0 0}}
+    return {units 8 reference "" origin {0 0} degeneration "" bypass "" pitch ""}
 }
 
 proc ankerbias::npn_array_check {params} {
@@ -22,7 +22,15 @@ proc ankerbias::npn_array_check {params} {
     }
     integer npn_array $params reference 0 $units
     point npn_array $params origin
-    return $params
+    if {[dict get $params degeneration] eq ""} {
+        foreach key {bypass pitch} {
+            if {[dict get $params $key] ne ""} {
+                error "npn_array: $key needs degeneration"
+            }
+        }
+        return $params
+    }
+    return [npn_array_rf_check $params]
 }
 
 # Draws the row with its ptap ring, the lower left corner of the ring at origin.
@@ -122,5 +130,9 @@ proc ankerbias::npn_array_draw {params} {
 }
 
 proc ankerbias::npn_array {params} {
-    return [npn_array_draw [npn_array_check $params]]
+    set params [npn_array_check $params]
+    if {[dict get $params degeneration] ne ""} {
+        return [npn_array_rf_draw $params]
+    }
+    return [npn_array_draw $params]
 }
