@@ -8,6 +8,8 @@ load npn_mirror_degen -force
 set array [ankerbias::npn_array {units 8 reference 0 degeneration 200 bypass {7.0 10.35}}]
 puts "npn_mirror_degen: pitch [dict get $array pitch] um, segments of l = [dict get $array resistor_l] um,\
  [format %.1f [dict get $array bypass_fF]] fF of bypass in all"
+puts "npn_mirror_degen: star at x = [format %.3f [dict get $array star_x]] um, QR's far end [format %+.3f [dict get $array star_offset_mV]] mV\
+ from the outputs' mean at 1 mA a unit; drops [lmap v [dict get $array return_drops_mV] {format %.3f $v}] mV"
 
 # PORTS
 foreach {name layer} [list C metal7 B metal7 CR metal1 BR metal2 GND [dict get $array ground_layer] ER metal3 EM metal1] {

@@ -10,7 +10,8 @@
 namespace eval ankerbias::npn_rf {
     # Least TopMetal1 space (TM1.b), rounded up to the grid
     variable plate_space 1.65
-    # B and C pads of the column, wide enough for 2 x 2 TopVia1 cuts inside TopMetal1's 0.42 um (TV1.d)
+    # B pad of the column, wide enough for 2 x 2 TopVia1 cuts inside TopMetal1's 0.42 um (TV1.d). The C pad is as
+    # tall as the C bus at the centre and as wide, for the cuts that the whole collector current needs.
     variable pad 2.2
     # Rows in um from the emitter line, as in npn_array, with the resistors' upper pads 0.6 um under the B bus
     # The C bus' lower edge and its least width. Each piece of it is as wide as the collector current it carries
@@ -23,10 +24,12 @@ namespace eval ankerbias::npn_rf {
     variable reference_top 9.4
     # Sheet edges keep 0.6 um from the column's Metal5 pads, and each sheet encloses its MIMs by 0.6 um (MIM.c)
     variable lower_sheet_top -6.0
-    variable upper_sheet_bottom 8.8
+    variable upper_sheet_bottom 10.0
     variable enclosure 0.6
     variable join 2.0
-    variable return_height 2.5
+    # Metal2 and Metal3 in parallel, 0.103 ohm/sq each in the kit's technology LEF
+    variable return_height 4.0
+    variable return_sheet 0.0515
     variable island 0.8
     variable strap 0.6
     variable resistor_w 2.0
@@ -80,8 +83,8 @@ proc ankerbias::npn_rf_column {params} {
     if {[dict get $params bypass] ne ""} {
         set plate [lindex [dict get $params bypass] 0]
     }
-    set column [expr {max([dict get $params pitch], $plate + 2 * $npn_rf::plate_space + $npn_rf::pad,
-        2 * [lindex $npn::unit_box 2] + $npn_rf::pad + 0.6)}]
+    set column [expr {max([dict get $params pitch], $plate + 2 * $npn_rf::plate_space + [npn_rf_collector_width $params],
+        2 * [lindex $npn::unit_box 2] + [npn_rf_collector_width $params] + 0.6)}]
     # On 0.01 um, so the column's centre falls on the grid
     return [format %.3f [expr {ceil($column / 0.01 - 1e-6) * 0.01}]]
 }
@@ -128,7 +131,7 @@ proc ankerbias::npn_array_rf_draw {params} {
     # Collector straps are Metal1 and Metal2 together from 0.25 um above the bar, clear of the emitter's Metal2
     foreach x $outputs {
         rect metal1 [expr {$x - $s}] [expr {$y0 + $cbar_bottom}] [expr {$x + $s}] [expr {$y0 + $cb2}]
-        rect via1 [expr {$x - $s}] [expr {$y0 + 1.5}] [expr {$x + $s}] [expr {$y0 + $cb2}]
+        rect via1 [expr {$x - $s}] [expr {$y0 + 1.05}] [expr {$x + $s}] [expr {$y0 + $cb2}]
         rect metal1 [expr {$x - $s}] [expr {$y0 + $bb1}] [expr {$x + $s}] [expr {$y0 + $bbar_top}]
         rect via1 [expr {$x - $s}] [expr {$y0 + $bb1}] [expr {$x + $s}] [expr {$y0 + $bb2}]
     }
@@ -142,7 +145,7 @@ proc ankerbias::npn_array_rf_draw {params} {
             set x1 [expr {$k == $half ? $centre : [lindex $outputs [expr {$k - 1}]]}]
             set x2 [expr {[lindex $outputs $k] + $s}]
         }
-        set width [expr {max($cb2 - $cb1, ceil($carried * $npn_rf::unit_current / $npn_rf::metal2_density * 10 - 1e-6) / 10.0)}]
+        set width [npn_rf_bus_width $carried]
         rect metal2 $x1 [expr {$y0 + $cb1}] $x2 [expr {$y0 + $cb1 + $width}]
     }
     rect metal2 [expr {$first - $s}] [expr {$y0 + $bb1}] [expr {$last + $s}] [expr {$y0 + $bb2}]
@@ -191,7 +194,7 @@ proc ankerbias::npn_array_rf_draw {params} {
         lassign [dict get $resistor end2] - py1 - pad_top
         rect via2 [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]
         rect metal3 [expr {$x - $s}] [expr {$py1 + 0.1}] [expr {$x + $s}] [expr {$y0 + 0.6}]
-        via_stack 1 3 [expr {$x - $s}] [expr {$py1 + 0.1}] [expr {$x + $s}] [expr {$pad_top - 0.1}]
+        via_stack 1 3 [expr {$x - 0.9}] [expr {$py1 + 0.1}] [expr {$x + 0.9}] [expr {$pad_top - 0.1}]
         lappend emitter_pads [list [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]]
         if {$resistor ne $pair_a} {
             lassign [dict get $resistor end1] - ey1 - ey2
@@ -213,10 +216,11 @@ proc ankerbias::npn_array_rf_draw {params} {
 
     # CENTRE COLUMN
     # B and C rise from their buses to TopMetal2 pads, where the gain stage takes them
+    set c [expr {[npn_rf_collector_width $params] / 2.0}]
     set p [expr {$npn_rf::pad / 2.0}]
     set pads [dict create]
-    foreach {name y1} [list C [expr {$y0 + $cb1 + 1.1}] B [expr {$y0 + $bb1}]] {
-        set box [list [expr {$centre - $p}] $y1 [expr {$centre + $p}] [expr {$y1 + $npn_rf::pad}]]
+    foreach {name box} [list C [list [expr {$centre - $c}] [expr {$y0 + $cb1}] [expr {$centre + $c}] [expr {$y0 + $cb1 + 2 * $c}]] \
+            B [list [expr {$centre - $p}] [expr {$y0 + $bb1}] [expr {$centre + $p}] [expr {$y0 + $bb1 + $npn_rf::pad}]]] {
         lassign $box bx1 by1 bx2 by2
         rect metal2 {*}$box
         via_stack 2 5 [expr {$bx1 + 0.1}] [expr {$by1 + 0.1}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.1}]
@@ -227,15 +231,35 @@ proc ankerbias::npn_array_rf_draw {params} {
         dict set pads $name $box
     }
 
-    # Star point: the return bus meets the lower ground sheet under the column, or the ring's Metal1 without one
-    set star [list [expr {$centre - $p}] [expr {$return_bottom + 0.2}] [expr {$centre + $p}] [expr {$return_top - 0.2}]]
+    # Star point. The return bus meets the lower ground sheet (or the ring's Metal1 without one) at the gap
+    # between two outputs, or at the column, where QR's far end sits closest to the outputs' mean drop.
+    set taps [concat [list $far_x] $outputs]
+    set candidates [list $centre]
+    for {set k 0} {$k < $units - 1} {incr k} {
+        if {$k != $half - 1} {
+            lappend candidates [expr {([lindex $outputs $k] + [lindex $outputs [expr {$k + 1}]]) / 2.0}]
+        }
+    }
+    set ohm_um [expr {$npn_rf::return_sheet / $npn_rf::return_height}]
+    set best ""
+    foreach candidate $candidates {
+        set drops [npn_rf_return_drops $taps $candidate $ohm_um]
+        set mean [expr {([tcl::mathop::+ {*}[lrange $drops 1 end]]) / $units}]
+        set offset [expr {[lindex $drops 0] - $mean}]
+        if {$best eq "" || abs($offset) < abs([lindex $best 1])} {
+            set best [list $candidate $offset $drops]
+        }
+    }
+    lassign $best star_x star_offset star_drops
+    set q 2.0
     if {$bypass eq ""} {
         lassign [dict get $ring sides bottom] - rb1 - rb2
-        rect metal2 [expr {$centre - $p}] [expr {$rb1 + 0.1}] [expr {$centre + $p}] $return_top
-        rect via1 [expr {$centre - $p}] [expr {$rb1 + 0.1}] [expr {$centre + $p}] [expr {$rb2 - 0.1}]
-        set star [list [expr {$centre - $p}] [expr {$rb1 + 0.1}] [expr {$centre + $p}] [expr {$rb2 - 0.1}]]
+        rect metal2 [expr {$star_x - $q}] [expr {$rb1 + 0.1}] [expr {$star_x + $q}] $return_top
+        rect via1 [expr {$star_x - $q}] [expr {$rb1 + 0.1}] [expr {$star_x + $q}] [expr {$rb2 - 0.1}]
+        set star [list [expr {$star_x - $q}] [expr {$rb1 + 0.1}] [expr {$star_x + $q}] [expr {$rb2 - 0.1}]]
         set ground_layer metal1
     } else {
+        set star [list [expr {$star_x - $q}] [expr {$return_bottom + 0.2}] [expr {$star_x + $q}] [expr {$return_top - 0.2}]]
         via_stack 3 5 {*}$star
         set ground_layer metal5
     }
@@ -245,7 +269,7 @@ proc ankerbias::npn_array_rf_draw {params} {
     set spec {}
     set ym_c [expr {$y0 + ($cb1 + $cb2) / 2.0}]
     set ym_b [expr {$y0 + ($bb1 + $bb2) / 2.0}]
-    lappend spec [format "stack C.stack C %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $cb1 + 2.2}]]
+    lappend spec [format "stack C.stack C %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $cb1 + $c}]]
     lappend spec [format "stack B.stack B %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $bb1 + 1.0}]]
     for {set k 0} {$k < $units} {incr k} {
         set x [lindex $outputs $k]
@@ -265,7 +289,8 @@ proc ankerbias::npn_array_rf_draw {params} {
 
     set result [dict create C [dict get $pads C] B [dict get $pads B] CR $reference_collector BR $reference_base \
         ER [lindex $emitter_pads 0] EM $middle ring [dict get $ring outer] centres $xs reference $x0 \
-        column $centre pitch $pitch GND $star ground_layer $ground_layer resistor_l $l]
+        column $centre pitch $pitch GND $star ground_layer $ground_layer resistor_l $l \
+        star_x $star_x star_offset_mV $star_offset return_drops_mV $star_drops]
     if {$bypass eq ""} {
         dict set result emitters [lrange $emitter_pads 1 end]
         dict set result emitter_layer metal3
@@ -319,4 +344,32 @@ proc ankerbias::npn_array_rf_draw {params} {
     dict set result bypass_fF $capacitance
     dict set result measurements $spec
     return $result
+}
+
+# Drops in mV along the return bus from each tap to the star at 1 mA a tap, with ohm_um of bus a um. The first tap
+# is QR's far end.
+proc ankerbias::npn_rf_return_drops {taps star ohm_um} {
+    set drops {}
+    foreach tap $taps {
+        set drop 0.0
+        foreach other $taps {
+            # Current of other flows through the part of tap's path to the star that it shares
+            if {($tap - $star) * ($other - $star) > 0} {
+                set shared [expr {min(abs($tap - $star), abs($other - $star))}]
+                set drop [expr {$drop + $shared * $ohm_um}]
+            }
+        }
+        lappend drops $drop
+    }
+    return $drops
+}
+
+# Width of a piece of the C bus that carries the given number of units, on 0.1 um
+proc ankerbias::npn_rf_bus_width {carried} {
+    lassign $npn_rf::collector_bus low least
+    return [expr {max($least - $low, ceil($carried * $npn_rf::unit_current / $npn_rf::metal2_density * 10 - 1e-6) / 10.0)}]
+}
+
+proc ankerbias::npn_rf_collector_width {params} {
+    return [npn_rf_bus_width [expr {[dict get $params units] / 2}]]
 }
