@@ -10,27 +10,26 @@
 namespace eval ankerbias::npn_rf {
     # Least TopMetal1 space (TM1.b), rounded up to the grid
     variable plate_space 1.65
-    # B pad of the column, wide enough for 2 x 2 TopVia1 cuts inside TopMetal1's 0.42 um (TV1.d). The C pad is as
-    # tall as the C bus at the centre and as wide, for the cuts that the whole collector current needs.
-    variable pad 2.2
-    # Rows in um from the emitter line, as in npn_array, with the resistors' upper pads 0.6 um under the B bus
+    # The column's B and C pads are as tall and as wide as the C bus at the centre, for the cuts that the whole
+    # collector current needs, and so that B's stack adds as little resistance to the array's base.
+    # Rows in um from the emitter line. The B bus runs over the units' lower half, so the base straps stay short.
     # The C bus' lower edge and its least width. Each piece of it is as wide as the collector current it carries
     # needs at 125 C, 1.1 mA a unit (the iout row's 8.8 mA) against Metal2's 2 mA/um at 105 C halved.
     variable collector_bus {4.4 5.6}
     variable unit_current 1.1
     variable metal2_density 1.0
-    variable base_bus {-5.4 -4.4}
-    variable resistor_top -6.0
+    variable base_bus {-2.5 -1.5}
+    variable resistor_top -4.6
     variable reference_top 9.4
     # Sheet edges keep 0.6 um from the column's Metal5 pads, and each sheet encloses its MIMs by 0.6 um (MIM.c)
-    variable lower_sheet_top -6.0
+    variable lower_sheet_top -3.2
     variable upper_sheet_bottom 10.0
     variable enclosure 0.6
     variable join 2.0
     # Metal2 and Metal3 in parallel, 0.103 ohm/sq each in the kit's technology LEF
     variable return_height 4.0
     variable return_sheet 0.0515
-    variable island 0.8
+    variable island 1.4
     variable strap 0.6
     variable resistor_w 2.0
 }
@@ -192,13 +191,15 @@ proc ankerbias::npn_array_rf_draw {params} {
     set emitter_pads {}
     foreach x [concat [list $x0] $outputs] resistor [concat [list $pair_a] $resistors] {
         lassign [dict get $resistor end2] - py1 - pad_top
-        rect via2 [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]
+        # The emitter's Metal2 grows sideways to hold more Via2 cuts, 0.28 um under the collector strap
+        rect metal2 [expr {$x - 1.6}] [expr {$y0 - 0.785}] [expr {$x + 1.6}] [expr {$y0 + 0.77}]
+        rect via2 [expr {$x - 1.5}] [expr {$y0 - 0.7}] [expr {$x + 1.5}] [expr {$y0 + 0.7}]
         rect metal3 [expr {$x - $s}] [expr {$py1 + 0.1}] [expr {$x + $s}] [expr {$y0 + 0.6}]
         via_stack 1 3 [expr {$x - 0.9}] [expr {$py1 + 0.1}] [expr {$x + 0.9}] [expr {$pad_top - 0.1}]
         lappend emitter_pads [list [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]]
         if {$resistor ne $pair_a} {
             lassign [dict get $resistor end1] - ey1 - ey2
-            rect via1 [expr {$x - $s}] [expr {$ey1 + 0.1}] [expr {$x + $s}] [expr {$ey2 - 0.1}]
+            rect via1 [expr {$x - 0.9}] [expr {$ey1 + 0.1}] [expr {$x + 0.9}] [expr {$ey2 - 0.1}]
             rect metal2 [expr {$x - $s}] $return_top [expr {$x + $s}] [expr {$ey2 - 0.1}]
         }
     }
@@ -217,10 +218,9 @@ proc ankerbias::npn_array_rf_draw {params} {
     # CENTRE COLUMN
     # B and C rise from their buses to TopMetal2 pads, where the gain stage takes them
     set c [expr {[npn_rf_collector_width $params] / 2.0}]
-    set p [expr {$npn_rf::pad / 2.0}]
     set pads [dict create]
     foreach {name box} [list C [list [expr {$centre - $c}] [expr {$y0 + $cb1}] [expr {$centre + $c}] [expr {$y0 + $cb1 + 2 * $c}]] \
-            B [list [expr {$centre - $p}] [expr {$y0 + $bb1}] [expr {$centre + $p}] [expr {$y0 + $bb1 + $npn_rf::pad}]]] {
+            B [list [expr {$centre - $c}] [expr {$y0 + $bb1}] [expr {$centre + $c}] [expr {$y0 + $bb1 + 2 * $c}]]] {
         lassign $box bx1 by1 bx2 by2
         rect metal2 {*}$box
         via_stack 2 5 [expr {$bx1 + 0.1}] [expr {$by1 + 0.1}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.1}]
@@ -270,7 +270,7 @@ proc ankerbias::npn_array_rf_draw {params} {
     set ym_c [expr {$y0 + ($cb1 + $cb2) / 2.0}]
     set ym_b [expr {$y0 + ($bb1 + $bb2) / 2.0}]
     lappend spec [format "stack C.stack C %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $cb1 + $c}]]
-    lappend spec [format "stack B.stack B %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $bb1 + 1.0}]]
+    lappend spec [format "stack B.stack B %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $bb1 + $c}]]
     for {set k 0} {$k < $units} {incr k} {
         set x [lindex $outputs $k]
         if {$k == $half - 1 || $k == $half} {
@@ -314,7 +314,10 @@ proc ankerbias::npn_array_rf_draw {params} {
         }
         rect metal6 $cx [expr {$lower_top - $cl}] [expr {$cx + $cw}] [expr {$upper_bottom + $cl}]
         set island [list [expr {$x - $npn_rf::island}] [expr {$y0 - $npn_rf::island}] [expr {$x + $npn_rf::island}] [expr {$y0 + $npn_rf::island}]]
-        via_stack 3 5 [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]
+        foreach layer {metal3 metal4 metal5} {
+            rect $layer [expr {$x - 1.4}] [expr {$y0 - 1.4}] [expr {$x + 1.4}] [expr {$y0 + 1.4}]
+        }
+        via_stack 3 5 [expr {$x - 1.2}] [expr {$y0 - 1.2}] [expr {$x + 1.2}] [expr {$y0 + 1.2}]
         rect metal5 {*}$island
         rect via5 {*}$island
         lappend islands $island
