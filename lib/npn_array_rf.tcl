@@ -10,17 +10,17 @@
 namespace eval ankerbias::npn_rf {
     # Least TopMetal1 space (TM1.b), rounded up to the grid
     variable plate_space 1.65
-    # The column's B and C pads are as tall and as wide as the C bus at the centre, for the cuts that the whole
-    # collector current needs, and so that B's stack adds as little resistance to the array's base.
     # Rows in um from the emitter line. The B bus runs over the units' lower half, so the base straps stay short.
-    # The C bus' lower edge and its least width. Each piece of it is as wide as the collector current it carries
-    # needs at 125 C, 1.1 mA a unit (the iout row's 8.8 mA) against Metal2's 2 mA/um at 105 C halved.
-    variable collector_bus {4.4 5.6}
-    variable unit_current 1.1
-    variable metal2_density 1.0
     variable base_bus {-2.5 -1.5}
     variable resistor_top -4.6
     variable reference_top 9.4
+    # The C bus' lower edge and least width. Each piece of it is as wide as the collector current it carries needs
+    # at 125 C, 1.1 mA a unit (the iout row's 8.8 mA) against Metal2's 2 mA/um at 105 C halved. The column's B and
+    # C pads are as wide and as tall as the bus at the centre, for the cuts that the whole collector current needs
+    # and so that B's stack adds little resistance to the array's base.
+    variable collector_bus {4.4 5.6}
+    variable unit_current 1.1
+    variable metal2_density 1.0
     # Sheet edges keep 0.6 um from the column's Metal5 pads, and each sheet encloses its MIMs by 0.6 um (MIM.c)
     variable lower_sheet_top -3.2
     variable upper_sheet_bottom 10.0
