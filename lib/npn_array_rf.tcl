@@ -187,15 +187,17 @@ proc ankerbias::npn_array_rf_draw {params} {
     rect metal2 {*}$return_box
     rect via2 [expr {$ext_left + 0.1}] [expr {$return_bottom + 0.1}] [expr {$last + 0.9}] [expr {$return_top - 0.1}]
 
-    # Emitters down to their resistors on Metal3, far ends down to the return bus on Metal2
+    # Emitters down to their resistors on Metal4, which keeps them further from the B bus than Metal3 would, and
+    # far ends down to the return bus on Metal2
     set emitter_pads {}
     foreach x [concat [list $x0] $outputs] resistor [concat [list $pair_a] $resistors] {
         lassign [dict get $resistor end2] - py1 - pad_top
         # The emitter's Metal2 grows sideways to hold more Via2 cuts, 0.28 um under the collector strap
         rect metal2 [expr {$x - 1.6}] [expr {$y0 - 0.785}] [expr {$x + 1.6}] [expr {$y0 + 0.77}]
         rect via2 [expr {$x - 1.5}] [expr {$y0 - 0.7}] [expr {$x + 1.5}] [expr {$y0 + 0.7}]
-        rect metal3 [expr {$x - $s}] [expr {$py1 + 0.1}] [expr {$x + $s}] [expr {$y0 + 0.6}]
-        via_stack 1 3 [expr {$x - 0.9}] [expr {$py1 + 0.1}] [expr {$x + 0.9}] [expr {$pad_top - 0.1}]
+        rect via3 [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]
+        rect metal4 [expr {$x - $s}] [expr {$py1 + 0.1}] [expr {$x + $s}] [expr {$y0 + 0.6}]
+        via_stack 1 4 [expr {$x - 0.9}] [expr {$py1 + 0.1}] [expr {$x + 0.9}] [expr {$pad_top - 0.1}]
         lappend emitter_pads [list [expr {$x - 0.7}] [expr {$y0 - 0.6}] [expr {$x + 0.7}] [expr {$y0 + 0.6}]]
         if {$resistor ne $pair_a} {
             lassign [dict get $resistor end1] - ey1 - ey2
