@@ -614,6 +614,163 @@ foreach {case gds list code text} {
         "exited $status (expected $code), output lacks \"$text\": [string range $output end-600 end]"
 }
 
+# RF PARASITICS OF VIA STACKS AND STRIPS
+# rf_parasitics_cases.py draws every case's GDS and spec into one folder. R must agree with the hand value within
+# 0.5 % and L within 1 %, by the bar rule L = 0.2 pH/um x l [ln(2 l / (w + t)) + 0.5 + 0.2235 (w + t) / l] with
+# the kit LEF's thickness t: Metal2 to Metal5 0.45 um, TopMetal1 2.0 um. The hand values take the high corner's
+# resistances (Metal2 to Metal5 0.103 ohm/sq, TopMetal1 0.021, Via1 to Via4 20 ohm a cut, TopVia1 4.0), and one
+# strip and one stack repeat at the typical corner (0.088 ohm/sq, 9 ohm and 2.2 ohm a cut). Every bad input must
+# exit non-zero with a message naming its fault and write no output.
+set rf_klayout [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout]
+set rf_check [list {*}$rf_klayout -r [file join $root lib rf_parasitics.py]]
+lassign [run rf_parasitics_cases [list {*}$rf_klayout -r [file join $cases_dir rf_parasitics_cases.py] -rd out=.]] status output rf_dir
+result rf_parasitics.draw [expr {$status == 0}] "rf_parasitics_cases.py exited $status: $output"
+
+# The words of the one row of an rf_parasitics.py output whose name is name. A missing output, a missing or
+# repeated row and an R or L that is not a finite number are errors.
+proc rf_parasitics_row {path name} {
+    if {![file readable $path]} {
+        error "no output $path"
+    }
+    set found {}
+    foreach line [split [text_read $path] "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $name} {
+            lappend found $words
+        }
+    }
+    if {[llength $found] != 1} {
+        error "[llength $found] rows named $name in $path"
+    }
+    set words [lindex $found 0]
+    foreach value [lrange $words 1 2] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "row $name of $path: \"$value\" is not a number"
+        }
+    }
+    return $words
+}
+
+# Runs the check on one GDS and spec of the case folder, and returns its exit status, output and output file
+proc rf_parasitics_run {folder gds spec {arguments {}} {settings {}}} {
+    global rf_check rf_dir
+    lassign [run rf_parasitics/$folder [list {*}$rf_check -rd gds=[file join $rf_dir $gds] \
+        -rd spec=[file join $rf_dir $spec] -rd out=parasitics.txt {*}$arguments] $settings] status output dir
+    return [list $status $output [file join $dir parasitics.txt]]
+}
+
+# R within 0.5 % and L within 1 % of the hand values, as the cases case_resistance and case_inductance
+proc rf_parasitics_figures {case run name ohm ph} {
+    lassign $run status output path
+    if {$status != 0 || [catch {rf_parasitics_row $path $name} words]} {
+        set why [expr {$status != 0 ? "exited $status: $output" : $words}]
+        result $case\_resistance 0 $why
+        result $case\_inductance 0 $why
+        return
+    }
+    lassign $words - resistance inductance
+    result $case\_resistance [figure_within $resistance $ohm 0.5] "R = $resistance ohm, hand $ohm ohm within 0.5 % ([lrange $words 3 end])"
+    result $case\_inductance [figure_within $inductance $ph 1] "L = $inductance pH, hand $ph pH within 1 % ([lrange $words 3 end])"
+}
+
+set strips [rf_parasitics_run strips strips.gds strips.rf {-rd corner=high}]
+# Metal2 2 um x 20 um: 0.103 x 20 / 2 = 1.030 ohm
+# L = 0.2 x 20 x [ln(40 / 2.45) + 0.5 + 0.2235 x 2.45 / 20] = 4 x (2.79279 + 0.5 + 0.02738) = 13.281 pH
+rf_parasitics_figures rf_parasitics.strip_metal2 $strips m2_run 1.030 13.281
+# TopMetal1 2 um x 20 um, run drawn right to left: 0.021 x 20 / 2 = 0.2100 ohm
+# L = 0.2 x 20 x [ln(40 / 4) + 0.5 + 0.2235 x 4 / 20] = 4 x (2.30259 + 0.5 + 0.04470) = 11.389 pH
+rf_parasitics_figures rf_parasitics.strip_topmetal1 $strips tm1_run 0.2100 11.389
+# Metal4 1 um x 10 um, run upwards: 0.103 x 10 / 1 = 1.030 ohm
+# L = 0.2 x 10 x [ln(20 / 1.45) + 0.5 + 0.2235 x 1.45 / 10] = 2 x (2.62417 + 0.5 + 0.03241) = 6.3132 pH
+rf_parasitics_figures rf_parasitics.strip_upright $strips upright_run 1.030 6.3132
+# Metal3 2 um x 20 um with a 1 um neck, so the least width is 1 um: 0.103 x 20 / 1 = 2.060 ohm
+# L = 0.2 x 20 x [ln(40 / 1.45) + 0.5 + 0.2235 x 1.45 / 20] = 4 x (3.31732 + 0.5 + 0.01620) = 15.334 pH
+rf_parasitics_figures rf_parasitics.strip_neck $strips neck_run 2.060 15.334
+
+# Metal2 to TopMetal1 through 4 Via2, 4 Via3, 4 Via4 and 2 TopVia1: 20 / 4 x 3 + 4.0 / 2 = 17.00 ohm
+# From the top of Metal2 (1.88 + 0.45) to the bottom of TopMetal1 (6.16): l = 3.83 um; the smallest footprint is
+# a 2 x 2 array of 0.19 um cuts 0.22 um apart, 0.60 x 0.60 um, so w + t = 1.2 um
+# L = 0.2 x 3.83 x [ln(7.66 / 1.2) + 0.5 + 0.2235 x 1.2 / 3.83] = 0.766 x (1.85369 + 0.5 + 0.07003) = 1.8566 pH
+set stacks [rf_parasitics_run stacks stacks.gds stacks.rf {-rd corner=high}]
+rf_parasitics_figures rf_parasitics.stack $stacks a_stack 17.00 1.8566
+# Metal4 to Metal5 of the same stack, 4 Via4: 20 / 4 = 5.000 ohm
+# From the top of Metal4 (3.88 + 0.45) to the bottom of Metal5 (4.88): l = 0.55 um, under w + t = 1.2 um, so the row
+# is marked short. L = 0.2 x 0.55 x [ln(1.1 / 1.2) + 0.5 + 0.2235 x 1.2 / 0.55] = 0.11 x (-0.08701 + 0.5 + 0.48764)
+# = 0.09907 pH
+rf_parasitics_figures rf_parasitics.stack_short $stacks a_metal4_metal5 5.000 0.09907
+# Metal4 to Metal5 through a 3 x 3 array of Via4: 20 / 9 = 2.222 ohm
+# l = 0.55 um under 0.4 x (w + t) = 0.4 x (1.01 + 1.01) = 0.808 um, so the row is marked very_short
+# L = 0.2 x 0.55 x [ln(1.1 / 2.02) + 0.5 + 0.2235 x 2.02 / 0.55] = 0.11 x (-0.60779 + 0.5 + 0.82085) = 0.07844 pH
+rf_parasitics_figures rf_parasitics.stack_very_short $stacks c_stack 2.222 0.07844
+# The same Metal2 strip and stack at the typical corner: 0.088 x 20 / 2 = 0.8800 ohm, 9 / 4 x 3 + 2.2 / 2 = 7.850 ohm
+rf_parasitics_figures rf_parasitics.strip_typical [rf_parasitics_run strips_typical strips.gds strips.rf] m2_run 0.8800 13.281
+rf_parasitics_figures rf_parasitics.stack_typical [rf_parasitics_run stacks_typical stacks.gds stacks.rf] a_stack 7.850 1.8566
+
+foreach {name case mark} {a_stack stack_long_unmarked {} a_metal4_metal5 stack_short_marked short c_stack stack_very_short_marked very_short} {
+    set found [expr {[catch {rf_parasitics_row [lindex $stacks 2] $name} words] ? "none" : [lindex $words end]}]
+    result rf_parasitics.$case [expr {$mark eq "" ? ![string match *short $found] : $found eq $mark}] \
+        "row $name ends in $found, expected [expr {$mark eq "" ? "no mark" : $mark}]"
+}
+
+foreach {case gds spec arguments settings text} {
+    missing_net         strips.gds  missing_net.rf          {} {} {missing_net.rf line 1 (strip gone nosuch metal2 0 1 20 1): no label names net nosuch}
+    strip_leaves        strips.gds  strip_leaves.rf         {} {} {strip_leaves.rf line 1 (strip across u metal2 1 38 9 38): the strip leaves its shape from (2.000, 38.000) to (8.000, 38.000)}
+    strip_end_outside   strips.gds  strip_end_outside.rf    {} {} {line 1 (strip long m2 metal2 0 1 25 1): the strip leaves its shape: X2 Y2 (25.000, 1.000) lies outside}
+    strip_slanted       strips.gds  strip_slanted.rf        {} {} {line 1 (strip slant m2 metal2 0 0.5 20 1.5): the strip from (0.000, 0.500) to (20.000, 1.500) is not axis-parallel}
+    strip_zero          strips.gds  strip_zero.rf           {} {} {line 1 (strip dot m2 metal2 5 1 5 1): zero length}
+    strip_point_outside strips.gds  strip_point_outside.rf  {} {} {line 1 (strip away m2 metal2 50 50 60 50): X1 Y1 (50.000, 50.000) lies outside every metal2 shape of net m2}
+    strip_other_net     strips.gds  strip_other_net.rf      {} {} {lies outside every metal2 shape of net tm1, on a metal2 shape of another net}
+    unknown_layer       strips.gds  unknown_layer.rf        {} {} {line 1 (strip m9 m2 metal9 0 1 20 1): unknown layer metal9}
+    unparsed            strips.gds  unparsed.rf             {} {} {line 1 (strip short_line m2 metal2 0 1 20): unparsed line}
+    garbled_number      strips.gds  garbled_number.rf       {} {} {line 1 (strip bad m2 metal2 0 1 20 1x): '1x' is not a number}
+    unknown_kind        strips.gds  unknown_kind.rf         {} {} {line 1 (wire w m2 metal2 0 1 20 1): unparsed line}
+    name_twice          strips.gds  name_twice.rf           {} {} {line 2 (strip twice m2 metal2 0 1 10 1): name twice given twice}
+    empty_spec          strips.gds  empty.rf                {} {} {holds no measurement}
+    latin1_spec         strips.gds  latin1.rf               {} {} {cannot read spec}
+    missing_spec        strips.gds  no_such.rf              {} {} {no spec file at}
+    stack_empty_level   stacks.gds  stack_empty_level.rf    {} {} {line 1 (stack b_stack b 31.5 1.5 metal2 topmetal1): no via3 cut lies inside both the metal3 and the metal4 shape of net b}
+    stack_upside_down   stacks.gds  stack_upside_down.rf    {} {} {line 1 (stack flipped a 1.5 1.5 topmetal1 metal2): zero or negative length}
+    stack_one_metal     stacks.gds  stack_one_metal.rf      {} {} {line 1 (stack flat a 1.5 1.5 metal3 metal3): zero or negative length}
+    stack_point_outside stacks.gds  stack_point_outside.rf  {} {} {line 1 (stack off a 10 1.5 metal2 topmetal1): X Y (10.000, 1.500) lies outside every metal3 shape of net a}
+    garbled_gds         garbled.gds     strips.rf           {} {} {garbled.gds is not readable as a layout}
+    truncated_gds       truncated.gds   strips.rf           {} {} {truncated.gds is not readable as a layout}
+    no_top_cell         no_cell.gds     strips.rf           {} {} {no_cell.gds has 0 top cells}
+    missing_gds         no_such.gds     strips.rf           {} {} {no GDS file at}
+    label_off_shape     label_off.gds   strips.rf           {} {} {label 'm2' on 10/25 at (10.500, 1.000) names no metal2 shape}
+    two_names_one_net   two_names.gds   strips.rf           {} {} {label 'p' on 10/25 at (1.000, 1.000) and label 'q' on 10/25 at (9.000, 1.000) name one net}
+    missing_lef         strips.gds  strips.rf   {-rd lef=no_such.lef}       {} {cannot read the kit's technology LEF}
+    lef_without_layer   strips.gds  strips.rf   {-rd lef=no_topvia2.lef}    {} {no_topvia2.lef has no layer TopVia2}
+    no_pdk_root         strips.gds  strips.rf   {}  {PDK_ROOT {}}               {PDK_ROOT is not set}
+    unknown_corner      strips.gds  strips.rf   {-rd corner=hot}            {} {corner must be one of high, low, typical, got 'hot'}
+    missing_rules       strips.gds  strips.rf   {-rd rules=no_such.tech}    {} {cannot read the kit's extraction rules}
+} {
+    set arguments [string map [list lef= lef=$rf_dir/] $arguments]
+    lassign [rf_parasitics_run $case $gds $spec $arguments $settings] status output path
+    result rf_parasitics.$case [expr {$status != 0 && [string first $text $output] >= 0 && ![file exists $path]}] \
+        "exited $status, output lacks \"$text\" or an output was written: $output"
+}
+
+# THE BAR RULE AGAINST THE KIT'S RFCMIM FEED
+# Each feed lead of an rfcmim PCell, measured as a strip, against lfeed_val of subckt cap_rfcmim in
+# capacitors_mod.lib, 6.03468 + 0.0814268 w/um - 0.821243 ln(wfeed/um) / ln(1.55) pH, within 35 %. The model's
+# Lfeed sits at MINUS, the Metal5 lead; PLUS is the TopMetal1 lead.
+# w 7 um, l 10.35 um, the PCell's default wfeed of 3 um:
+#   6.03468 + 0.0814268 x 7 - 0.821243 x 1.09861 / 0.43825 = 6.60467 - 2.05868 = 4.5460 pH
+# w 16 um, l 16 um, wfeed 2 um:
+#   6.03468 + 0.0814268 x 16 - 0.821243 x 0.69315 / 0.43825 = 7.33751 - 1.29889 = 6.0386 pH
+foreach {case lfeed} {w7 4.5460 w16 6.0386} {
+    lassign [rf_parasitics_run rfcmim_$case rfcmim_$case.gds rfcmim_$case.rf] status output path
+    foreach lead {plus minus} {
+        if {$status != 0 || [catch {rf_parasitics_row $path $lead\_lead} words]} {
+            result rf_parasitics.rfcmim_$case\_$lead 0 [expr {$status != 0 ? "exited $status: $output" : $words}]
+            continue
+        }
+        set inductance [lindex $words 2]
+        result rf_parasitics.rfcmim_$case\_$lead [figure_within $inductance $lfeed 35] \
+            "bar rule $inductance pH against lfeed_val $lfeed pH ([lrange $words 3 end])"
+    }
+}
+
 # THE KIT DEVICE WRITER REFUSES BAD INPUT
 set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout -r [file join $root lib kit_devices.py]]
 foreach {case arguments} {
