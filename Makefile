@@ -32,7 +32,8 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 	ANKERBIAS_RUN=$< $(MAGIC) lib/batch.tcl < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
 
 # TESTS
-unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds
+unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds \
+	build/gds/npn_mirror_degen.gds build/rf/npn_mirror_degen.txt
 	tclsh tests/run.tcl
 
 # The ring-presence check on every cell of the library. Each report lands in build/ring_presence/, and the log
@@ -67,6 +68,13 @@ test:
 
 clean:
 	rm -rf build
+
+# RF PARASITICS
+# R and L of the drawn array's stacks, plates and buses, from the measurements that its cell script writes beside
+# the GDS, at the kit's typical resistances
+build/rf/%.txt: build/gds/%.gds lib/rf_parasitics.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r lib/rf_parasitics.py -rd gds=$< -rd spec=build/gds/$*.rf -rd out=$@ > build/rf/$*.log 2>&1 || { cat build/rf/$*.log; exit 1; }
 
 # CHARACTERISATION
 # The default simulates the extracted netlist, so NETLIST=--schematic is needed until the layout exists.
@@ -118,44 +126,63 @@ feed-hand:
 # to the schematic. The chosen attempt is netlist/stage_bias.spice itself. Per attempt: the dc bench whole
 # (corners and the 40 samples of ratio_mc and iout_mc), the feed bench whole for zin_b_positive, the array's
 # gain at tt, 27 C, 3.3 V, and the headroom at -40 C and 3.0 V. The sigma check adds QR's r and 300 samples of the
-# chosen and the shared attempt.
+# chosen, the shared and the RF-model attempt.
+# Attempt D has no patch: study/mismatch/strip_copy.tcl writes its copy from the drawn array's parasitics table,
+# STRIP_TABLE. strip carries every piece of the table, strip_caps the emitter stacks and plates alone, strip_bare
+# the cap_rfcmim halves on the emitters with nothing else, and strip_l2 and strip_l3 every piece with two and three
+# times the bar rule's inductance, since the rule fell short of cap_rfcmim's own feed by 2.4 to 3 times.
 STUDY := build/study
-ATTEMPTS := chosen plain shared none
+ATTEMPTS := chosen plain shared none bypassed bypassed_rf
+WRITTEN := strip strip_caps strip_bare strip_l2 strip_l3
+STRIP_TABLE ?= build/rf/npn_mirror_degen.txt
+STUDY_CORES ?= 8
 
-.PHONY: study-mismatch $(ATTEMPTS:%=study-%)
-study-mismatch: $(ATTEMPTS:%=study-%)
+.PHONY: study-mismatch $(ATTEMPTS:%=study-%) $(WRITTEN:%=study-%)
+study-mismatch: $(ATTEMPTS:%=study-%) $(WRITTEN:%=study-%)
 	signoff sim signoff/ankerbias.toml unit_r --schematic --corner tt --at temp=27 --at vdd=3.3 --out $(STUDY)/unit_r \
 		> $(STUDY)/unit_r.txt 2>&1 || { cat $(STUDY)/unit_r.txt; exit 1; }
 	@grep '^unit_r' $(STUDY)/unit_r.txt
-	for attempt in chosen shared; do \
+	for attempt in chosen shared bypassed_rf strip; do \
 		(cd $(STUDY)/$$attempt && signoff sim signoff/ankerbias.toml dc --schematic --corner tt --at temp=27 --at vdd=3.3 \
-			--samples 300 -j 8 --out mc300 > mc300.txt 2>&1); \
+			--samples 300 -j $(STUDY_CORES) --out mc300 > mc300.txt 2>&1); \
 		echo "== $$attempt, 300 samples"; \
 		awk -f bench/sample_stats.awk $(STUDY)/$$attempt/mc300/spec/dc/tt_temp_27.0_vdd_3.3_sample_*/run.log \
 			| grep -E '^(figure|ratio_dev_pct|iout_ma) ' || exit 1; \
 	done
-	@for attempt in $(ATTEMPTS); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt || exit 1; done
+	@for attempt in $(ATTEMPTS) $(WRITTEN); do echo "== $$attempt"; cat $(STUDY)/$$attempt/summary.txt || exit 1; done
 
 # signoff sim exits 1 when a row misses, which an attempt may do, so each run counts as made when every
 # condition printed its figures.
+define STUDY_BENCHES
+cd $(STUDY)/$* && for bench in dc feed gain headroom; do \
+	case $$bench in \
+		dc|feed) where="";; \
+		gain) where="--corner tt --at temp=27 --at vdd=3.3";; \
+		headroom) where="--at temp=-40 --at vdd=3.0";; \
+	esac; \
+	signoff sim signoff/ankerbias.toml $$bench --schematic $$where -j $(STUDY_CORES) --out $$bench > $$bench.txt 2>&1; \
+	if grep -q "^$$bench .*: ngspice\|^row .*not measured" $$bench.txt || ! grep -q "^$$bench .*=" $$bench.txt; then \
+		grep "^$$bench\|^row" $$bench.txt | head -n 5; exit 1; fi; \
+done
+cd $(STUDY)/$* && { \
+	awk -f bench/sample_stats.awk dc/spec/dc/tt_sample_*/run.log | grep -E '^(figure|ratio_dev_pct|iout_ma) '; \
+	grep -E '^row (ratio_typ|ratio_mc|iout_mc|bias_share|ratio_all|zin_b_positive),' dc.txt feed.txt | cut -d: -f2-; \
+	grep '^gain' gain.txt; \
+	grep '^headroom ss' headroom.txt; \
+} > summary.txt
+@cat $(STUDY)/$*/summary.txt
+endef
+
 $(ATTEMPTS:%=study-%): study-%:
 	rm -rf $(STUDY)/$* && mkdir -p $(STUDY)/$*
 	cp -r bench signoff netlist $(STUDY)/$*/
 	if [ $* != chosen ]; then patch -s $(STUDY)/$*/netlist/stage_bias.spice < study/mismatch/$*.patch; fi
-	cd $(STUDY)/$* && for bench in dc feed gain headroom; do \
-		case $$bench in \
-			dc|feed) where="";; \
-			gain) where="--corner tt --at temp=27 --at vdd=3.3";; \
-			headroom) where="--at temp=-40 --at vdd=3.0";; \
-		esac; \
-		signoff sim signoff/ankerbias.toml $$bench --schematic $$where -j 8 --out $$bench > $$bench.txt 2>&1; \
-		if grep -q "^$$bench .*: ngspice\|^row .*not measured" $$bench.txt || ! grep -q "^$$bench .*=" $$bench.txt; then \
-			grep "^$$bench\|^row" $$bench.txt | head -n 5; exit 1; fi; \
-	done
-	cd $(STUDY)/$* && { \
-		awk -f bench/sample_stats.awk dc/spec/dc/tt_sample_*/run.log | grep -E '^(figure|ratio_dev_pct|iout_ma) '; \
-		grep -E '^row (ratio_typ|ratio_mc|iout_mc|bias_share|ratio_all|zin_b_positive),' dc.txt feed.txt | cut -d: -f2-; \
-		grep '^gain' gain.txt; \
-		grep '^headroom ss' headroom.txt; \
-	} > summary.txt
-	@cat $(STUDY)/$*/summary.txt
+	$(STUDY_BENCHES)
+
+$(WRITTEN:%=study-%): study-%: $(STRIP_TABLE) study/mismatch/strip_copy.tcl
+	rm -rf $(STUDY)/$* && mkdir -p $(STUDY)/$*
+	cp -r bench signoff netlist $(STUDY)/$*/
+	tclsh study/mismatch/strip_copy.tcl netlist/stage_bias.spice $(STRIP_TABLE) $(STUDY)/$*/netlist/stage_bias.spice \
+		$(if $(filter strip_caps,$*),--no-buses) $(if $(filter strip_bare,$*),--bare) \
+		$(if $(filter strip_l2,$*),--inductance-scale 2) $(if $(filter strip_l3,$*),--inductance-scale 3)
+	$(STUDY_BENCHES)

@@ -39,7 +39,7 @@ alter izf acmag=0
 alter izb acmag=1
 ac dec 50 100meg 100g
 let rin_b = real(v(bj))
-meas ac rb_min min rin_b from=100meg to=100g
+meas ac rb_min min rin_b from=100meg to=100.5g
 let rin_b_min_ohm = rb_min
 print rin_b_min_ohm
 .endc

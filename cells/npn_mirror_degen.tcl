@@ -2,10 +2,10 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require ankerbias
 
 # The output array of the stage bias cell as the mismatch study chose it: 200 ohm of rppd under every unit and QR,
-# each output resistor bypassed by two 7 x 10.35 um cap_cmim halves fed at their middle, B and C on TopMetal2 at
+# each output resistor bypassed by two 7 x 14 um cap_cmim halves fed at their middle, B and C on TopMetal2 at
 # the row's centre. The emitters are ports, so their resistors and caps can be measured on the extracted netlist.
 load npn_mirror_degen -force
-set array [ankerbias::npn_array {units 8 reference 0 degeneration 200 bypass {7.0 10.35}}]
+set array [ankerbias::npn_array {units 8 reference 0 degeneration 200 bypass {7.0 14.0}}]
 puts "npn_mirror_degen: pitch [dict get $array pitch] um, segments of l = [dict get $array resistor_l] um,\
  [format %.1f [dict get $array bypass_fF]] fF of bypass in all"
 puts "npn_mirror_degen: star at x = [format %.3f [dict get $array star_x]] um, QR's far end [format %+.3f [dict get $array star_offset_mV]] mV\

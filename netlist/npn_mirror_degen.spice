@@ -22,20 +22,20 @@ XQ6 C B E6 GND npn13G2 Nx=1 le=0.9u we=0.07u
 XRE6 E6 GND GND rppd w=2u l=1.275u b=0 m=1
 XQ7 C B E7 GND npn13G2 Nx=1 le=0.9u we=0.07u
 XRE7 E7 GND GND rppd w=2u l=1.275u b=0 m=1
-XCE0A E0 GND cap_cmim w=7u l=10.35u m=1
-XCE0B E0 GND cap_cmim w=7u l=10.35u m=1
-XCE1A E1 GND cap_cmim w=7u l=10.35u m=1
-XCE1B E1 GND cap_cmim w=7u l=10.35u m=1
-XCE2A E2 GND cap_cmim w=7u l=10.35u m=1
-XCE2B E2 GND cap_cmim w=7u l=10.35u m=1
-XCE3A E3 GND cap_cmim w=7u l=10.35u m=1
-XCE3B E3 GND cap_cmim w=7u l=10.35u m=1
-XCE4A E4 GND cap_cmim w=7u l=10.35u m=1
-XCE4B E4 GND cap_cmim w=7u l=10.35u m=1
-XCE5A E5 GND cap_cmim w=7u l=10.35u m=1
-XCE5B E5 GND cap_cmim w=7u l=10.35u m=1
-XCE6A E6 GND cap_cmim w=7u l=10.35u m=1
-XCE6B E6 GND cap_cmim w=7u l=10.35u m=1
-XCE7A E7 GND cap_cmim w=7u l=10.35u m=1
-XCE7B E7 GND cap_cmim w=7u l=10.35u m=1
+XCE0A E0 GND cap_cmim w=7u l=14u m=1
+XCE0B E0 GND cap_cmim w=7u l=14u m=1
+XCE1A E1 GND cap_cmim w=7u l=14u m=1
+XCE1B E1 GND cap_cmim w=7u l=14u m=1
+XCE2A E2 GND cap_cmim w=7u l=14u m=1
+XCE2B E2 GND cap_cmim w=7u l=14u m=1
+XCE3A E3 GND cap_cmim w=7u l=14u m=1
+XCE3B E3 GND cap_cmim w=7u l=14u m=1
+XCE4A E4 GND cap_cmim w=7u l=14u m=1
+XCE4B E4 GND cap_cmim w=7u l=14u m=1
+XCE5A E5 GND cap_cmim w=7u l=14u m=1
+XCE5B E5 GND cap_cmim w=7u l=14u m=1
+XCE6A E6 GND cap_cmim w=7u l=14u m=1
+XCE6B E6 GND cap_cmim w=7u l=14u m=1
+XCE7A E7 GND cap_cmim w=7u l=14u m=1
+XCE7B E7 GND cap_cmim w=7u l=14u m=1
 .ends

@@ -99,14 +99,23 @@ XQ7 C B E7 GND npn13G2 Nx=1 le=0.9u we=0.07u
 XRE7 E7 GND GND rppd w=2u l=1.275u b=0 m=1
 
 * EMITTER BYPASS
-* 0.39 pF across each emitter resistor gives back the gain at 80 GHz. The caps come last, so the mismatch
-* draws of every other device stay those of the netlist without them.
-XCE0 E0 GND cap_cmim w=16u l=16u m=1
-XCE1 E1 GND cap_cmim w=16u l=16u m=1
-XCE2 E2 GND cap_cmim w=16u l=16u m=1
-XCE3 E3 GND cap_cmim w=16u l=16u m=1
-XCE4 E4 GND cap_cmim w=16u l=16u m=1
-XCE5 E5 GND cap_cmim w=16u l=16u m=1
-XCE6 E6 GND cap_cmim w=16u l=16u m=1
-XCE7 E7 GND cap_cmim w=16u l=16u m=1
+* Two 7 x 14 um halves across each emitter resistor, 0.30 pF, give back the gain at 80 GHz. They lie above and
+* below their unit and are fed at the middle (doc/mismatch_study.rst, attempt D). The caps come last, so the
+* mismatch draws of every other device stay those of the netlist without them.
+XCE0A E0 GND cap_cmim w=7u l=14u m=1
+XCE0B E0 GND cap_cmim w=7u l=14u m=1
+XCE1A E1 GND cap_cmim w=7u l=14u m=1
+XCE1B E1 GND cap_cmim w=7u l=14u m=1
+XCE2A E2 GND cap_cmim w=7u l=14u m=1
+XCE2B E2 GND cap_cmim w=7u l=14u m=1
+XCE3A E3 GND cap_cmim w=7u l=14u m=1
+XCE3B E3 GND cap_cmim w=7u l=14u m=1
+XCE4A E4 GND cap_cmim w=7u l=14u m=1
+XCE4B E4 GND cap_cmim w=7u l=14u m=1
+XCE5A E5 GND cap_cmim w=7u l=14u m=1
+XCE5B E5 GND cap_cmim w=7u l=14u m=1
+XCE6A E6 GND cap_cmim w=7u l=14u m=1
+XCE6B E6 GND cap_cmim w=7u l=14u m=1
+XCE7A E7 GND cap_cmim w=7u l=14u m=1
+XCE7B E7 GND cap_cmim w=7u l=14u m=1
 .ends

@@ -158,12 +158,12 @@ foreach {case mirror} {
 # models. The decap's hand value is 8 units of 13 x 13 um at the kit's cap_cmim coefficients, 1.5 fF/um2 of area
 # and 0.04 fF/um of perimeter: 8 (1.5 x 169 + 0.04 x 52) = 2044.64 fF.
 source [file join $root bench figure.tcl]
-foreach cell {feed_resistor base_resistor decap} {
+foreach cell {feed_resistor base_resistor decap npn_mirror_degen} {
     file delete [file join $root build extracted $cell.spice]
 }
 set here [pwd]
 cd $root
-set status [catch {exec signoff extract signoff/ankerbias.toml feed_resistor base_resistor decap < /dev/null 2>@1} output]
+set status [catch {exec signoff extract signoff/ankerbias.toml feed_resistor base_resistor decap npn_mirror_degen < /dev/null 2>@1} output]
 cd $here
 result passive.extract [expr {$status == 0}] $output
 foreach {cell deck figure target percent} {
@@ -770,6 +770,165 @@ foreach {case lfeed} {w7 4.5460 w16 6.0386} {
             "bar rule $inductance pH against lfeed_val $lfeed pH ([lrange $words 3 end])"
     }
 }
+
+# THE DEGENERATED ARRAY, EXTRACTED
+# bench/array_rc.sp on the extracted npn_mirror_degen at tt and 27 C. Each emitter resistor is one rppd segment of
+# 2 x 1.275 um, 260 x 1.275 / 2.006 + 2 x 35 / 2 = 200.25 ohm at the kit's typical sheet and head resistance, and
+# QR's four such segments, two in parallel twice in series, give the same. Each bypass is two cap_cmim halves of
+# 7 x 14 um, 2 (1.5 x 98 + 0.04 x 42) = 297.36 fF at the kit's typical coefficients. The caps are held on
+# a copy without Magic's wiring capacitance, and the wiring beside them is printed. A factor of 2 in either, or a
+# resistor read in the wrong unit, fails.
+proc degen_run {case netlist deck} {
+    global root kit
+    set dir [file join $root build tests degen_$case]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $netlist [file join $dir dut.spice]
+    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set text [text_read [file join $root bench $deck]]
+    if {![regsub -line {^(XDUT .*) CELL$} $text "\\1 npn_mirror_degen" text]} {
+        return [list 1 "bench/$deck has no XDUT line ending in CELL"]
+    }
+    set handle [open [file join $dir deck.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [run degen_$case [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] status output
+    return [list $status $output]
+}
+
+# A copy of a netlist without the lines that start with prefix
+proc netlist_without {from to prefix} {
+    set kept [lmap line [split [text_read $from] "\n"] {expr {[string match $prefix* $line] ? [continue] : $line}}]
+    set handle [open $to w]
+    puts $handle [join $kept "\n"]
+    close $handle
+}
+
+set degen [file join $root build extracted npn_mirror_degen.spice]
+set degen_bare [file join $root build tests npn_mirror_degen_no_wiring.spice]
+set emitters {er e0 e1 e2 e3 e4 e5 e6 e7}
+if {![file exists $degen]} {
+    result degen.extracted 0 "no extracted netlist $degen"
+} else {
+    file mkdir [file dirname $degen_bare]
+    netlist_without $degen $degen_bare Cw
+    lassign [degen_run rc $degen array_rc.sp] status output
+    lassign [degen_run rc_no_wiring $degen_bare array_rc.sp] bare_status bare_output
+    foreach emitter $emitters {
+        if {[catch {figure_read $output r_$emitter\_ohm} value]} {
+            result degen.r_$emitter 0 "ngspice exited $status: $value"
+        } else {
+            result degen.r_$emitter [figure_within $value 200.25 1] "r_$emitter\_ohm = $value, expected 200.25 within 1 %"
+        }
+        if {$emitter eq "er"} {
+            continue
+        }
+        if {[catch {figure_read $bare_output c_$emitter\_ff} value] || [catch {figure_read $output c_$emitter\_ff} wired]} {
+            result degen.c_$emitter 0 "ngspice exited $bare_status and $status: $value"
+        } else {
+            result degen.c_$emitter [figure_within $value 297.36 3] "c_$emitter\_ff = $value, expected 297.36 within 3 %"
+            puts "     $emitter: bypass $value fF, [format %.2f [expr {$wired - $value}]] fF more with the extracted wiring"
+        }
+    }
+}
+
+# The array at 80 GHz with the RF parasitics of the study. study/mismatch/strip_copy.tcl puts the drawn stacks,
+# plates and B and C buses of build/rf/npn_mirror_degen.txt and the kit's cap_rfcmim halves into copies of the
+# extracted netlist, and bench/array_sp.sp reads |h21| and MSG of the eight units at 1 mA each. Without Magic's
+# wiring capacitance the array must give one schematic unit's figures (bench/unit_gain_rf.sp, with unit 0's stack
+# and plate) within 5 % and 0.3 dB, because the buses' R and L are small against eight bases in parallel. A factor
+# of 2 in a current or swapped ports fail. With the wiring the array is printed beside it, and its |h21| must lie
+# below, because the wiring only adds capacitance.
+set table [file join $root build rf npn_mirror_degen.txt]
+set writer [file join $root study mismatch strip_copy.tcl]
+set rf_ok [expr {[file exists $degen] && [file exists $table]}]
+result degen.rf_inputs $rf_ok "needs $degen and $table (make build/rf/npn_mirror_degen.txt)"
+if {$rf_ok} {
+    set copies {}
+    foreach {case from} [list rf $degen rf_no_wiring $degen_bare] {
+        set copy [file join $root build tests npn_mirror_degen_$case.spice]
+        set status [catch {exec tclsh $writer $from $table $copy --extracted 2>@1} message]
+        result degen.$case\_copy [expr {$status == 0}] $message
+        lappend copies $case $copy
+    }
+    set unit_params {}
+    foreach {name piece} {stack E0.stack up E0.up down E0.down} {
+        if {[catch {rf_parasitics_row $table $piece} words]} {
+            result degen.unit_params 0 $words
+            break
+        }
+        lappend unit_params ${name}_r [lindex $words 1] ${name}_l [lindex $words 2]p
+    }
+    lassign [stage_bias_run unit_rf unit_gain_rf $degen_bare $unit_params [file join $root bench unit_gain_rf.sp]] unit_status unit_output
+    set figures [dict create]
+    foreach {case copy} $copies {
+        lassign [degen_run $case\_sp $copy array_sp.sp] status output
+        if {[catch {figures_read $output {iunit_ma h21 msg_db}} read]} {
+            result degen.$case\_sp 0 "ngspice exited $status: $read"
+        } else {
+            dict set figures $case $read
+        }
+    }
+    if {[catch {figures_read $unit_output {ic_unit_ma h21_unit msg_unit_db}} unit]} {
+        result degen.unit_sp 0 "ngspice exited $unit_status: $unit"
+    } elseif {[dict exists $figures rf_no_wiring] && [dict exists $figures rf]} {
+        dict with unit {}
+        set bare [dict get $figures rf_no_wiring]
+        set wired [dict get $figures rf]
+        result degen.sp_bias [expr {[figure_within [dict get $bare iunit_ma] 1.0 0.5] && [figure_within $ic_unit_ma 1.0 0.5]}] \
+            "array [dict get $bare iunit_ma] mA a unit, unit deck $ic_unit_ma mA"
+        result degen.sp_h21 [figure_within [dict get $bare h21] $h21_unit 5] "h21 = [dict get $bare h21] for the array, $h21_unit for one unit, within 5 %"
+        result degen.sp_msg [within_points [dict get $bare msg_db] $msg_unit_db 0.3] "msg_db = [dict get $bare msg_db] for the array, $msg_unit_db for one unit, within 0.3 dB"
+        result degen.sp_wiring [expr {[dict get $wired h21] < [dict get $bare h21]}] "h21 = [dict get $wired h21] with the wiring, [dict get $bare h21] without"
+        puts "     at 80 GHz: one unit h21 $h21_unit, MSG $msg_unit_db dB; the array without wiring h21 [dict get $bare h21],\
+ MSG [dict get $bare msg_db] dB; with it h21 [dict get $wired h21], MSG [dict get $wired msg_db] dB"
+    }
+}
+
+# THE STUDY'S NETLIST WRITER
+# study/mismatch/strip_copy.tcl on the schematic with a hand-written table of made-up values. In full it writes
+# the C and B ladders (a stack, 8 segments and 8 straps each) and each unit's stack and two plate pieces, 58
+# resistors in all, and 16 cap_rfcmim halves; without the buses 24 resistors; bare none. Every other line of the
+# schematic must come through unchanged, and --inductance-scale 3 turns E0's 5 pH stack into 15 pH. Each broken
+# input must exit non-zero with its message and write nothing.
+set writer_table [file join $cases_dir strip_copy_table.txt]
+foreach {case options resistors} {full {} 58 no_buses --no-buses 24 bare --bare 0} {
+    set copy [file join $root build tests strip_copy_$case.spice]
+    file delete $copy
+    set status [catch {exec tclsh $writer $schematic $writer_table $copy {*}$options 2>@1} message]
+    if {$status || ![file exists $copy]} {
+        result strip_copy.$case 0 "exited $status: $message"
+        continue
+    }
+    set lines [split [text_read $copy] "\n"]
+    set counted [llength [lsearch -all -regexp $lines {^R\S+ }]]
+    set halves [llength [lsearch -all -regexp $lines {^XCE[0-9]+_(upper|lower) .* cap_rfcmim w=7u l=14u wfeed=5.8u$}]]
+    set lost [lmap line [split [text_read $schematic] "\n"] {
+        expr {[regexp {^X(Q|CE)[0-9]} $line] || $line in $lines ? [continue] : $line}}]
+    result strip_copy.$case [expr {$counted == $resistors && $halves == 16 && [llength $lost] == 0}] \
+        "$counted resistors (expected $resistors), $halves halves (expected 16), lines lost: [lrange $lost 0 2]"
+}
+set copy [file join $root build tests strip_copy_scaled.spice]
+catch {exec tclsh $writer $schematic $writer_table $copy --inductance-scale 3 2>@1} message
+set scaled [lsearch -inline -regexp [split [text_read $copy] "\n"] {^LE0_stack }]
+result strip_copy.inductance_scale [expr {[lindex $scaled 3] == 1.5e-11}] "LE0_stack line: \"$scaled\""
+foreach {case arguments text} [list \
+    missing_table [list $schematic [file join $cases_dir no_such_table.txt]] {no parasitics table} \
+    missing_entry [list $schematic [file join $cases_dir strip_copy_table_missing.txt]] {no entry B5.strap} \
+    garbled_value [list $schematic [file join $cases_dir strip_copy_table_garbled.txt]] {garbled L_PH of B6.seg: 3,0} \
+    no_bypass [list [file join $root netlist npn_mirror.spice] $writer_table] {no cap_cmim bypasses XQ0's emitter} \
+    no_units [list [file join $root netlist ref_mirror.spice] $writer_table] {no array units XQ0, XQ1 and so on} \
+    late_device [list [file join $cases_dir strip_copy_late_device.spice] $writer_table] {which must come last} \
+    bad_scale [list $schematic $writer_table --inductance-scale none] {--inductance-scale takes a positive number} \
+] {
+    set copy [file join $root build tests strip_copy_$case.spice]
+    file delete $copy
+    set status [catch {exec tclsh $writer {*}[linsert $arguments 2 $copy] 2>@1} message]
+    result strip_copy.$case [expr {$status && [string first $text $message] >= 0 && ![file exists $copy]}] \
+        "exited $status, expected \"$text\": $message"
+}
+set status [catch {exec tclsh $writer $schematic $writer_table 2>@1} message]
+result strip_copy.usage [expr {$status && [string first usage $message] >= 0}] "exited $status: $message"
 
 # THE KIT DEVICE WRITER REFUSES BAD INPUT
 set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout -r [file join $root lib kit_devices.py]]

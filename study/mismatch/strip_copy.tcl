@@ -7,8 +7,19 @@ proc fail {message} {
 set buses 1
 set leads 1
 set extracted 0
+set inductance_scale 1.0
+set half_length 14
 set paths {}
+set value_for ""
 foreach argument $argv {
+    if {$value_for ne ""} {
+        if {![string is double -strict $argument] || $argument <= 0} {
+            fail "$value_for takes a positive number, got \"$argument\""
+        }
+        set [dict get {--inductance-scale inductance_scale --half-length half_length} $value_for] $argument
+        set value_for ""
+        continue
+    }
     if {$argument eq "--no-buses"} {
         set buses 0
     } elseif {$argument eq "--bare"} {
@@ -16,14 +27,19 @@ foreach argument $argv {
         set leads 0
     } elseif {$argument eq "--extracted"} {
         set extracted 1
+    } elseif {$argument in {--inductance-scale --half-length}} {
+        set value_for $argument
     } elseif {[string match -* $argument]} {
         fail "unknown option $argument"
     } else {
         lappend paths $argument
     }
 }
+if {$value_for ne ""} {
+    fail "$value_for takes a positive number"
+}
 if {[llength $paths] != 3} {
-    fail "usage: tclsh study/mismatch/strip_copy.tcl NETLIST TABLE OUT \[--no-buses | --bare\] \[--extracted\]"
+    fail "usage: tclsh study/mismatch/strip_copy.tcl NETLIST TABLE OUT \[--no-buses | --bare\] \[--extracted\] \[--inductance-scale F\] \[--half-length L\]"
 }
 lassign $paths schematic table out
 
@@ -192,7 +208,7 @@ if {$buses} {
 set new_names {}
 
 proc piece {name from to} {
-    global pieces table new_names writer
+    global pieces table new_names writer inductance_scale
     if {![dict exists $pieces $name]} {
         if {[lindex [regexp -all -inline {\S+} $writer] 0] eq $name} {
             fail "$table: no entry $name (the first line names the table's writer and is not read as data)"
@@ -204,7 +220,7 @@ proc piece {name from to} {
     lappend new_names $label $to R$label L$label
     return [list \
         "R$label $from $label [format %.9g $resistance]" \
-        "L$label $label $to [format %.6e [expr {$inductance * 1e-12}]]"]
+        "L$label $label $to [format %.6e [expr {$inductance * $inductance_scale * 1e-12}]]"]
 }
 
 set left [expr {$count / 2}]
@@ -242,7 +258,7 @@ for {set unit 0} {$unit < $count} {incr unit} {
         } else {
             set top $emitter
         }
-        lappend halves "XCE${unit}_$half $top $minus $minus cap_rfcmim w=7u l=10.35u wfeed=5.8u"
+        lappend halves "XCE${unit}_$half $top $minus $minus cap_rfcmim w=7u l=${half_length}u wfeed=5.8u"
         lappend new_names XCE${unit}_$half
     }
 }

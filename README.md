@@ -8,11 +8,11 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 
 | Generator | Draws | Parameters | State |
 |---|---|---|---|
-| npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring | units (output units, at least 1), reference (slot 0 to units, default the centre), origin | built, test cell npn_mirror |
+| npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring. With degeneration, every unit over its own rppd emitter resistor, each output's resistor bypassed by two cap_cmim halves fed at their middle over Metal5 ground sheets, B and C raised to TopMetal2 at a column in the row's centre, and one return bus with a star point (doc/output_array.rst) | units (output units, at least 1; even with degeneration), reference (slot 0 to units, default the centre; 0 with degeneration), origin, degeneration (ohm of 2 um rppd a unit, 100 to 553), bypass (w l of each MIM half, TopMetal1 plates 1.65 um apart), pitch (at least 6.7 um and the plate's width plus 1.65 um) | built, test cells npn_mirror and npn_mirror_degen |
 | mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, Metal2 source, drain and gate buses a row, one Metal3 strap a net, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the sources | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), origin | built, test cell ref_mirror |
 | guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror and the rppd and cmim test cells |
 | rppd_resistor | straight rppd segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor and passive_min |
-| cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin | built, test cells decap and passive_min |
+| cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin, tab (below or none) | built, test cells decap, passive_min and npn_mirror_degen |
 
 In a mos_mirror row, the strips between gates alternate source and drain, starting and ending with a source, so gates 2k and 2k+1 share one drain. Each such pair must be one device, or a dummy beside a device, and the generator refuses any other pattern. A dummy's gate and source are on the source net and its drain is on the drain of the device beside it, so LVS counts every dummy.
 
@@ -27,6 +27,7 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 | npn_mirror | cells/npn_mirror.tcl | netlist/npn_mirror.spice | C (output collectors), B (output bases), CR (reference collector), BR (reference base), GND (emitters, substrate and ring) |
 | npn_mirror4 | cells/npn_mirror4.tcl | netlist/npn_mirror4.spice | as npn_mirror, with four output units (the 1:4 stage of the reference design) |
 | npn_mirror2 | cells/npn_mirror2.tcl | netlist/npn_mirror2.spice | as npn_mirror, with two output units and the reference at the end of the row, slot 0 (the 1:2 stage of the reference design) |
+| npn_mirror_degen | cells/npn_mirror_degen.tcl | netlist/npn_mirror_degen.spice | C, B (TopMetal2 pads at the row's centre), CR, BR, GND (the ground sheets and ring), ER and EM (QR's emitter and the middle of its resistor), E0 to E7 (the output emitters): the stage bias cell's output array as the mismatch study chose it (attempt D) |
 | ref_mirror | cells/ref_mirror.tcl | netlist/ref_mirror.spice | IREF (100 uA in), OUT (1.0 mA out), VDD, GND |
 | mirror_min | cells/mirror_min.tcl | netlist/mirror_min.spice | NG, NOUT, GND (1:1 NMOS mirror), PG, POUT, VDD (1:1 PMOS mirror) |
 | rings | cells/rings.tcl | netlist/rings.spice | C, B, E (one npn13G2 unit), GND (its ptap ring), GUARD (an ntap guard ring round that, NWell over the ring only), S, D, G (one sg13_hv_pmos of 2/1 um), VDD (its ntap well tie) |
@@ -36,7 +37,7 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 | passive_min | cells/passive_min.tcl | netlist/passive_min.spice | RA, RB (two 0.5 x 0.5 um rppd segments in parallel), CT (top plate of two 1.14 x 1.145 um cap_cmim units), GND (bottom plate and ring) |
 | stage_bias | not drawn yet | netlist/stage_bias.spice | VDD, GND, IREF (100 uA in), PD (power-down, active high), BIAS (base feed), B (array base), C (array collector) |
 
-stage_bias is the stage bias cell, so far as a schematic only. The MOS chain of ref_mirror sets 1.0 mA in the npn reference QR, whose collector an sg13_hv_nmos cascode holds near 1.4 V, also with C at 0 V. The helper MH drives the mirror bus MB, which feeds QR through RR and the eight-unit array through RF and BIAS. PD opens the IREF path and pulls every inner node to a rail. signoff holds the schematic to each row of the specification as the item ROW/schematic, through the benches dc, supply, pd, open, feed, loop and startup (bench/*.sp, and bench/loop.tcl, which breaks the loop at MH's gate and reads its gain by double injection), and `make char-stage_bias` writes the same runs into build/char/, with the transient benches pdstep (PD released and asserted) and loopstep (steps of BIAS current and IREF). XCC, 0.60 pF of cap_cmim from CR to QR's base, compensates the loop. Every array unit and QR sit over 200 ohm of rppd, and each array unit's resistor is bypassed by 0.39 pF of cap_cmim, which brings the 3-sigma ratio into the 8 % row and keeps the array's gain at 80 GHz. doc/mismatch_study.rst records the three attempts that led there and what npn_array must draw, and `make study-mismatch` reruns them. bench/feed_hand.tcl compares the simulated zfeed with the reference design's base impedances (`make feed-hand`, run by make test on the sign-off run's values). doc/stage_bias.rst gives the design, the operating point, the hand calculation that each dc figure, zfeed and the start-up time are held to, the ringing that the phase margin is held to, and every row's worst figure with the run that made it. The layout is still to come, and signoff/pending lists it.
+stage_bias is the stage bias cell, so far as a schematic only. The MOS chain of ref_mirror sets 1.0 mA in the npn reference QR, whose collector an sg13_hv_nmos cascode holds near 1.4 V, also with C at 0 V. The helper MH drives the mirror bus MB, which feeds QR through RR and the eight-unit array through RF and BIAS. PD opens the IREF path and pulls every inner node to a rail. signoff holds the schematic to each row of the specification as the item ROW/schematic, through the benches dc, supply, pd, open, feed, loop and startup (bench/*.sp, and bench/loop.tcl, which breaks the loop at MH's gate and reads its gain by double injection), and `make char-stage_bias` writes the same runs into build/char/, with the transient benches pdstep (PD released and asserted) and loopstep (steps of BIAS current and IREF). XCC, 0.60 pF of cap_cmim from CR to QR's base, compensates the loop. Every array unit and QR sit over 200 ohm of rppd, and each array unit's resistor is bypassed by two 7 x 14 um halves of cap_cmim (0.30 pF), which brings the 3-sigma ratio into the 8 % row and keeps the array's gain at 80 GHz. doc/mismatch_study.rst records the attempts that led there, the last of them on the kit's RF MIM model with the parasitics of the drawn array, and `make study-mismatch` reruns them. bench/feed_hand.tcl compares the simulated zfeed with the reference design's base impedances (`make feed-hand`, run by make test on the sign-off run's values). doc/stage_bias.rst gives the design, the operating point, the hand calculation that each dc figure, zfeed and the start-up time are held to, the ringing that the phase margin is held to, and every row's worst figure with the run that made it. The layout is still to come, and signoff/pending lists it.
 
 ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in three rows takes that up to 1.0 mA. doc/ref_mirror.rst gives its figures over corners, supply and mismatch, with the runs that made them.
 mirror_min draws both kinds of mirror at mos_mirror's least unit (0.30 um wide, 0.45 um long for NMOS and 0.40 um for PMOS), so the sign-off run checks the generator at its limits too.
@@ -49,7 +50,9 @@ passive_min draws both generators at their least sizes and in the arrangements t
 
 rings is the test cell of guard_ring, with one ring of each use. Its PMOS well stands 5 um from the guard ring, because the first DRC run found the 1.2 um between two NWells of different nets below NW.b1 (1.8 um).
 
-The collector straps, the collector bus and the emitter bus are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All ten cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+npn_mirror_degen is the output array of the stage bias cell as doc/mismatch_study.rst chose it: 200 ohm of rppd under every unit and QR, and across each output's resistor two 7 x 14 um cap_cmim halves, one above and one below the unit, fed at the middle through a stack from the emitter to a TopMetal1 plate. doc/output_array.rst gives its floor plan, the extracted B and C capacitance, the emitter return, the heating between units and the electromigration table. Its cell script writes the stacks, plates and bus pieces that lib/rf_parasitics.py measures (build/gds/npn_mirror_degen.rf), and `make build/rf/npn_mirror_degen.txt` writes their R and L, which study/mismatch/strip_copy.tcl adds with the kit's cap_rfcmim to copies of the schematic or of the extracted array.
+
+The collector straps, the collector bus and the emitter bus of npn_mirror, npn_mirror4 and npn_mirror2 are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All eleven cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
 ## Ring-presence check
 
@@ -78,9 +81,10 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | `make ring-check` | runs the ring-presence check on every cell of the library |
 | `make char-ref_mirror` | simulates ref_mirror at every corner, -40/27/125 C and 3.0/3.3/3.6 V, and over 40 and 300 mismatch samples at tt, with `signoff sim`, into build/char/ |
 | `make char-stage_bias` | runs the stage_bias benches dc, supply, pd, open, feed, loop and startup on the schematic with `signoff sim` at every condition of their rows and over 40 mismatch samples at tt, pdstep at every corner, -40/27/125 C and 3.0/3.6 V, and loopstep at tt, 27 C, 3.3 V, into build/char/, then the feed hand check on the feed values |
-| `make study-mismatch` | runs the attempts of doc/mismatch_study.rst (study/mismatch/*.patch on the schematic) through the dc, feed, gain and headroom benches into build/study/, then QR's r and 300 mismatch samples of two attempts |
+| `make study-mismatch` | runs the attempts of doc/mismatch_study.rst (study/mismatch/*.patch on the schematic, and attempt D's copies written by study/mismatch/strip_copy.tcl from build/rf/npn_mirror_degen.txt) through the dc, feed, gain and headroom benches into build/study/, then QR's r and 300 mismatch samples of four attempts |
+| `make build/rf/npn_mirror_degen.txt` | measures the drawn array's stacks, plates and buses with lib/rf_parasitics.py at the kit's typical resistances |
 | `make feed-hand` | runs bench/feed_hand.tcl on tests/cases/reference_base_impedances.txt and the zfeed values of the last sign-off run |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. They also measure strips and via stacks of known sheets and cuts with lib/rf_parasitics.py against hand values at the high and typical corners, make it refuse a missing net, a strip that leaves its shape, an empty via level, garbled and missing GDS, spec, LEF and extraction rules, and compare its bar rule with cap_rfcmim's own feed inductance (four listed misses, the rule reads 2.4 to 3 times lower), check that study/mismatch/strip_copy.tcl writes the expected ladders, plates and halves from a hand-written table and refuses missing or garbled entries, a netlist without units or bypass caps and a device after the caps, simulate the extracted npn_mirror_degen with bench/array_rc.sp and hold each emitter resistor to 200.25 ohm within 1 % and each bypass to 297.36 fF within 3 %, and hold the array's |h21| and MSG at 80 GHz (bench/array_sp.sp, on the extracted array with the study's parasitics and without Magic's wiring capacitance) to one schematic unit's (bench/unit_gain_rf.sp) within 5 % and 0.3 dB. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
 
 A whole sign-off run (lock, drc, lvs and pex of the ten test cells, the spec rows on the stage_bias schematic with their 40 mismatch samples, the feed, loop and startup benches, and the faults dummy_removed and ring_segment) took 139 s in `.ci/run` on a clean clone of commit dabc48b on an 8-core machine, as printed on the line "signoff run took N s". The faults took 78 s of it, because ring_segment rebuilds every layout, and the spec rows 60 s. The whole of `.ci/run` took 516 s there, most of it in our own tests. doc/passives.rst gives the figures of the resistor and decoupling cells from the run of commit e4e0751, which the later runs repeat.
