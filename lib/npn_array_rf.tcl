@@ -218,13 +218,16 @@ proc ankerbias::npn_array_rf_draw {params} {
     set ring [guard_ring [list kind ptap width 1.0 box [list $ring_left $ring_bottom $ring_right $ring_top]]]
 
     # CENTRE COLUMN
-    # B and C rise from their buses to TopMetal2 pads, where the gain stage takes them
+    # B and C rise from their buses to TopMetal2 pads, where the gain stage takes them. B's stack hangs below its
+    # bus, into a notch of the lower ground sheet, which keeps the two stacks 6.9 um apart: side by side with C's
+    # they coupled 1.1 fF from B to C.
     set c [expr {[npn_rf_collector_width $params] / 2.0}]
+    set base_stack_bottom [expr {$y0 + $bb1 - 2 * $c}]
     set pads [dict create]
     foreach {name box} [list C [list [expr {$centre - $c}] [expr {$y0 + $cb1}] [expr {$centre + $c}] [expr {$y0 + $cb1 + 2 * $c}]] \
-            B [list [expr {$centre - $c}] [expr {$y0 + $bb1}] [expr {$centre + $c}] [expr {$y0 + $bb1 + 2 * $c}]]] {
+            B [list [expr {$centre - $c}] $base_stack_bottom [expr {$centre + $c}] [expr {$y0 + $bb1}]]] {
         lassign $box bx1 by1 bx2 by2
-        rect metal2 {*}$box
+        rect metal2 $bx1 $by1 $bx2 [expr {max($by2, $y0 + $bb2)}]
         via_stack 2 5 [expr {$bx1 + 0.1}] [expr {$by1 + 0.1}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.1}]
         rect metal5 {*}$box
         # Magic keeps its cuts 0.1 um inside a TopVia1 area, TopMetal1 asks 0.42 um
@@ -272,7 +275,7 @@ proc ankerbias::npn_array_rf_draw {params} {
     set ym_c [expr {$y0 + ($cb1 + $cb2) / 2.0}]
     set ym_b [expr {$y0 + ($bb1 + $bb2) / 2.0}]
     lappend spec [format "stack C.stack C %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $cb1 + $c}]]
-    lappend spec [format "stack B.stack B %.3f %.3f metal2 topmetal2" $centre [expr {$y0 + $bb1 + $c}]]
+    lappend spec [format "stack B.stack B %.3f %.3f metal2 topmetal2" $centre [expr {$base_stack_bottom + $c}]]
     for {set k 0} {$k < $units} {incr k} {
         set x [lindex $outputs $k]
         if {$k == $half - 1 || $k == $half} {
@@ -334,7 +337,11 @@ proc ankerbias::npn_array_rf_draw {params} {
     set sheet_right [expr {$last + $cw / 2.0 + $e + $npn_rf::join}]
     set sheet_bottom [expr {$lower_top - $cl - $e}]
     set sheet_top [expr {$upper_bottom + $cl + $e}]
-    rect metal5 $sheet_left $sheet_bottom $sheet_right [expr {$y0 + $npn_rf::lower_sheet_top}]
+    set notch_left [expr {$centre - $c - $e}]
+    set notch_right [expr {$centre + $c + $e}]
+    rect metal5 $sheet_left $sheet_bottom $notch_left [expr {$y0 + $npn_rf::lower_sheet_top}]
+    rect metal5 $notch_right $sheet_bottom $sheet_right [expr {$y0 + $npn_rf::lower_sheet_top}]
+    rect metal5 $notch_left $sheet_bottom $notch_right [expr {$base_stack_bottom - $e}]
     rect metal5 $sheet_left [expr {$y0 + $npn_rf::upper_sheet_bottom}] $sheet_right $sheet_top
     foreach {jx1 jx2} [list $sheet_left [expr {$sheet_left + $npn_rf::join}] [expr {$sheet_right - $npn_rf::join}] $sheet_right] {
         rect metal5 $jx1 $sheet_bottom $jx2 $sheet_top
