@@ -12,9 +12,10 @@ run that must fail if the fault returns.
 
 So far the five layout primitives are built: npn_array, mos_mirror, guard_ring,
 rppd_resistor and cmim_array. Their test cells are npn_mirror, npn_mirror4,
-npn_mirror2 (the reference at the end of the row), ref_mirror (the 1:10 MOS chain
-of the stage bias cell), mirror_min, rings, feed_resistor, base_resistor, decap
-and passive_min, and all ten pass drc, lvs and pex in the sign-off run. The
+npn_mirror2 (the reference at the end of the row), npn_mirror_degen (the output
+array with its emitter resistors and bypass), ref_mirror (the 1:10 MOS chain of
+the stage bias cell), mirror_min, rings, feed_resistor, base_resistor, decap and
+passive_min, and all eleven pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
 sign-off run, the ring-presence check runs in every make test, and the 10 uA
 branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
@@ -639,6 +640,86 @@ Checked and not a fault, by the reviewer's own runs on commit 68ae88c:
 
 The reviewer did not run the loop's AC response, the feed bench, mismatch in a
 transient, or anything on a layout.
+
+Fourth review: the array as drawn
+---------------------------------
+
+The fourth review read the plan, the schematic, the mismatch study and npn_array
+against the kit before the array was grown (Design review of the stage bias cell
+plan, section Fourth review: the array as drawn). Its findings 14 to 18 are
+covered by npn_array with degeneration, the test cell npn_mirror_degen and
+attempt D of doc/mismatch_study.rst. The figures come from the runs named in
+doc/output_array.rst and doc/mismatch_study.rst, on commit 526e3fc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 14
+     - The bypass is inductive at 80 GHz on the kit's cap_rfcmim, and no check saw
+       it, because cap_cmim has no inductance and the extraction gives no net any.
+     - serious
+     - The study judges B and D on cap_rfcmim, D with the stack, plates and buses
+       that lib/rf_parasitics.py measures on the drawn shapes, and runs D's
+       inductances at two and three times the bar rule as well.
+     - make study-mismatch (attempts bypassed_rf, strip, strip_caps, strip_bare,
+       strip_l2, strip_l3); tests rf_parasitics.* and degen.sp_*.
+     - Run. B on cap_rfcmim reads 0.84 + j2.93 ohm at 80 GHz, D's halves with
+       their stack 1.66 - j2.97 ohm. D keeps MSG at 12.27 dB against 12.45 dB
+       without degeneration. The bar rule reads 2.4 to 3 times below cap_rfcmim's
+       own feed (four listed misses).
+   * - 15
+     - Eight 17 um caps do not fit over a 6.7 um pitch.
+     - serious
+     - Each bypass is two 7 x 14 um halves over its own unit, fed at the middle,
+       on a row re-pitched to 8.65 um. The extracted B and C capacitance to GND
+       stays under npn_mirror's, and the area is given by part.
+     - drc, lvs and pex of npn_mirror_degen; signoff's area figure; the
+       extracted capacitance in doc/output_array.rst.
+     - Run. B to GND 10.09 fF (11.56 before), C 16.46 fF (17.50), with 7.06 and
+       8.24 fF more to the emitter plates. 4058 um2, 620 um2 over the plan's
+       share for the array and its bypass.
+   * - 16
+     - A DC star would carry the 80 GHz emitter current.
+     - serious
+     - The halves' bottom plates sit on two Metal5 ground sheets, joined at the
+       row's ends and stitched to the ring there. Only the resistors' far ends
+       reach the return bus and its star.
+     - lvs of npn_mirror_degen (GND is one net); the study's copies take the
+       sheets as ideal ground.
+     - Drawn. The sheets' own inductance is not modelled.
+   * - 17
+     - The base bus was a DC wire along the row, fed from one end.
+     - serious
+     - B and C rise to TopMetal2 pads at a column in the row's centre, QR stands
+       at the row's end, and the C bus narrows away from the centre. The ladders'
+       R and L go into the study's copies.
+     - degen.sp_h21 and degen.sp_msg (the extracted array against one unit);
+       attempt strip against strip_caps.
+     - Run. The buses and stacks cost 0.6 % of |h21| and no MSG against one unit.
+       The C ladder's inductance is what brings the real part at B down to
+       5.29 ohm, and below zero at three times the bar rule.
+   * - 18
+     - Electromigration was sized at 105 C with no margin.
+     - serious
+     - Every conductor of the array holds the kit's limit derated to 125 C at
+       8.8 mA. At 140 C none does, and the table gives the life instead.
+     - The electromigration table of doc/output_array.rst.
+     - Open in part. The C bus lasts 4.2 years at a constant 140 C with 8.8 mA
+       and 2.7 years with 25 % more under drive.
+
+The review's minor points: QR now stands at the row's end, and by hand it runs
+0.13 K cooler than the outputs' mean, +0.10 % of ratio at 27 C (doc/output_array.rst,
+section Heating between units). The emitter return puts QR's far end 0.032 mV
+above the outputs' mean, +0.013 % (section Emitter return). The ground return at
+the MOS sources and the lead from XCD to RF belong to the stage bias cell's layout
+and have not been drawn.
 
 What was not run
 ----------------

@@ -9,7 +9,8 @@ from svg_frame import frame
 study = sys.argv[1] if len(sys.argv) > 1 else "build/study"
 target = sys.argv[2] if len(sys.argv) > 2 else "doc/mismatch_study.svg"
 
-ATTEMPTS = [("none", "no degeneration"), ("plain", "A plain"), ("chosen", "B bypassed"), ("shared", "C shared")]
+ATTEMPTS = [("none", "no degeneration"), ("plain", "A plain"), ("bypassed", "B bypassed"), ("shared", "C shared"),
+            ("strip", "D strip")]
 
 # READ
 samples = {}

@@ -65,9 +65,11 @@ Every array unit sits over 200 ohm of rppd (XRE0 to XRE7), and QR over four such
 segments, two in series and two in parallel (XRQ0 to XRQ3). The drop of about
 0.2 V divides the kit's 10 % area mismatch of each npn13G2 by (r + RE) / r,
 about 4.9 with r = 51 ohm, and the ratio error from QR's cooler collector by the
-same order. A 16 x 16 um cap_cmim (0.387 pF) across each array resistor (XCE0 to
-XCE7) makes the emitter nearly a ground again at 80 GHz. doc/mismatch_study.rst
-gives the three attempts behind this choice and their cost. At tt, 27 C the ratio
+same order. Two 7 x 14 um cap_cmim halves (0.297 pF in all) across each array
+resistor (XCE0A and XCE0B to XCE7A and XCE7B) make the emitter nearly a ground
+again at 80 GHz. They lie above and below their unit in the drawn array
+(doc/output_array.rst). doc/mismatch_study.rst gives the four attempts behind
+this choice and their cost. At tt, 27 C the ratio
 error comes out at +0.31 %, below the +1 to +2 % the plan asked for, and the
 bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
 
@@ -144,9 +146,9 @@ bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
    * - XRE0 to XRE7
      - emitter resistor of each array unit, 200 ohm
      - one rppd segment of 2/1.275 um each
-   * - XCE0 to XCE7
-     - bypass of each array unit's emitter resistor
-     - cap_cmim of 16 x 16 um (0.387 pF) each
+   * - XCE0A to XCE7B
+     - bypass of each array unit's emitter resistor, two halves a unit
+     - cap_cmim of 7 x 14 um (0.149 pF) each
 
 Reference loop
 ~~~~~~~~~~~~~~
@@ -518,7 +520,7 @@ repeats all but pdstep and loopstep.
      - ss_wcs, 125 C
    * - zin_b_positive (project, stretch)
      - at least 0 ohm
-     - 6.949 ohm
+     - 6.348 ohm (attempt D, make signoff on 526e3fc)
      - sf_wcs, -40 C, near 100 GHz
    * - vce_max_vcc_off (project, stretch for now)
      - at most 1.6 V
@@ -824,6 +826,14 @@ at B lies near 100 GHz, where the array's own base resistance is left, and is
 positive everywhere. The emitter bypass lowers it from 8.88 to 6.95 ohm at
 sf_wcs, -40 C, and below a few GHz the feed's 300 ohm outweighs the negative
 resistance that the bypass brings (doc/mismatch_study.rst).
+
+The table holds the 16 x 16 um bypass of attempt B. With the two 7 x 14 um halves
+of attempt D, the sign-off run of make signoff on commit 526e3fc reads
+rin_b_min_ohm from 6.348 ohm (sf_wcs, -40 C) to 11.071 ohm over the 21 conditions,
+and zfeed and every other row on the schematic repeat the figures above to the
+fourth digit but loop_pm's greatest, 69.73 degrees against 69.71. On cap_rfcmim
+with the drawn stacks, plates and buses the least falls to 5.29 ohm near 40 GHz
+(doc/mismatch_study.rst).
 
 The hand value at tt, 27 C takes RF and its own capacitance from the kit's rppd
 model. RF is 260 ohm per square over 2.045 / 2.006 um (the model widens the

@@ -1,0 +1,331 @@
+Output array
+============
+
+The output array of the stage bias cell is the gain stage's own transistor: eight
+npn13G2 units (Nx=1) that carry 8.0 mA between them, and the reference unit QR
+that sets their current. npn_array draws it with degeneration and bypass, and the
+test cell npn_mirror_degen (cells/npn_mirror_degen.tcl, netlist/npn_mirror_degen.spice)
+holds it alone, with every emitter brought out as a port so that its resistors and
+caps can be measured on the extracted netlist. The emitter network is attempt D of
+doc/mismatch_study.rst: 200 ohm of rppd under every unit and QR, and across each
+output's resistor two cap_cmim halves of 7 x 14 um fed at their middle.
+
+Floor plan
+----------
+
+.. image:: output_array.png
+
+doc/output_array.png is drawn by doc/plot_array.py (KLayout) from
+build/gds/npn_mirror_degen.gds of commit 526e3fc. Orange is the TopMetal1 plates,
+red the MIM, violet the Metal5 ground sheets, green Metal2, blue Metal1, brown the
+rppd bodies and grey the TopMetal2 pads of B and C.
+
+- The units stand on one line at a pitch of 8.65 um, QR at the left end. The pitch
+  is set by the bypass: each unit's TopMetal1 plate is as wide as its MIM (7 um),
+  and two plates of different emitters keep TopMetal1's 1.64 um apart (TM1.b).
+  The kit's cap_rfcmim model holds from 7 um of width, so a narrower strip at the
+  old 6.7 um pitch could not be judged on it.
+- Under every output lies its 200 ohm segment (2 x 1.275 um), under QR four such
+  segments, two in parallel twice in series. The emitter reaches its resistor on
+  Metal4 and the far end returns on Metal2 to one return bus of Metal2 and Metal3.
+- Each unit's emitter rises through a stack from Metal2 to TopMetal1 at the unit's
+  centre. Its plate runs from there to one MIM half above the row and one below it,
+  so the bypass current divides at the middle of the strip.
+- The MIMs sit on two Metal5 ground sheets, one above the row and one below it.
+  They meet through 2 um strips at both ends of the outputs, where they are also
+  stitched to the ptap ring. The slot between them holds the B and C buses, so no
+  ground plate lies over either bus.
+- B and C rise to TopMetal2 pads in a column 14.7 um wide between Q3 and Q4, where
+  the gain stage takes them. The C bus is widest at the column and narrows towards
+  the ends. B's stack hangs below its bus into a notch of the lower sheet, because
+  side by side with C's stack B coupled 1.23 fF to C, against 0.77 fF now.
+
+The cell is 93.1 x 43.6 um, 4058 um2 (signoff's npn_mirror_degen.area_um2), against
+1227 um2 for npn_mirror without degeneration. The ptap ring encloses 2335 um2, and
+the MIM halves and sheets reach 14.2 um above it and 4.2 um below it. The plan
+budgets 1600 um2 for the array with QR, the resistors and the ring and up to
+1840 um2 for the bypass, 3440 um2 in all, so the array is 620 um2 over its share.
+
+B and C
+-------
+
+The gain stage sees every femtofarad on B and C. Magic's extraction of the cell
+(signoff extract on commit 526e3fc) gives:
+
+.. list-table:: Extracted capacitance of B and C
+   :header-rows: 1
+   :widths: 30 18 18
+
+   * - 
+     - npn_mirror_degen
+     - npn_mirror
+   * - B to GND
+     - 10.09 fF
+     - 11.56 fF
+   * - C to GND
+     - 16.46 fF
+     - 17.50 fF
+   * - B to the eight emitters
+     - 7.06 fF
+     - (emitters on GND)
+   * - C to the eight emitters
+     - 8.24 fF
+     - (emitters on GND)
+   * - B to C
+     - 0.77 fF
+     - 0.14 fF
+
+Both buses lie lower to GND than in npn_mirror. The emitters are no longer GND,
+though, and the bypass holds them within a few ohms of ground at 80 GHz, so at the
+signal frequency B carries 17.2 fF and C 24.7 fF in all, against 11.6 and 17.5 fF.
+Most of the emitter coupling is the TopMetal1 plates crossing the buses and the
+emitter stacks beside them. The 0.63 fF more from B to C is feedback that MSG pays
+for.
+
+The resistance and inductance of the stacks, plates and buses come from
+lib/rf_parasitics.py on the drawn shapes (make build/rf/npn_mirror_degen.txt, kit's
+typical resistances, on the layout of commit 526e3fc):
+
+.. list-table:: Series parasitics of the drawn array
+   :header-rows: 1
+   :widths: 34 12 12 30
+
+   * - Piece
+     - R (ohm)
+     - L (pH)
+     - Drawn as
+   * - C and B stacks, Metal2 to TopMetal2
+     - 0.746
+     - 3.13
+     - 81 Via2, Via3 and Via4 cuts, 16 TopVia1, 4 TopVia2
+   * - Emitter stack, Metal2 to TopMetal1
+     - 1.393
+     - 1.11
+     - 21 Via2, 25 Via3, 25 Via4, 9 TopVia1
+   * - Plate to the upper half
+     - 0.027
+     - 3.28
+     - TopMetal1, 7 x 10.6 um
+   * - Plate to the lower half
+     - 0.010
+     - 0.65
+     - TopMetal1, 7 x 3.8 um
+   * - C bus, outer to inner piece
+     - 0.634 to 0.147
+     - 5.00 to 2.58
+     - Metal2, 1.2, 2.2, 3.3 and 4.4 um wide
+   * - B bus, one pitch
+     - 0.761
+     - 5.22
+     - Metal2, 1 um wide
+
+The inductances follow the partial self-inductance of a straight bar (Grover's
+formula, as lib/rf_parasitics.py gives it). Against cap_rfcmim's own feed, which
+the kit fits as 4.5 to 6.0 pH, the same rule reads 2.4 to 3 times lower on the
+PCell's leads (four listed misses in tests/misses.txt), so the study also runs
+every piece at two and three times the rule.
+
+At 80 GHz
+---------
+
+tests/run.tcl (section The degenerated array, extracted) writes copies of the
+extracted cell in which study/mismatch/strip_copy.tcl puts the pieces above in
+series and each bypass half on the kit's cap_rfcmim, and bench/array_sp.sp reads
+|h21| and MSG of the eight units at 1 mA each and 1.5 V. On commit 526e3fc:
+
+.. list-table:: The array at 80 GHz, tt, 27 C
+   :header-rows: 1
+   :widths: 50 14 14
+
+   * - 
+     - \|h21\|
+     - MSG (dB)
+   * - One schematic unit with the same stack, plate and halves (bench/unit_gain_rf.sp)
+     - 3.814
+     - 12.27
+   * - The extracted array with the pieces above, without Magic's wiring capacitance
+     - 3.792
+     - 12.27
+   * - The extracted array with the pieces above and the wiring capacitance
+     - 3.067
+     - 12.05
+
+The buses and stacks cost 0.6 % of |h21| and nothing of MSG. The wiring
+capacitance costs a fifth of |h21| and 0.22 dB of MSG. Most of it loads B, which
+the input match absorbs, so MSG falls far less than |h21|. The study compares the
+attempts on the schematic, where none of this wiring is drawn.
+
+Extracted values
+----------------
+
+bench/array_rc.sp drives every emitter of the extracted cell alike, with B and C
+following them so that neither the couplings between emitters nor the units'
+junctions carry current, at tt and 27 C. Each emitter resistor reads 199.76 ohm
+against 200.25 ohm by hand (260 ohm/sq x 1.275 / 2.006 + 2 x 35 / 2), and QR's four
+segments the same. On a copy without the wiring capacitance each emitter's bypass
+reads 297.61 fF against 297.36 fF by hand (two halves of 1.5 fF/um2 x 98 um2 +
+0.04 fF/um x 42 um). The wiring adds 6.6 to 9.2 fF more, the most at the end units
+beside the sheets' joins. tests/run.tcl holds them within 1 % and 3 % (degen.r_*
+and degen.c_*, on commit 526e3fc).
+
+Emitter return
+--------------
+
+The extraction gives the wires to an npn13G2 no resistance (design review
+finding 11), so the return is set by hand. Every resistor's far end drops to one
+return bus of Metal2 and Metal3 in parallel, 4.0 um tall, 0.0129 ohm/um at the
+kit's high corner (0.103 ohm/sq each). The bus meets the lower ground sheet at one
+star point. npn_array places it at the gap between two outputs, or at the column,
+where QR's far end lies closest to the outputs' mean drop, and prints the drops at
+1 mA a unit: the star sits at x = 30.275 um, between Q2 and Q3.
+
+.. list-table:: Return drops at 1 mA a unit, build log of npn_mirror_degen
+   :header-rows: 1
+   :widths: 20 12 12 12 12 12 12 12 12 12
+
+   * - 
+     - QR
+     - Q0
+     - Q1
+     - Q2
+     - Q3
+     - Q4
+     - Q5
+     - Q6
+     - Q7
+   * - Drop (mV)
+     - 0.975
+     - 0.780
+     - 0.557
+     - 0.223
+     - 0.278
+     - 1.035
+     - 1.370
+     - 1.592
+     - 1.704
+
+The outputs average 0.943 mV, 0.032 mV below QR, so the ratio moves by
+0.032 mV / 251 ohm / 1 mA = +0.013 %, with 251 ohm as QR's r plus its 200 ohm. The
+units themselves spread by -0.30 to +0.29 % about their mean, which the ratio does
+not see. By the same arithmetic the star at the column would have put QR 0.77 mV
+above the mean, +0.31 %.
+
+Heating between units
+---------------------
+
+The kit's model gives each unit its own thermal node, so no unit warms another in
+simulation. By hand, with each unit a point source of 1.3 mW (QR 1.2 mW) on a
+silicon half-space, a unit at distance d warms another by P / (2 pi k d). At 27 C
+(k = 148 W/m K) QR sits 0.43 K above ambient from its neighbours, the outputs
+0.42 to 0.62 K, 0.56 K on average. The outputs run 0.13 K warmer than QR, and
+at -2 mV/K their base-emitter voltage is 0.26 mV lower, which moves the ratio by
++0.10 %. At 125 C (k near 100 W/m K) the same gives +0.15 %. QR at the row's end
+is cooler than an output by design of the floor plan, and the row is short enough
+that the shift stays a tenth of the 3 % typical row.
+
+Electromigration
+----------------
+
+The kit's current densities hold for 11 years at 105 C: Metal1 1 mA/um, Metal2 to
+Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut, TopVia1 1.4 mA and TopVia2 10 mA a cut.
+By Black's law with n = 2 and 0.9 eV, the same life allows half of that at 125 C
+and 0.31 of it at 140 C, the array's metal at 125 C with about 15 K of its own
+heating. The bias case is the iout row's greatest current, 8.8 mA, 1.1 mA a unit
+and 1.0 mA in QR. A driven class-A stage draws more on average as it compresses.
+We take 25 % more (11 mA) as the driven case until the gain stage is
+characterised.
+
+.. list-table:: Use of the kit's limit at the bias case, and life at 140 C
+   :header-rows: 1
+   :widths: 30 16 9 9 9 10 10
+
+   * - Conductor
+     - Density
+     - 105 C
+     - 125 C
+     - 140 C
+     - Life at 140 C, bias
+     - Life at 140 C, driven
+   * - Collector strap, Metal1 and Metal2 1.2 um each
+     - 1.1 mA in 3.6 mA
+     - 0.31
+     - 0.61
+     - 0.98
+     - 11.4 y
+     - 7.3 y
+   * - C bus, each piece
+     - 1.0 mA/um
+     - 0.50
+     - 1.00
+     - 1.61
+     - 4.2 y
+     - 2.7 y
+   * - C stack, 81 cuts a via level
+     - 0.11 mA a cut
+     - 0.27
+     - 0.54
+     - 0.88
+     - 14.4 y
+     - 9.2 y
+   * - C stack, 16 TopVia1
+     - 0.55 mA a cut
+     - 0.39
+     - 0.79
+     - 1.27
+     - 6.9 y
+     - 4.4 y
+   * - C stack, 4 TopVia2
+     - 2.2 mA a cut
+     - 0.22
+     - 0.44
+     - 0.71
+     - 21.9 y
+     - 14.0 y
+   * - Emitter to resistor, Metal4 1.2 um
+     - 0.92 mA/um
+     - 0.46
+     - 0.92
+     - 1.48
+     - 5.0 y
+     - 3.2 y
+   * - Resistor pads, 8 cuts a via level
+     - 0.14 mA a cut
+     - 0.34
+     - 0.69
+     - 1.11
+     - 9.0 y
+     - 5.7 y
+   * - Return bus, Metal2 and Metal3 4 um, 5.5 mA beside the star
+     - 0.69 mA/um
+     - 0.34
+     - 0.69
+     - 1.11
+     - 9.0 y
+     - 5.7 y
+   * - Star, 64 Via3 and Via4 cuts, 9.8 mA
+     - 0.15 mA a cut
+     - 0.38
+     - 0.77
+     - 1.23
+     - 7.2 y
+     - 4.6 y
+
+Every conductor holds the kit's limit derated to 125 C at the bias case, the C
+bus exactly. None of them holds it at 140 C, and the C bus is the weakest, 4.2
+years at a constant 140 C with 8.8 mA and 2.7 years driven. Widening the C bus
+1.6 times for 140 C would add about 3 fF to C, and the collector strap cannot grow
+past the pitch. The rppd heads carry 1.1 mA against the kit's PCell limit of
+2.4 mA for a 2 um segment. The life figures assume the worst case without a break,
+which a driver does not see in use. The gain stage's own mission profile decides
+whether the C bus is widened.
+
+Not run
+-------
+
+- The ground sheets are not modelled. Their joins at the row's ends lie 2 um wide
+  and up to 35 um from a unit, and the study takes them as ideal ground.
+- No inductance between units was modelled, only each piece's own.
+- The rfcmim comparison of lib/rf_parasitics.py fails by 2.4 to 3 times, and no
+  field solver was run to settle which figure holds for the drawn plates and buses.
+- The thermal estimate is a point-source sum, not a run. The B and C pads' leads to
+  the gain stage are not part of this cell.
