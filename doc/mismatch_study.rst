@@ -75,7 +75,12 @@ judged again on cap_rfcmim:
   the kit's own fit on cap_rfcmim's feed (doc/output_array.rst).
 
 On cap_rfcmim with its stack and plate, D's bypass reads 1.66 - j2.97 ohm at
-80 GHz and resonates at 106 GHz.
+80 GHz and resonates at 106 GHz. The plan sized the cap for series resonance near
+80 GHz, 0.2 to 0.25 pF against the 16 pH of a 16 um cap fed at its edge. Fed at
+the middle, each half's own inductance is about 6 pH and the two halves with
+their stack about 5 pH, so resonance at 80 GHz would take about 0.8 pF, which
+does not fit over the unit. The halves are sized instead for the real part at B
+(section Results).
 
 Results
 -------

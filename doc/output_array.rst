@@ -33,16 +33,17 @@ rppd bodies and grey the TopMetal2 pads of B and C.
   so the bypass current divides at the middle of the strip.
 - The MIMs sit on two Metal5 ground sheets, one above the row and one below it.
   They meet through 2 um strips at both ends of the outputs, where they are also
-  stitched to the ptap ring. The slot between them holds the B and C buses, so no
-  ground plate lies over either bus.
+  stitched to the ptap ring, and each sheet runs out to the cell's upper or lower
+  edge, where the gain stage's ground can join it. The slot between them holds the
+  B and C buses, so no ground plate lies over either bus.
 - B and C rise to TopMetal2 pads in a column 14.7 um wide between Q3 and Q4, where
   the gain stage takes them. The C bus is widest at the column and narrows towards
   the ends. B's stack hangs below its bus into a notch of the lower sheet, because
   side by side with C's stack B coupled 1.23 fF to C, against 0.77 fF now.
 
 The cell is 93.1 x 43.6 um, 4058 um2 (signoff's npn_mirror_degen.area_um2), against
-1227 um2 for npn_mirror without degeneration. The ptap ring encloses 2335 um2, and
-the MIM halves and sheets reach 14.2 um above it and 4.2 um below it. The plan
+1227 um2 for npn_mirror without degeneration. The ptap ring encloses 2338 um2, and
+the MIM halves and sheets reach 14.2 um above it and 4.1 um below it. The plan
 budgets 1600 um2 for the array with QR, the resistors and the ring and up to
 1840 um2 for the bypass, 3440 um2 in all, so the array is 620 um2 over its share.
 
