@@ -6,7 +6,8 @@
 # row's ends and are stitched to the ring there. The slot between the sheets holds the B and C buses, so no
 # ground plate lies over them. B and C rise to TopMetal2 in a column at the row's centre. QR sits at the left
 # end, over four segments (two in parallel, twice in series), and every resistor's far end returns to one
-# Metal2 and Metal3 bus that meets the lower sheet at one star point under the column.
+# Metal2 and Metal3 bus that meets the lower sheet at one star point, placed where QR's far end sits closest to
+# the outputs' mean drop.
 namespace eval ankerbias::npn_rf {
     # Least TopMetal1 space (TM1.b), rounded up to the grid
     variable plate_space 1.65
@@ -127,7 +128,7 @@ proc ankerbias::npn_array_rf_draw {params} {
     lassign $npn::base_bar - - - bbar_top
     lassign $npn_rf::collector_bus cb1 cb2
     lassign $npn_rf::base_bus bb1 bb2
-    # Collector straps are Metal1 and Metal2 together from 0.25 um above the bar, clear of the emitter's Metal2
+    # Collector straps are Metal1 and Metal2 together from the bar up, the Metal2 0.28 um clear of the emitter's
     foreach x $outputs {
         rect metal1 [expr {$x - $s}] [expr {$y0 + $cbar_bottom}] [expr {$x + $s}] [expr {$y0 + $cb2}]
         rect via1 [expr {$x - $s}] [expr {$y0 + 1.05}] [expr {$x + $s}] [expr {$y0 + $cb2}]
@@ -219,8 +220,8 @@ proc ankerbias::npn_array_rf_draw {params} {
 
     # CENTRE COLUMN
     # B and C rise from their buses to TopMetal2 pads, where the gain stage takes them. B's stack hangs below its
-    # bus, into a notch of the lower ground sheet, which keeps the two stacks 6.9 um apart: side by side with C's
-    # they coupled 1.1 fF from B to C.
+    # bus, into a notch of the lower ground sheet, which keeps the two stacks 6.9 um apart: side by side, B
+    # coupled 1.23 fF to C, against 0.77 fF so.
     set c [expr {[npn_rf_collector_width $params] / 2.0}]
     set base_stack_bottom [expr {$y0 + $bb1 - 2 * $c}]
     set pads [dict create]
