@@ -126,7 +126,7 @@ feed-hand:
 # to the schematic. The chosen attempt is netlist/stage_bias.spice itself. Per attempt: the dc bench whole
 # (corners and the 40 samples of ratio_mc and iout_mc), the feed bench whole for zin_b_positive, the array's
 # gain at tt, 27 C, 3.3 V, and the headroom at -40 C and 3.0 V. The sigma check adds QR's r and 300 samples of the
-# chosen, the shared and the RF-model attempt.
+# chosen, the shared, the RF-model attempt and strip.
 # Attempt D has no patch: study/mismatch/strip_copy.tcl writes its copy from the drawn array's parasitics table,
 # STRIP_TABLE. strip carries every piece of the table, strip_caps the emitter stacks and plates alone, strip_bare
 # the cap_rfcmim halves on the emitters with nothing else, and strip_l2 and strip_l3 every piece with two and three

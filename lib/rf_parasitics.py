@@ -62,7 +62,7 @@ class LineError(Exception):
 
 # KIT FIGURES
 def read_lef(path):
-    """Sheet resistance, height and thickness of each metal and the resistance of one cut of each via"""
+    """Height and thickness of each metal"""
     if not path:
         fail("PDK_ROOT is not set and no LEF was given with -rd lef=FILE")
     try:
@@ -94,17 +94,14 @@ def read_lef(path):
     kit = {}
     for name, lef_name, _, _ in METALS:
         kit[name] = {
-            "sheet": figure(lef_name, "ROUTING", ["RESISTANCE", "RPERSQ"]),
             "height": figure(lef_name, "ROUTING", ["HEIGHT"]),
             "thickness": figure(lef_name, "ROUTING", ["THICKNESS"]),
         }
-    for name, lef_name, _, _ in VIAS:
-        kit[name] = {"cut": figure(lef_name, "CUT", ["RESISTANCE"])}
     return kit
 
 
 def read_rules(path, corner, kit):
-    """Replaces the LEF's sheet and cut resistances by those of the extraction rules at the corner"""
+    """Adds the sheet resistance of each metal and the resistance of one cut of each via at the corner"""
     if corner not in CORNERS:
         fail("corner must be one of %s, got %r" % (", ".join(sorted(CORNERS)), corner))
     try:
@@ -144,7 +141,7 @@ def read_rules(path, corner, kit):
     for (name, _, _, _), rule in zip(VIAS, RULE_VIAS):
         if ("contact", rule) not in found:
             fail("extraction rules %s give no contact %s for the %s corner" % (path, rule, corner))
-        kit[name]["cut"] = found[("contact", rule)]
+        kit[name] = {"cut": found[("contact", rule)]}
     return kit
 
 

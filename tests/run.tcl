@@ -166,32 +166,35 @@ cd $root
 set status [catch {exec signoff extract signoff/ankerbias.toml feed_resistor base_resistor decap npn_mirror_degen < /dev/null 2>@1} output]
 cd $here
 result passive.extract [expr {$status == 0}] $output
+
+# Runs bench/deck on a copy of netlist in build/tests/folder, with cell on the deck's XDUT line in place of CELL.
+# Returns ngspice's exit status and output.
+proc extracted_run {folder netlist deck cell} {
+    global root kit
+    if {![file exists $netlist]} {
+        return [list 1 "no extracted netlist $netlist"]
+    }
+    set dir [file join $root build tests $folder]
+    file delete -force $dir
+    file mkdir $dir
+    file copy $netlist [file join $dir dut.spice]
+    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    set text [text_read [file join $root bench $deck]]
+    if {![regsub -line {^(XDUT .*) CELL$} $text "\\1 $cell" text]} {
+        return [list 1 "bench/$deck has no XDUT line ending in CELL"]
+    }
+    set handle [open [file join $dir deck.sp] w]
+    puts -nonewline $handle $text
+    close $handle
+    return [lrange [run $folder [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] 0 1]
+}
+
 foreach {cell deck figure target percent} {
     feed_resistor rppd_value.sp r_ohm 300 1
     base_resistor rppd_value.sp r_ohm 2400 1
     decap cmim_value.sp c_ff 2044.64 3
 } {
-    set dir [file join $root build tests value_$cell]
-    file delete -force $dir
-    file mkdir $dir
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file exists $netlist]} {
-        result passive.$cell 0 "no extracted netlist $netlist"
-        continue
-    }
-    file copy $netlist [file join $dir dut.spice]
-    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set handle [open [file join $root bench $deck]]
-    set text [read $handle]
-    close $handle
-    if {![regsub -line {^(XDUT .*) CELL$} $text "\\1 $cell" text]} {
-        result passive.$cell 0 "bench/$deck has no XDUT line ending in CELL"
-        continue
-    }
-    set handle [open [file join $dir deck.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-    lassign [run value_$cell [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] status output
+    lassign [extracted_run value_$cell [file join $root build extracted $cell.spice] $deck $cell] status output
     if {[catch {figure_read $output $figure} value]} {
         result passive.$cell 0 "ngspice exited $status: $value"
         continue
@@ -739,7 +742,7 @@ foreach {case gds spec arguments settings text} {
     label_off_shape     label_off.gds   strips.rf           {} {} {label 'm2' on 10/25 at (10.500, 1.000) names no metal2 shape}
     two_names_one_net   two_names.gds   strips.rf           {} {} {label 'p' on 10/25 at (1.000, 1.000) and label 'q' on 10/25 at (9.000, 1.000) name one net}
     missing_lef         strips.gds  strips.rf   {-rd lef=no_such.lef}       {} {cannot read the kit's technology LEF}
-    lef_without_layer   strips.gds  strips.rf   {-rd lef=no_topvia2.lef}    {} {no_topvia2.lef has no layer TopVia2}
+    lef_without_layer   strips.gds  strips.rf   {-rd lef=no_topmetal2.lef}  {} {no_topmetal2.lef has no layer TopMetal2}
     no_pdk_root         strips.gds  strips.rf   {}  {PDK_ROOT {}}               {PDK_ROOT is not set}
     unknown_corner      strips.gds  strips.rf   {-rd corner=hot}            {} {corner must be one of high, low, typical, got 'hot'}
     missing_rules       strips.gds  strips.rf   {-rd rules=no_such.tech}    {} {cannot read the kit's extraction rules}
@@ -778,24 +781,6 @@ foreach {case lfeed} {w7 4.5460 w16 6.0386} {
 # 7 x 14 um, 2 (1.5 x 98 + 0.04 x 42) = 297.36 fF at the kit's typical coefficients. The caps are held on
 # a copy without Magic's wiring capacitance, and the wiring beside them is printed. A factor of 2 in either, or a
 # resistor read in the wrong unit, fails.
-proc degen_run {case netlist deck} {
-    global root kit
-    set dir [file join $root build tests degen_$case]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $netlist [file join $dir dut.spice]
-    file copy [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set text [text_read [file join $root bench $deck]]
-    if {![regsub -line {^(XDUT .*) CELL$} $text "\\1 npn_mirror_degen" text]} {
-        return [list 1 "bench/$deck has no XDUT line ending in CELL"]
-    }
-    set handle [open [file join $dir deck.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-    lassign [run degen_$case [list ngspice -b deck.sp] {PDK ihp-sg13g2} 0] status output
-    return [list $status $output]
-}
-
 # A copy of a netlist without the lines that start with prefix
 proc netlist_without {from to prefix} {
     set kept [lmap line [split [text_read $from] "\n"] {expr {[string match $prefix* $line] ? [continue] : $line}}]
@@ -812,8 +797,8 @@ if {![file exists $degen]} {
 } else {
     file mkdir [file dirname $degen_bare]
     netlist_without $degen $degen_bare Cw
-    lassign [degen_run rc $degen array_rc.sp] status output
-    lassign [degen_run rc_no_wiring $degen_bare array_rc.sp] bare_status bare_output
+    lassign [extracted_run degen_rc $degen array_rc.sp npn_mirror_degen] status output
+    lassign [extracted_run degen_rc_no_wiring $degen_bare array_rc.sp npn_mirror_degen] bare_status bare_output
     foreach emitter $emitters {
         if {[catch {figure_read $output r_$emitter\_ohm} value]} {
             result degen.r_$emitter 0 "ngspice exited $status: $value"
@@ -862,7 +847,7 @@ if {$rf_ok} {
     lassign [stage_bias_run unit_rf unit_gain_rf $degen_bare $unit_params [file join $root bench unit_gain_rf.sp]] unit_status unit_output
     set figures [dict create]
     foreach {case copy} $copies {
-        lassign [degen_run $case\_sp $copy array_sp.sp] status output
+        lassign [extracted_run degen_$case\_sp $copy array_sp.sp npn_mirror_degen] status output
         if {[catch {figures_read $output {iunit_ma h21 msg_db}} read]} {
             result degen.$case\_sp 0 "ngspice exited $status: $read"
         } else {

@@ -161,7 +161,7 @@ pya.Layout().write(os.path.join(folder, "no_cell.gds"))
 with open(os.path.join(folder, "latin1.rf"), "wb") as handle:
     handle.write(b"strip m2_run m2 metal2 0 1 20 1 # \xb5m\n")
 
-# A LEF WITHOUT TOPVIA2
+# A LEF WITHOUT TOPMETAL2
 kit_lef = os.path.join(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef",
                        "sg13g2_tech.lef")
 try:
@@ -169,10 +169,10 @@ try:
         lef = handle.read()
 except OSError as error:
     fail("cannot read the kit's LEF: %s" % error)
-short_lef, removed = re.subn(r"(?ms)^LAYER TopVia2\s*$.*?^END TopVia2\s*$", "", lef)
+short_lef, removed = re.subn(r"(?ms)^LAYER TopMetal2\s*$.*?^END TopMetal2\s*$", "", lef)
 if removed != 1:
-    fail("the kit's LEF %s has no single TopVia2 layer to remove" % kit_lef)
-with open(os.path.join(folder, "no_topvia2.lef"), "w") as handle:
+    fail("the kit's LEF %s has no single TopMetal2 layer to remove" % kit_lef)
+with open(os.path.join(folder, "no_topmetal2.lef"), "w") as handle:
     handle.write(short_lef)
 
 # RFCMIM FEED LEADS
