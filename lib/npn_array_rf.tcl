@@ -247,16 +247,7 @@ proc ankerbias::npn_array_rf_draw {params} {
         }
     }
     set ohm_um [expr {$npn_rf::return_sheet / $npn_rf::return_height}]
-    set best ""
-    foreach candidate $candidates {
-        set drops [npn_rf_return_drops $taps $candidate $ohm_um]
-        set mean [expr {([tcl::mathop::+ {*}[lrange $drops 1 end]]) / $units}]
-        set offset [expr {[lindex $drops 0] - $mean}]
-        if {$best eq "" || abs($offset) < abs([lindex $best 1])} {
-            set best [list $candidate $offset $drops]
-        }
-    }
-    lassign $best star_x star_offset star_drops
+    lassign [npn_rf_star $taps $candidates $ohm_um] star_x star_offset star_drops
     set q 2.0
     if {$bypass eq ""} {
         lassign [dict get $ring sides bottom] - rb1 - rb2
@@ -385,4 +376,19 @@ proc ankerbias::npn_rf_bus_width {carried} {
 
 proc ankerbias::npn_rf_collector_width {params} {
     return [npn_rf_bus_width [expr {[dict get $params units] / 2}]]
+}
+
+# Of the candidate star points, the one where the first tap's drop lies closest to the others' mean. Returns the
+# star, that offset in mV and every tap's drop.
+proc ankerbias::npn_rf_star {taps candidates ohm_um} {
+    set best ""
+    foreach candidate $candidates {
+        set drops [npn_rf_return_drops $taps $candidate $ohm_um]
+        set mean [expr {[tcl::mathop::+ {*}[lrange $drops 1 end]] / ([llength $drops] - 1)}]
+        set offset [expr {[lindex $drops 0] - $mean}]
+        if {$best eq "" || abs($offset) < abs([lindex $best 1])} {
+            set best [list $candidate $offset $drops]
+        }
+    }
+    return $best
 }

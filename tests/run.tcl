@@ -915,6 +915,23 @@ foreach {case arguments text} [list \
 set status [catch {exec tclsh $writer $schematic $writer_table 2>@1} message]
 result strip_copy.usage [expr {$status && [string first usage $message] >= 0}] "exited $status: $message"
 
+# THE STAR POINT OF THE DEGENERATED ARRAY
+# QR's far end at 0 um, two outputs at 10 and 20 um, 0.01 ohm/um of return bus and 1 mA a tap. With the star at
+# 15 um QR's path carries its own current over 15 um and the first output's over 5 um, 0.2 mV; the outputs drop
+# 0.1 and 0.05 mV, so QR sits 0.125 mV above their mean. With the star at 5 um the drops are 0.05, 0.1 and
+# 0.2 mV and QR sits 0.1 mV below, so npn_array takes 5 um whichever candidate comes first. A tap that is no
+# number must stop it.
+lappend auto_path [file join $root lib]
+package require ankerbias
+set drops [ankerbias::npn_rf_return_drops {0 10 20} 15 0.01]
+result star.drops [expr {[llength $drops] == 3 && abs([lindex $drops 0] - 0.2) < 1e-9
+    && abs([lindex $drops 1] - 0.1) < 1e-9 && abs([lindex $drops 2] - 0.05) < 1e-9}] "drops $drops, expected 0.2 0.1 0.05 mV"
+foreach {case candidates} {first_far {15 5} first_near {5 15}} {
+    lassign [ankerbias::npn_rf_star {0 10 20} $candidates 0.01] star offset
+    result star.$case [expr {$star == 5 && abs($offset + 0.1) < 1e-9}] "star at $star um, QR $offset mV from the mean; expected 5 um and -0.1 mV"
+}
+result star.garbled [catch {ankerbias::npn_rf_star {0 x 20} {5 15} 0.01}] "a tap of x gave no error"
+
 # THE KIT DEVICE WRITER REFUSES BAD INPUT
 set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$klayout -r [file join $root lib kit_devices.py]]
 foreach {case arguments} {
