@@ -2,12 +2,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min rings feed_resistor base_resistor decap passive_min
+CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings feed_resistor base_resistor decap passive_min
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 
 # Cells that hold npn13G2 or MOS devices, which the ring-presence check reads. It must find none in the others.
-RING_CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min rings
+RING_CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings
 DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 
 .PHONY: all test unit ring-check signoff clean
@@ -23,7 +23,7 @@ build/gds/kit/npn13G2.gds: lib/kit_devices.py
 # rppd_resistor and cmim_array make their sizes on demand; a changed writer clears them
 build/gds/kit/variants.stamp: lib/kit_devices.py
 	@mkdir -p $(@D)
-	rm -f build/gds/kit/rppd_* build/gds/kit/cmim_*
+	rm -f build/gds/kit/rppd_* build/gds/kit/rhigh_* build/gds/kit/cmim_*
 	touch $@
 
 # CELLS

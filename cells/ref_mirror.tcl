@@ -10,29 +10,30 @@ set nmos [ankerbias::mos_mirror {
     rows {{D A A A A A A D} {D A A A D B A D} {D A B D A A A D} {D A A A A A A D}}
     ratio {A 10 B 1}
     nets {S GND GA IREF DA IREF GB IREF DB PG}
+    straps {GND IREF PG}
 }]
 
 # PMOS 1:100
-# The diode unit sits in the middle row, half a finger off the output's centroid
-lassign [dict get $nmos ring] - - nmos_right
-set row [string repeat "B " 34]
+# Four rows of 28 gates, as long as the NMOS rows. The diode unit sits in the second row, half a finger left of
+# the middle.
+lassign [dict get $nmos ring] - - - nmos_top
+set full "D [string repeat {B } 26]D"
 set pmos [ankerbias::mos_mirror [list \
     kind pmos w 2.0 l 2.0 \
-    rows [list "D $row D" "D [string repeat {B } 15]D A [string repeat {B } 17]D" "D $row D"] \
+    rows [list $full "D [string repeat {B } 11]D A [string repeat {B } 13]D" \
+        "D [string repeat {B } 12]D D [string repeat {B } 12]D" $full] \
     ratio {A 1 B 100} \
     nets {S VDD GA PG DA PG GB PG DB OUT} \
-    origin [list [expr {$nmos_right + 2.0}] 0]]]
+    straps {VDD OUT PG} \
+    origin [list 0 [expr {$nmos_top + 1.0}]]]]
 
-# PG CROSSES OVER ON METAL4
-set from [dict get $nmos nets PG]
-set to [dict get $pmos nets PG]
-lassign $from fx1 fy1 fx2 fy2
-lassign $to tx1 ty1 tx2 ty2
-set y1 [expr {max($fy1, $ty1) + 0.5}]
-set y2 [expr {$y1 + 1.0}]
-ankerbias::rect metal4 $fx1 $y1 $tx2 $y2
-ankerbias::rect via3 $fx1 $y1 $fx2 $y2
-ankerbias::rect via3 $tx1 $y1 $tx2 $y2
+# PG runs straight up on Metal3 from the NMOS strap to the PMOS strap
+lassign [dict get $nmos nets PG] x1 - x2 y1
+lassign [dict get $pmos nets PG] px1 y2 px2 -
+if {$x1 != $px1 || $x2 != $px2} {
+    error "ref_mirror: the PG straps do not line up"
+}
+ankerbias::rect metal3 $x1 $y1 $x2 $y2
 
 # PORTS
 ankerbias::pin IREF metal3 {*}[dict get $nmos nets IREF]

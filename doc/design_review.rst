@@ -10,12 +10,13 @@ where a fix was needed (Design review of the stage bias cell plan, sections
 Serious findings and Minor findings). We keep every finding here with the test or
 run that must fail if the fault returns.
 
-So far the five layout primitives are built: npn_array, mos_mirror, guard_ring,
-rppd_resistor and cmim_array. Their test cells are npn_mirror, npn_mirror4,
-npn_mirror2 (the reference at the end of the row), npn_mirror_degen (the output
-array with its emitter resistors and bypass), ref_mirror (the 1:10 MOS chain of
-the stage bias cell), mirror_min, rings, feed_resistor, base_resistor, decap and
-passive_min, and all eleven pass drc, lvs and pex in the sign-off run. The
+So far the layout primitives npn_array, mos_mirror, mos_devices, guard_ring,
+rppd_resistor and cmim_array are built. Their test cells are npn_mirror,
+npn_mirror4, npn_mirror2 (the reference at the end of the row), npn_mirror_degen
+(the output array with its emitter resistors and bypass), ref_mirror (the 1:10 MOS
+chain of the stage bias cell), mirror_min, mos_singles (the block's lone MOS
+devices and its rhigh pull-down), rings, feed_resistor, base_resistor, decap and
+passive_min, and all twelve pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
 sign-off run, the ring-presence check runs in every make test, and the 10 uA
 branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
@@ -120,9 +121,9 @@ Findings of the first review
        intermediate branch as ibranch_ua.
      - Run on the schematic. bias_pct reaches 14.648 % at most (fs_bcs, 125 C,
        3.6 V), and the ratio is +1.85 % at tt and 27 C and above +0.63 %
-       everywhere (doc/stage_bias.rst). ``make char-ref_mirror`` on the extracted ref_mirror put the
-       branch at 10.003 to 10.057 uA over every corner, -40/27/125 C and
-       3.0/3.3/3.6 V (doc/ref_mirror.rst). The rows wait for the stage bias cell
+       everywhere (doc/stage_bias.rst). ``make char-ref_mirror`` on the extracted ref_mirror, repacked
+       and with wire resistance, put the branch at 10.004 to 10.058 uA over every
+       corner, -40/27/125 C and 3.0/3.3/3.6 V (doc/ref_mirror.rst). The rows wait for the stage bias cell
        and its dc bench.
    * - 6
      - Removed dummy invisible to LVS. signoff's LVS drops a device whose drain,
@@ -139,9 +140,10 @@ Findings of the first review
        small mirrors against their row patterns.
      - Run. Every sign-off run catches the fault in lvs:ref_mirror (XNDA at
        W=14 um in the layout against 16 um in the schematic).
-       ``signoff extract signoff/ankerbias.toml ref_mirror`` listed 8 NMOS
-       dummies on IREF, 2 on PG, 6 PMOS dummies on OUT and 1 on PG, as the
-       schematic does.
+       The repacked ref_mirror's schematic lists 8 NMOS dummies on IREF, 2 on
+       PG, 10 PMOS dummies on OUT and 1 on PG, and lvs matches its layout. The
+       patch was rewritten for the repacked cell and now erases the dummy's
+       diffusion, gate and strip but not the source rail beside it.
    * - 7
      - Ring-presence check could only agree with itself. A check that takes its
        rings from what the generators declare passes on an empty list, and a
@@ -154,8 +156,8 @@ Findings of the first review
      - Fault ring_segment, and own tests for a clean block, one erased side, an
        empty input and a garbled input.
      - Run. lib/ring_presence.py reads every cell that holds devices in make
-       test (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min and
-       rings). Its 43 cases in tests/run.tcl (ring_presence.*) include an erased
+       test (npn_mirror, npn_mirror4, npn_mirror2, npn_mirror_degen, ref_mirror,
+       mirror_min, mos_singles and rings). Its 43 cases in tests/run.tcl (ring_presence.*) include an erased
        side, an erased corner, Metal1 and contact gaps, both wrong kinds, rings
        that lean on another tap's contacts, an empty cell, a garbled file and
        counts one more and one less. Three are listed misses, because the check
@@ -510,9 +512,10 @@ in the sign-off configuration as the stretch row iout_mc and waits for
 the stage bias cell and its dc bench.
 
 ref_mirror now builds the chain with the larger NMOS pair (20 and 2 units of
-2/8 um) and the 2/2 um PMOS diode. Over 40 fixed-seed samples at tt, 27 C and
-3.3 V its extracted netlist gave the figures of doc/ref_mirror.rst, section
-Mismatch, inside the 3 % above.
+2/8 um) and the 2/2 um PMOS diode. Repacked to 2540 um2 with the same unit sizes,
+its extracted netlist gave -2.09 to +2.50 % of 1.0 mA at mean and 3 sigma over
+300 fixed-seed samples at tt, 27 C and 3.3 V (doc/ref_mirror.rst, section
+Mismatch), inside the 3 % above.
 
 **Run on the schematic.** The dc bench of stage_bias prints iout_ma and QR's
 current iqr_ma over the 40 samples of iout_mc, MOS and npn mismatch together. QR's

@@ -97,17 +97,57 @@ alone.
      - VDD
      - VDD
 
-Each stage is a common-centroid array of its units with dummies, whose gate and
-source sit on their own rail. The NMOS array has four rows, ``D A A A A A A D``,
-``D A A A D B A D``, ``D A B D A A A D`` and ``D A A A A A A D`` (A for XNA, B for
-XNB, D for a dummy), so the two output units sit crosswise about the centre.
-The PMOS array has 34, 32 and 34 output units in three rows with the diode unit in
-the middle row, half a finger to the left of the output's centroid. Both arrays
-are drawn by mos_mirror (lib/mos_mirror.tcl) from cells/ref_mirror.tcl, each in
-its own ring, the NMOS array in a ptap ring on GND and the PMOS array in an ntap
-ring and NWell on VDD. PG crosses from the NMOS array to the PMOS array on
-Metal4. The sign-off run gives the cell 4931 um2 and 569 fF of wiring
-capacitance.
+Layout
+------
+
+.. image:: ref_mirror.png
+
+doc/ref_mirror.png is drawn by doc/plot_mos.py (KLayout) from the layout that
+cells/ref_mirror.tcl builds (``klayout -zz -r doc/plot_mos.py -rd cell=ref_mirror``,
+run on the layout of this commit). The NMOS array is below, the PMOS array in its
+NWell above. Activ is green, GatPoly red, Metal1 blue, Metal2 orange and the
+Metal3 straps violet.
+
+Each stage is a common-centroid array of its units with dummies, drawn by
+mos_mirror (lib/mos_mirror.tcl) in its own ring, the NMOS array in a ptap ring on
+GND and the PMOS array in an ntap ring and NWell on VDD. The NMOS array has four
+rows, ``D A A A A A A D``, ``D A A A D B A D``, ``D A B D A A A D`` and
+``D A A A A A A D`` (A for XNA, B for XNB, D for a dummy), so the two output units
+sit crosswise about the centre. The PMOS array has four rows of 28 gates, as long
+as the NMOS rows. The first and last rows hold 26 output units between two
+dummies. The second holds 11 output units, a dummy, the diode unit and 13 output
+units, and the third two sets of 12 with two dummies between them. The diode unit
+XPA sits in the second row, half a finger left of the middle, so it is 1.2 um to
+the left of the output's centroid and 1.76 um below it (half the distance between
+the second and third rows).
+
+Each row carries its own wiring over or beside its gates:
+
+- a Metal1 source rail on one side of the diffusion joins every source strip and
+  every dummy gate, and runs on into the ring at both ends;
+- a Metal1 gate rail on the other side joins the gate contacts;
+- the drain buses run on Metal2 over the diffusion, one a drain net;
+- every other row is flipped, so neighbouring rows share a source rail or a gate
+  rail;
+- one Metal3 strap a net crosses all rows at the middle of the array and lands on
+  its rails and buses.
+
+PG runs straight up on Metal3 from the NMOS strap to the PMOS strap, which stand
+at the same x. Nothing is drawn above Metal3, so Metal4 to TopMetal1 are free for
+the decoupling XCD and the compensation XCC of the stage bias cell. The footprint
+is 71.4 x 35.6 um. XCD (8 units of 13 x 13 um, 52 x 26 um as in the decap cell)
+fits over it. The 400 um2 of XCC then fits in the 19 um beside XCD if it is drawn
+about 16 x 25 um rather than 20 x 20 um. That arrangement is not drawn yet.
+
+The sign-off run gives the cell 2539.7 um2, against 4931 um2 as first drawn with
+the buses beside the gates. The gate area is 960 um2 (32 NMOS gates of 16 um2 and
+112 PMOS gates of 4 um2, dummies included). The rest is spacing: 1.52 um between
+rows that share a source rail, 1.14 um where they share a gate rail, 1.06 um
+outside the outer rows, and 1.6 um for each ring with its clearance.
+
+The cell's entry in signoff/ankerbias.toml sets ``parasitics = "rc"``, so the
+extracted netlist that the bench simulates carries the resistance of the rails,
+buses and straps as well as their capacitance.
 
 Testbench
 ---------
@@ -150,26 +190,36 @@ Results
 -------
 
 Every figure in this section comes from ``make char-ref_mirror`` on the extracted
-netlist (Magic's extraction with wiring capacitance, as the sign-off run makes
-it), run on 2026-12-19 with the layout of this commit (ngspice 45, the kit under
-/opt/pdk, one thread for each ngspice run). It ran these commands:
+netlist (Magic's extraction with wiring resistance and capacitance, as the
+sign-off run makes it), run on 2026-12-20 with the layout of this commit (ngspice
+45, the kit under /opt/pdk, one thread for each ngspice run, ``reltol=1e-4`` from
+signoff/ankerbias.toml). It took 173 s with 4 jobs and ran these commands:
 
 - ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --at temp=-40,27,125 --at vdd=3.0,3.3,3.6 --out build/char/ref_mirror_corners``
 - ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --corner tt --samples 40 --out build/char/ref_mirror_mc``
 - ``awk -f bench/sample_stats.awk build/char/ref_mirror_mc/spec/ref_mirror/tt_sample_*/run.log``
 - ``signoff sim signoff/ankerbias.toml ref_mirror -j 4 --corner tt --samples 300 --out build/char/ref_mirror_mc300``, and the same awk line on its run logs
 
-The same target with NETLIST=--schematic, run the same day on the same
-schematic, gave corner figures that differ from these by no more than 0.00001 in
-any figure of the tables, because the extracted netlist adds only capacitance and
-the bench is DC. Its mismatch figures differ, as the Mismatch section explains.
-
 The printed tables are in build/char/ref_mirror_corners.txt, ref_mirror_mc.txt,
-ref_mirror_mc_stats.txt, ref_mirror_mc300.txt and ref_mirror_mc300_stats.txt. The first command covers the seven corners of
-signoff/ankerbias.limits.toml with their temperature and VDD replaced by the
-``--at`` values. ss_wcs and ss_bcs give the same figures, as do ff_bcs and ff_wcs,
-because those pairs differ only in the resistor, capacitor and HBT corners and the
-cell holds none of these devices.
+ref_mirror_mc_stats.txt, ref_mirror_mc300.txt and ref_mirror_mc300_stats.txt. The
+first command covers the seven corners of signoff/ankerbias.limits.toml with their
+temperature and VDD replaced by the ``--at`` values. ss_wcs and ss_bcs give the
+same figures, as do ff_bcs and ff_wcs, because those pairs differ only in the
+resistor, capacitor and HBT corners and the cell holds none of these devices.
+
+What moved against the cell as first drawn (the run of 2026-12-19, with
+``reltol=1e-3`` and no wire resistance):
+
+- Wire resistance lowers the output current by about 0.07 %, nearly all of it in
+  the PMOS stage (see Wiring resistance below).
+- The tighter ``reltol`` alone moves nmos_dev_pct by up to 0.02 points. The first
+  layout, extracted and simulated with today's options, gives nmos_dev_pct = 0.31133
+  at tt, 27 C and 3.3 V against 0.31199 for the repacked layout without wire
+  resistance, so the new rows and dummies change the DC figures by less than
+  0.001 points.
+- The 300-sample sigma of ratio_dev_pct is 0.766 % against 0.788 %. Each finger
+  draws its own mismatch in the order of the extracted netlist, which the new
+  layout changed, so this is the same spread drawn again.
 
 Output current
 ~~~~~~~~~~~~~~
@@ -179,27 +229,27 @@ Output current in mA with OUT at 1.9 V (iout_1v9_ma):
 ======  =========  =========  =========  =========
 Corner  Temp. (C)  VDD 3.0 V  VDD 3.3 V  VDD 3.6 V
 ======  =========  =========  =========  =========
-tt      -40        1.0001     1.0033     1.0058
-tt      27         0.99926    1.0025     1.0051
-tt      125        0.99795    1.0016     1.0041
-ss_wcs  -40        0.9989     1.0022     1.0047
-ss_wcs  27         0.99812    1.0015     1.004
-ss_wcs  125        0.99677    1.0006     1.0031
-ff_bcs  -40        1.0013     1.0045     1.007
-ff_bcs  27         1.0004     1.0037     1.0062
-ff_bcs  125        0.99914    1.0027     1.0052
-ss_bcs  -40        0.9989     1.0022     1.0047
-ss_bcs  27         0.99812    1.0015     1.004
-ss_bcs  125        0.99677    1.0006     1.0031
-ff_wcs  -40        1.0013     1.0045     1.007
-ff_wcs  27         1.0004     1.0037     1.0062
-ff_wcs  125        0.99914    1.0027     1.0052
-sf_wcs  -40        1.0002     1.0033     1.0059
-sf_wcs  27         0.9994     1.0026     1.0051
-sf_wcs  125        0.99814    1.0017     1.0042
-fs_bcs  -40        0.99995    1.0032     1.0058
-fs_bcs  27         0.99912    1.0025     1.005
-fs_bcs  125        0.99775    1.0015     1.004
+tt      -40        0.99932    1.0025     1.0051
+tt      27         0.9986     1.0019     1.0044
+tt      125        0.99738    1.0011     1.0036
+ss_wcs  -40        0.99817    1.0014     1.004
+ss_wcs  27         0.99747    1.0008     1.0034
+ss_wcs  125        0.99622    1          1.0026
+ff_bcs  -40        1.0005     1.0037     1.0063
+ff_bcs  27         0.99978    1.003      1.0055
+ff_bcs  125        0.99857    1.0021     1.0046
+ss_bcs  -40        0.99817    1.0014     1.004
+ss_bcs  27         0.99747    1.0008     1.0034
+ss_bcs  125        0.99622    1          1.0026
+ff_wcs  -40        1.0005     1.0037     1.0063
+ff_wcs  27         0.99978    1.003      1.0055
+ff_wcs  125        0.99857    1.0021     1.0046
+sf_wcs  -40        0.99944    1.0026     1.0052
+sf_wcs  27         0.99874    1.002      1.0045
+sf_wcs  125        0.99758    1.0012     1.0037
+fs_bcs  -40        0.99921    1.0025     1.0051
+fs_bcs  27         0.99846    1.0018     1.0044
+fs_bcs  125        0.99719    1.001      1.0035
 ======  =========  =========  =========  =========
 
 Output current in mA with OUT at 2.1 V (iout_2v1_ma):
@@ -207,32 +257,32 @@ Output current in mA with OUT at 2.1 V (iout_2v1_ma):
 ======  =========  =========  =========  =========
 Corner  Temp. (C)  VDD 3.0 V  VDD 3.3 V  VDD 3.6 V
 ======  =========  =========  =========  =========
-tt      -40        0.99833    1.0022     1.0051
-tt      27         0.99707    1.0014     1.0042
-tt      125        0.99434    1.0002     1.0032
-ss_wcs  -40        0.99712    1.0011     1.0039
-ss_wcs  27         0.99584    1.0003     1.0032
-ss_wcs  125        0.99293    0.99913    1.0022
-ff_bcs  -40        0.99958    1.0034     1.0062
-ff_bcs  27         0.99832    1.0025     1.0054
-ff_bcs  125        0.99574    1.0013     1.0043
-ss_bcs  -40        0.99712    1.0011     1.0039
-ss_bcs  27         0.99584    1.0003     1.0032
-ss_bcs  125        0.99293    0.99913    1.0022
-ff_wcs  -40        0.99958    1.0034     1.0062
-ff_wcs  27         0.99832    1.0025     1.0054
-ff_wcs  125        0.99574    1.0013     1.0043
-sf_wcs  -40        0.99846    1.0023     1.0051
-sf_wcs  27         0.99725    1.0015     1.0043
-sf_wcs  125        0.99464    1.0003     1.0033
-fs_bcs  -40        0.99819    1.0022     1.005
-fs_bcs  27         0.99688    1.0013     1.0042
-fs_bcs  125        0.99403    1.0001     1.0031
+tt      -40        0.99757    1.0015     1.0043
+tt      27         0.99638    1.0008     1.0036
+tt      125        0.99371    0.99966    1.0027
+ss_wcs  -40        0.99637    1.0004     1.0032
+ss_wcs  27         0.99516    0.99968    1.0026
+ss_wcs  125        0.9923     0.9986     1.0017
+ff_bcs  -40        0.99881    1.0027     1.0055
+ff_bcs  27         0.99763    1.0019     1.0047
+ff_bcs  125        0.9951     1.0008     1.0037
+ss_bcs  -40        0.99637    1.0004     1.0032
+ss_bcs  27         0.99516    0.99968    1.0026
+ss_bcs  125        0.9923     0.9986     1.0017
+ff_wcs  -40        0.99881    1.0027     1.0055
+ff_wcs  27         0.99763    1.0019     1.0047
+ff_wcs  125        0.9951     1.0008     1.0037
+sf_wcs  -40        0.9977     1.0016     1.0044
+sf_wcs  27         0.99657    1.0008     1.0037
+sf_wcs  125        0.99401    0.9998     1.0028
+fs_bcs  -40        0.99743    1.0014     1.0043
+fs_bcs  27         0.9962     1.0007     1.0036
+fs_bcs  125        0.99339    0.99954    1.0026
 ======  =========  =========  =========  =========
 
 Over every corner, temperature, supply and OUT voltage the output current stays
-between 0.99293 and 1.007 mA. Moving OUT from 1.9 to 2.1 V lowers it by 0.39 % at
-most (ss_wcs and ss_bcs at 125 C and VDD 3.0 V, 0.99677 to 0.99293 mA), where XPB
+between 0.9923 and 1.0063 mA. Moving OUT from 1.9 to 2.1 V lowers it by 0.39 % at
+most (ss_wcs and ss_bcs at 125 C and VDD 3.0 V, 0.99622 to 0.9923 mA), where XPB
 has 0.9 V across it. The output conductance rises as the headroom falls, but no
 corner leaves saturation.
 
@@ -246,18 +296,18 @@ deck steps the rail itself.
 ======  =======  =======  =======
 Corner  -40 C    27 C     125 C
 ======  =======  =======  =======
-tt      0.57829  0.58002  0.61626
-ss_wcs  0.58424  0.5895   0.63503
-ff_bcs  0.57482  0.5733   0.6019
-ss_bcs  0.58424  0.5895   0.63503
-ff_wcs  0.57482  0.5733   0.6019
-sf_wcs  0.56987  0.57078  0.60442
-fs_bcs  0.58755  0.59018  0.62936
+tt      0.58123  0.58346  0.62115
+ss_wcs  0.5873   0.59311  0.64025
+ff_bcs  0.57765  0.5766   0.60652
+ss_bcs  0.5873   0.59311  0.64025
+ff_wcs  0.57765  0.5766   0.60652
+sf_wcs  0.57275  0.57416  0.60917
+fs_bcs  0.59055  0.5937   0.63439
 ======  =======  =======  =======
 
 Both stages take part. PG follows VDD, so XNB's drain rises with the rail, and
 XPB's source-drain voltage rises with it too. At tt and 27 C, nmos_dev_pct moves
-from 0.15345 to 0.41642 % and pmos_dev_pct from -0.2275 to 0.088391 % between
+from 0.16215 to 0.43025 % and pmos_dev_pct from -0.30162 to 0.012391 % between
 3.0 and 3.6 V.
 
 Ratio error
@@ -269,32 +319,32 @@ stage's own error at 3.3 V (nmos_dev_pct, pmos_dev_pct):
 ======  =========  ==========  =========  =========  ===========  ===========
 Corner  Temp. (C)  VDD 3.0 V   VDD 3.3 V  VDD 3.6 V  NMOS, 3.3 V  PMOS, 3.3 V
 ======  =========  ==========  =========  =========  ===========  ===========
-tt      -40        0.0061883   0.32757    0.58451    0.34914      -0.021498
-tt      27         -0.074403   0.25418    0.50518    0.29497      -0.040672
-tt      125        -0.2054     0.15999    0.4096     0.22794      -0.0678
-ss_wcs  -40        -0.11031    0.21562    0.47329    0.26801      -0.05225
-ss_wcs  27         -0.1883     0.14715    0.40009    0.21996      -0.072652
-ss_wcs  125        -0.32259    0.056623   0.31039    0.16007      -0.10328
-ff_bcs  -40        0.1281      0.44621    0.70366    0.43609      0.010068
-ff_bcs  27         0.044089    0.36745    0.61764    0.37529      -0.0078131
-ff_bcs  125        -0.085523   0.26916    0.51586    0.30062      -0.031366
-ss_bcs  -40        -0.11031    0.21562    0.47329    0.26801      -0.05225
-ss_bcs  27         -0.1883     0.14715    0.40009    0.21996      -0.072652
-ss_bcs  125        -0.32259    0.056623   0.31039    0.16007      -0.10328
-ff_wcs  -40        0.1281      0.44621    0.70366    0.43609      0.010068
-ff_wcs  27         0.044089    0.36745    0.61764    0.37529      -0.0078131
-ff_wcs  125        -0.085523   0.26916    0.51586    0.30062      -0.031366
-sf_wcs  -40        0.018189    0.3344     0.58816    0.34024      -0.005815
-sf_wcs  27         -0.05991    0.26292    0.51053    0.28734      -0.024343
-sf_wcs  125        -0.18588    0.17164    0.41742    0.22143      -0.049683
-fs_bcs  -40        -0.0051302  0.32191    0.58239    0.35917      -0.037128
-fs_bcs  27         -0.088315   0.2466     0.50134    0.3037       -0.056927
-fs_bcs  125        -0.22458    0.14954    0.40336    0.23558      -0.085835
+tt      -40        -0.068115   0.25481    0.51272    0.35888      -0.1037
+tt      27         -0.13995    0.19058    0.44269    0.3063       -0.11537
+tt      125        -0.2619     0.10662    0.35762    0.24132      -0.13437
+ss_wcs  -40        -0.18331    0.14423    0.40292    0.27786      -0.13326
+ss_wcs  27         -0.25282    0.084692   0.33879    0.23136      -0.14632
+ss_wcs  125        -0.37848    0.0041223  0.25934    0.17344      -0.16903
+ff_bcs  -40        0.052569    0.37216    0.63052    0.44568      -0.0732
+ff_bcs  27         -0.022461   0.30276    0.55401    0.38652      -0.08344
+ff_bcs  125        -0.14266    0.21496    0.46299    0.31397      -0.098696
+ss_bcs  -40        -0.18331    0.14423    0.40292    0.27786      -0.13326
+ss_bcs  27         -0.25282    0.084692   0.33879    0.23136      -0.14632
+ss_bcs  125        -0.37848    0.0041223  0.25934    0.17344      -0.16903
+ff_wcs  -40        0.052569    0.37216    0.63052    0.44568      -0.0732
+ff_wcs  27         -0.022461   0.30276    0.55401    0.38652      -0.08344
+ff_wcs  125        -0.14266    0.21496    0.46299    0.31397      -0.098696
+sf_wcs  -40        -0.056341   0.26138    0.51609    0.35024      -0.088548
+sf_wcs  27         -0.12563    0.19911    0.44781    0.29891      -0.099504
+sf_wcs  125        -0.24244    0.11812    0.36526    0.23503      -0.11664
+fs_bcs  -40        -0.079164   0.24945    0.51092    0.36863      -0.11874
+fs_bcs  27         -0.15368    0.18324    0.43911    0.31477      -0.13112
+fs_bcs  125        -0.28103    0.096342   0.35158    0.24872      -0.152
 ======  =========  ==========  =========  =========  ===========  ===========
 
-The overall error lies between -0.32259 and 0.70366 %. The NMOS stage always reads
-high, because XNB's drain (PG, 1.3986 to 2.2208 V) sits above XNA's (IREF, 1.1725
-to 1.3489 V).
+The overall error lies between -0.37848 and 0.63052 %. The NMOS stage always reads
+high, because XNB's drain (PG, 1.3953 to 2.2175 V) sits above XNA's (IREF, 1.1729
+to 1.3493 V).
 
 Mismatch
 ~~~~~~~~
@@ -303,8 +353,8 @@ Both runs are at tt, 27 C and VDD 3.3 V with the kit's ``mos_tt_mismatch``
 libraries and OUT at 1.9 V, one fixed seed a sample (1 to 40, and 1 to 300). The
 means and sigmas (with n - 1) are from ref_mirror_mc_stats.txt and
 ref_mirror_mc300_stats.txt, which bench/sample_stats.awk computes from the run
-logs. The sigmas that ``signoff sim`` prints itself agree (0.00902 mA and
-0.0407 uA for 40 samples, 0.00788 mA and 0.0425 uA for 300).
+logs. The sigmas that ``signoff sim`` prints itself agree (0.00718 mA and
+0.046 uA for 40 samples, 0.00766 mA and 0.044 uA for 300).
 
 .. list-table:: Mismatch, 40 samples
    :header-rows: 1
@@ -318,40 +368,40 @@ logs. The sigmas that ``signoff sim`` prints itself agree (0.00902 mA and
      - Least
      - Greatest
    * - iout_1v9_ma
-     - 1.00245
-     - 0.0090225
-     - 0.975387
-     - 1.02952
-     - 0.982311
-     - 1.02011
+     - 1.00308
+     - 0.00717935
+     - 0.981545
+     - 1.02462
+     - 0.991147
+     - 1.02148
    * - ibranch_ua
-     - 10.0341
-     - 0.0406703
-     - 9.91205
-     - 10.1561
-     - 9.95731
-     - 10.1461
+     - 10.0345
+     - 0.0459544
+     - 9.89667
+     - 10.1724
+     - 9.92527
+     - 10.1128
    * - ratio_dev_pct
-     - 0.245445
-     - 0.90225
-     - -2.46131
-     - 2.9522
-     - -1.76886
-     - 2.01128
+     - 0.308347
+     - 0.717935
+     - -1.84546
+     - 2.46215
+     - -0.885303
+     - 2.14787
    * - nmos_dev_pct
-     - 0.340578
-     - 0.406703
-     - -0.879531
-     - 1.56069
-     - -0.426892
-     - 1.46101
+     - 0.345351
+     - 0.459544
+     - -1.03328
+     - 1.72398
+     - -0.747265
+     - 1.12807
    * - pmos_dev_pct
-     - -0.0956292
-     - 0.691419
-     - -2.16989
-     - 1.97863
-     - -1.34772
-     - 1.41541
+     - -0.0364747
+     - 0.619042
+     - -1.8936
+     - 1.82065
+     - -1.23614
+     - 1.32352
 
 .. list-table:: Mismatch, 300 samples
    :header-rows: 1
@@ -365,55 +415,81 @@ logs. The sigmas that ``signoff sim`` prints itself agree (0.00902 mA and
      - Least
      - Greatest
    * - iout_1v9_ma
-     - 1.00311
-     - 0.00787884
-     - 0.979477
-     - 1.02675
-     - 0.978362
-     - 1.02011
+     - 1.00204
+     - 0.0076556
+     - 0.979075
+     - 1.02501
+     - 0.978552
+     - 1.02148
    * - ibranch_ua
-     - 10.0319
-     - 0.0425371
-     - 9.90424
-     - 10.1595
-     - 9.90127
-     - 10.1586
+     - 10.0292
+     - 0.0439995
+     - 9.89723
+     - 10.1612
+     - 9.90814
+     - 10.1464
    * - ratio_dev_pct
-     - 0.311307
-     - 0.787884
-     - -2.05234
-     - 2.67496
-     - -2.16385
-     - 2.01128
+     - 0.204182
+     - 0.76556
+     - -2.0925
+     - 2.50086
+     - -2.14475
+     - 2.14787
    * - nmos_dev_pct
-     - 0.318532
-     - 0.425371
-     - -0.95758
-     - 1.59464
-     - -0.987296
-     - 1.58639
+     - 0.292271
+     - 0.439995
+     - -1.02771
+     - 1.61225
+     - -0.918636
+     - 1.46433
    * - pmos_dev_pct
-     - -0.00748947
-     - 0.616372
-     - -1.85661
-     - 1.84163
-     - -1.70413
-     - 1.80351
+     - -0.0878346
+     - 0.624184
+     - -1.96039
+     - 1.78472
+     - -2.14331
+     - 1.46471
 
-Over 300 samples the output current stays within -2.05 and +2.68 % of 1.0 mA at
+Over 300 samples the output current stays within -2.09 and +2.50 % of 1.0 mA at
 mean and 3 sigma, inside the 3 % that the plan gives the MOS chain (the stretch
-row iout_mc holds the whole cell's output current). The margin is thin, about
-0.3 %. The PMOS stage has the larger sigma (0.616 against 0.425 %), as its diode is a
-single 2/2 um unit. Every finger is its own instance in the extracted netlist, so
-each unit draws its own mismatch, as on silicon.
+row iout_mc holds the whole cell's output current). The margin is about 0.5 %.
+The unit sizes are those of the first layout, because the margin leaves no room
+to shrink them. The PMOS stage has the larger sigma (0.624 against 0.440 %), as
+its diode is a single 2/2 um unit. Every finger is its own instance in the
+extracted netlist, so each unit draws its own mismatch, as on silicon.
 
 The 40-sample figures are a rough estimate only. A sigma from 40 samples is good
 to about 11 % of itself, and the draw a device gets follows its place in the
-extracted netlist. An earlier run of this target, on a layout whose straps were
-0.5 um rather than 1.0 um wide and which was otherwise the same, gave a sigma of
-0.656 % on ratio_dev_pct against 0.902 % here. The same target with
-NETLIST=--schematic gave 0.837 %. There each device is one instance with m units
-and draws one mismatch for all of them, so we take the extracted figures.
+extracted netlist. The schematic, where each device is one instance with m units
+and draws one mismatch for all of them, gave 0.837 % on ratio_dev_pct in the run
+of 2026-12-19, so we take the extracted figures.
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+The source rails are Metal1 along 67.6 um rows, and each PMOS rail carries up to
+0.49 mA. A drop along the rail lowers the source-gate voltage of the output units
+that sit far from the VDD strap, while the diode XPA sits next to it.
+
+By hand, at tt, 27 C and 3.3 V: the rail shared by the second and third PMOS rows
+carries 48 output units and the diode, 0.49 mA, fed from the VDD strap at the
+middle. Each half is 33.8 um of 0.6 um Metal1 at 0.110 ohm/sq (the kit's
+extraction value), 6.2 ohm, with 0.245 mA spread evenly along it, so its units
+sit 0.245 mA x 6.2 ohm / 3 = 0.51 mV low on average. The outer rails carry 26
+units each, 0.27 mV. Over the 100 output units the mean drop is
+(48 x 0.51 + 52 x 0.27) / 100 = 0.38 mV. A 2/2 um unit at 10 uA has
+gm/Id = 2.33 /V (a dc sweep of one sg13_hv_pmos at 1.4887 V source-gate and
+1.8113 V drain, tt, 27 C), so the output current falls by
+2.33 x 0.38 mV = 0.09 %. The ring ties the rails' ends together, and the strips
+and dummy pads widen the rails, so the drop is somewhat less than this.
+
+The extracted netlist at the same point gave iout_1v9_ma = 1.0019 mA and
+pmos_dev_pct = -0.11537 with wire resistance, and 1.0026 mA and -0.055821 with
+the cell's entry set to ``parasitics = "c"`` (the same ``signoff sim`` command at
+``--corner tt --at temp=27 --at vdd=3.3``, run on 2026-12-20 on this layout). The
+simulated change is -0.07 % in the output current and -0.06 points in the PMOS
+stage, against -0.09 % by hand. The NMOS stage carries 0.1 mA and moves by 0.006
+points.
 
 Hand calculation
 ----------------
@@ -422,9 +498,11 @@ We check the bench at tt, 27 C, VDD 3.3 V and OUT at 1.9 V. With ideal devices
 
    Iout = IREF x (2 / 20) x (100 / 1) = 100 uA x 0.1 x 100 = 1.0 mA
 
-The two devices of each stage see different drain voltages. At this point the
-first ``signoff sim`` command above (extracted, tt, temp=27.0 vdd=3.3) printed
-v_iref_v = 1.2495, v_pg_v = 1.8146 and iout_1v9_ma = 1.0025.
+The two devices of each stage see different drain voltages. The hand calculation
+models the devices alone, so it is held to the schematic, which has no wiring.
+At this point ``signoff sim signoff/ankerbias.toml ref_mirror --schematic --corner
+tt --at temp=27 --at vdd=3.3`` (run on 2026-12-20) printed v_iref_v = 1.2495,
+v_pg_v = 1.8146 and iout_1v9_ma = 1.0025.
 
 .. list-table:: Drain voltages
    :header-rows: 1
@@ -446,7 +524,7 @@ sweeps the drain of the stage's output device (2 units of 2/8 um, and 100 units 
 2/2 um) while the gate is held by the stage's own diode at the nominal current
 (XNA at 100 uA, XPA at 10 uA), with the kit's ``mos_tt`` libraries at 27 C. At the
 output device's drain voltage it prints lambda = gds / (ID - gds VDS), the slope
-of ID = I0 (1 + lambda VDS). It was run on 2026-12-19 with
+of ID = I0 (1 + lambda VDS). It was run on 2026-12-20 with
 
 .. code-block:: sh
 
@@ -465,8 +543,8 @@ Each stage scales by (1 + lambda V_out) / (1 + lambda V_diode):
 - Iout = 1.0 mA x 1.002447 x 0.999574 = 1.00202 mA
 
 The bench printed iout_1v9_ma = 1.0025, so the hand figure is 0.05 % low. Stage by
-stage it gives +0.245 % against nmos_dev_pct = 0.29497 and -0.043 % against
-pmos_dev_pct = -0.040672. A factor of 2 would show as 100 % and a stage ratio
+stage it gives +0.245 % against nmos_dev_pct = 0.29567 and -0.043 % against
+pmos_dev_pct = -0.041317. A factor of 2 would show as 100 % and a stage ratio
 taken upside down (1:10 as 10:1) as a factor of 100, so the ratios and units of
 the netlist and the bench agree.
 
@@ -480,5 +558,6 @@ Not run
 
 - No spec row reads the bench yet, so ``signoff run`` does not judge these figures.
 - IREF is an ideal source in the bench, so the compliance of the real reference at
-  IREF (1.1725 to 1.3489 V above GND) is not tested here.
+  IREF (1.1729 to 1.3493 V above GND) is not tested here.
 - No ac, noise or transient run has been made of ref_mirror.
+- The arrangement of XCD and XCC over the cell is estimated above, not drawn.

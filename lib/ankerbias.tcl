@@ -163,7 +163,7 @@ proc ankerbias::point {generator params key} {
     return $value
 }
 
-foreach part {guard_ring npn_array npn_array_rf mos_mirror rppd_resistor cmim_array} {
+foreach part {guard_ring npn_array npn_array_rf mos_mirror mos_devices rppd_resistor cmim_array} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

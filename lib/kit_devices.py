@@ -2,9 +2,11 @@
 # Run as:
 #   klayout -zz -r lib/kit_devices.py -rd out=build/gds/kit/npn13G2.gds
 #   klayout -zz -r lib/kit_devices.py -rd device=rppd -rd w=2.0 -rd l=2.045 -rd cell=NAME -rd out=PATH.gds
+#   klayout -zz -r lib/kit_devices.py -rd device=rhigh -rd w=0.5 -rd l=36 -rd cell=NAME -rd out=PATH.gds
 #   klayout -zz -r lib/kit_devices.py -rd device=cmim -rd w=13.0 -rd l=13.0 -rd cell=NAME -rd out=PATH.gds
-# For rppd and cmim it also writes PATH.txt, one line a box in um ("name x1 y1 x2 y2"), which the Tcl generators
-# read to route to the device: the cell's extent, and for rppd its two Metal1 terminals (end1 below end2), for
+# For rppd, rhigh and cmim it also writes PATH.txt, one line a box in um ("name x1 y1 x2 y2"), which the Tcl
+# generators read to route to the device: the cell's extent, and for a resistor its two Metal1 terminals (end1
+# below end2), for
 # cmim the MIM, the Metal5 bottom plate and the TopMetal1 top plate.
 import os
 import sys
@@ -55,19 +57,19 @@ if device_name == "npn13G2":
     # one emitter of 0.07 x 0.9 um
     cell_name = "npn13G2_nx1"
     pcell = ("npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
-elif device_name in ("rppd", "cmim"):
+elif device_name in ("rppd", "rhigh", "cmim"):
     cell_name = globals().get("cell")
     if not cell_name:
         fail("give the cell name with -rd cell=NAME")
     w = size("w")
     l = size("l")
     parameters = {"w": "%.3fu" % w, "l": "%.3fu" % l}
-    if device_name == "rppd":
+    if device_name in ("rppd", "rhigh"):
         # one straight segment, no bends
         parameters["b"] = 0
     pcell = (device_name, parameters)
 else:
-    fail("device must be npn13G2, rppd or cmim, got %r" % device_name)
+    fail("device must be npn13G2, rppd, rhigh or cmim, got %r" % device_name)
 
 variant = layout.create_cell(pcell[0], "SG13_dev", pcell[1])
 if variant is None:
@@ -84,13 +86,14 @@ if device_name == "npn13G2":
     emitters = region(device, 33, 0)
     if emitters.count() != 1:
         fail("expected one emitter window in npn13G2, found %d" % emitters.count())
-elif device_name == "rppd":
+elif device_name in ("rppd", "rhigh"):
     body = region(device, 128, 0)
     terminals = sorted(region(device, 8, 0).each(), key=lambda polygon: polygon.bbox().bottom)
     if body.count() != 1 or len(terminals) != 2:
-        fail("expected one rppd body and two Metal1 terminals, found %d and %d" % (body.count(), len(terminals)))
+        fail("expected one %s body and two Metal1 terminals, found %d and %d"
+             % (device_name, body.count(), len(terminals)))
     if abs(body.bbox().width() - round(w * 1000)) > 0 or abs(body.bbox().height() - round(l * 1000)) > 0:
-        fail("the rppd body is %s, not %g x %g um" % (um(body.bbox()), w, l))
+        fail("the %s body is %s, not %g x %g um" % (device_name, um(body.bbox()), w, l))
     boxes = [("extent", device.bbox()), ("end1", terminals[0].bbox()), ("end2", terminals[1].bbox())]
 else:
     mim = region(device, 36, 0)

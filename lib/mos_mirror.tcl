@@ -1,22 +1,37 @@
 # FINGER ROW GEOMETRY
 # A row is one diffusion with its gates side by side. Strips between gates alternate source and drain, starting
-# and ending with a source, so gates 2k and 2k+1 share the drain strip between them.
+# with a source, so gates 2k and 2k+1 share the drain strip between them. Below the diffusion (on its source side)
+# a Metal1 rail joins every source strip and every dummy gate. Above it (the gate side) a Metal1 rail joins the
+# gates, or Metal2 buses do where the row has several gate nets. The drain buses run on Metal2 over the diffusion.
+# Every other row is flipped, so that neighbours share a source rail or a gate rail.
 namespace eval ankerbias::mos {
     variable strip 0.40
-    variable contact 0.16
+    variable contact_width 0.16
     variable contact_inset 0.07
     variable endcap 0.20
     variable pad_contact {0.25 0.41}
     variable pad_metal {0.20 0.46}
     variable poly_top 0.48
-    # Kit electromigration limits at 105 C are 2 mA/um of Metal2 or Metal3 and 0.4 mA a via. A bus carries one
-    # row's share and a strap a whole device's current, up to 1 mA.
-    variable bus 0.30
-    variable bus_pitch 0.60
-    variable bus_offset 0.60
-    variable strap 1.00
-    variable strap_pitch 1.50
-    variable ring_clearance 1.20
+    # Source rail below the dummy gate pads, and the gate rail of a row with one gate net
+    variable rail 0.60
+    variable gate_rail 0.35
+    # Gate buses of a row with several gate nets, above its pads
+    variable gate_bus 0.30
+    variable gate_bus_pitch 0.60
+    # Two rows whose gate rails merge stand 1.14 um apart, so that their gate poly keeps 0.18 um (Gat.b)
+    variable shared_gate_gap 1.14
+    variable row_gap 0.30
+    # Drain buses over the diffusion, 0.30 um apart and 0.05 um inside it where there is room. A bus is 0.30 to
+    # 1.0 um wide, so a row with n drain nets needs w of at least 0.60 n - 0.30 um.
+    variable band_inset 0.05
+    variable bus_gap 0.30
+    variable bus_least 0.30
+    variable bus_most 1.00
+    # Kit electromigration limits at 105 C: 2 mA/um of Metal3 and 0.4 mA a via, so a 1 um strap carries 1 mA.
+    # Straps stand 0.5 um apart and are at least 0.5 um wide.
+    variable strap_space 0.50
+    variable strap_least 0.50
+    variable ring_clearance 0.60
     variable ring_width 1.0
     variable layers {
         nmos {diff hvndiff fet hvnfet contact hvndc ring ptap min_l 0.45}
@@ -27,7 +42,7 @@ namespace eval ankerbias::mos {
 }
 
 proc ankerbias::mos_mirror_defaults {} {
-    return {kind nmos w 2.0 l 2.0 rows {{D A B B A D}} ratio {A 1 B 1} nets {} origin {0 0}}
+    return {kind nmos w 2.0 l 2.0 rows {{D A B B A D}} ratio {A 1 B 1} nets {} straps {} strap 1.0 origin {0 0}}
 }
 
 proc ankerbias::mos_mirror_check {params} {
@@ -41,6 +56,7 @@ proc ankerbias::mos_mirror_check {params} {
     foreach {key least} [list w $mos::min_w l $min_l] {
         size mos_mirror $params $key $least " for sg13_hv_$kind"
     }
+    set strap [size mos_mirror $params strap $mos::strap_least]
 
     # Unit counts per device
     set ratio [dict get $params ratio]
@@ -117,10 +133,411 @@ proc ankerbias::mos_mirror_check {params} {
         }
     }
 
+    # The drain buses of a row must fit over its diffusion
+    set net_of [mos::net_map $letters $nets]
+    set index 0
+    foreach row $rows {
+        set drains [llength [mos::drain_nets $row $net_of]]
+        set least [format %.2f [mos::least_w $drains]]
+        if {[dict get $params w] < $least - 1e-9} {
+            error "mos_mirror: w must be at least $least um for the $drains drain nets of row $index \"$row\", got [dict get $params w]"
+        }
+        incr index
+    }
+
+    # Strap order, every net once, and room for the straps over every row
+    set straps [dict get $params straps]
+    set all [lsort -unique [dict values $net_of]]
+    if {$straps ne ""} {
+        if {[catch {llength $straps}] || [lsort $straps] ne $all} {
+            error "mos_mirror: straps must name each net once ([join $all {, }]), got \"$straps\""
+        }
+    } else {
+        set straps $all
+    }
+    set index 0
+    foreach row $rows {
+        set problem [mos::strap_fit $row [dict get $params l] $net_of $straps $strap [expr {$strap + $mos::strap_space}]]
+        if {$problem ne ""} {
+            error "mos_mirror: row $index \"$row\" $problem"
+        }
+        incr index
+    }
+
     point mos_mirror $params origin
     return $params
 }
 
+# NETS
+# The net of every terminal: dummy gates on the source, the rest named by nets or after the terminal
+proc ankerbias::mos::net_map {letters nets} {
+    set net_of [dict create S S]
+    foreach letter $letters {
+        dict set net_of G$letter G$letter
+        dict set net_of D$letter D$letter
+    }
+    return [dict merge $net_of $nets]
+}
+
+# The terminal of every strip of a row, S or D with a device letter. A drain strip with no device beside it
+# (the last strip of a row that ends on an unpaired dummy) is tied to the source.
+proc ankerbias::mos::strip_terminals {row} {
+    set terminals {}
+    set gates [llength $row]
+    for {set strip 0} {$strip <= $gates} {incr strip} {
+        if {$strip % 2 == 0} {
+            lappend terminals S
+            continue
+        }
+        set device ""
+        foreach gate [list [expr {$strip - 1}] $strip] {
+            if {$gate < $gates && [lindex $row $gate] ne "D"} {
+                set device [lindex $row $gate]
+            }
+        }
+        lappend terminals [expr {$device eq "" ? "S" : "D$device"}]
+    }
+    return $terminals
+}
+
+proc ankerbias::mos::drain_nets {row net_of} {
+    set nets {}
+    foreach terminal [strip_terminals $row] {
+        if {$terminal ne "S"} {
+            lappend nets [dict get $net_of $terminal]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+proc ankerbias::mos::gate_nets {row net_of} {
+    set nets {}
+    foreach letter $row {
+        if {$letter ne "D"} {
+            lappend nets [dict get $net_of G$letter]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# Each gate's x span from the start of the diffusion, and the diffusion's length. Dummies may be shorter than the
+# device gates (dummy_l).
+proc ankerbias::mos::gate_spans {row l {dummy_l ""}} {
+    variable strip
+    if {$dummy_l eq ""} {
+        set dummy_l $l
+    }
+    set spans {}
+    set x $strip
+    foreach letter $row {
+        set length [expr {$letter eq "D" ? $dummy_l : $l}]
+        lappend spans [list $x [expr {$x + $length}]]
+        set x [expr {$x + $length + $strip}]
+    }
+    return [list $spans $x]
+}
+
+proc ankerbias::mos::least_w {drains} {
+    variable band_inset
+    variable bus_gap
+    variable bus_least
+    variable min_w
+    set least [expr {$drains * $bus_least + ($drains - 1) * $bus_gap}]
+    return [expr {max($least, $min_w)}]
+}
+
+# How far a row's gate side reaches beyond its diffusion, alone
+proc ankerbias::mos::gate_reach {gates} {
+    variable pad_metal
+    variable gate_rail
+    variable gate_bus
+    variable gate_bus_pitch
+    if {$gates == 1} {
+        return [expr {[lindex $pad_metal 0] + $gate_rail}]
+    }
+    return [expr {[lindex $pad_metal 1] + 0.14 + $gates * $gate_bus_pitch - ($gate_bus_pitch - $gate_bus)}]
+}
+
+proc ankerbias::mos::source_reach {{rail ""}} {
+    variable pad_metal
+    if {$rail eq ""} {
+        set rail $::ankerbias::mos::rail
+    }
+    return [expr {[lindex $pad_metal 1] + $rail}]
+}
+
+# ONE ROW
+# A row's shapes are placed in its own frame: x as drawn, u from the source-side edge of the diffusion towards
+# the gate side. With flip 0 the source side is below the diffusion, with flip 1 above it.
+proc ankerbias::mos::paint {frame layer x1 u1 x2 u2} {
+    lassign $frame y1 w flip
+    set ya [expr {$flip ? $y1 + $w - $u1 : $y1 + $u1}]
+    set yb [expr {$flip ? $y1 + $w - $u2 : $y1 + $u2}]
+    set box [list $x1 [expr {min($ya, $yb)}] $x2 [expr {max($ya, $yb)}]]
+    ankerbias::rect $layer {*}$box
+    return $box
+}
+
+# Paints a row whose diffusion starts at x0 and spans y1 to y1 + w. gate_reach is how far the gate rail reaches
+# beyond the diffusion (more than alone where it merges with the next row's). Returns the boxes that the straps
+# land on (the source rail, the gate rail or buses by net, the drain buses by net) and every finger.
+proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""} {rail ""}} {
+    variable pad_metal
+    variable layers
+    if {$rail eq ""} {
+        set rail $::ankerbias::mos::rail
+    }
+    set frame [list $y1 $w $flip]
+    lassign [gate_spans $row $l $dummy_l] spans length
+    set x_end [expr {$x0 + $length}]
+    paint $frame [dict get $layers $kind diff] $x0 0 $x_end $w
+
+    set fingers [gates $frame $kind $row $spans $x0]
+    set active {}
+    foreach finger $fingers {
+        if {[dict get $finger letter] ne "D"} {
+            lappend active [list {*}[dict get $finger x] [dict get $net_of G[dict get $finger letter]]]
+        }
+    }
+    set gate_boxes [gate_rail $frame $active $x0 $x_end $gate_reach]
+    set buses [drain_buses $frame [drain_nets $row $net_of] $x0 $x_end]
+    strips $frame $kind $row $spans $x0 $net_of $buses
+
+    set source [paint $frame metal1 $x0 [expr {-[lindex $pad_metal 1] - $rail}] $x_end [expr {-[lindex $pad_metal 1]}]]
+    set drains [dict map {net bus} $buses {dict get $bus box}]
+    return [dict create source $source gates $gate_boxes drains $drains fingers $fingers]
+}
+
+# Gate poly, gate contacts and pads. A device gate has its contact on the gate side, a dummy gate on the source
+# side, where its pad reaches the source strip beside it.
+proc ankerbias::mos::gates {frame kind row spans x0} {
+    variable endcap
+    variable pad_contact
+    variable pad_metal
+    variable poly_top
+    variable layers
+    lassign $frame - w
+    lassign $pad_contact c1 c2
+    lassign $pad_metal m1 m2
+    set terminals [strip_terminals $row]
+    set fingers {}
+    set gate 0
+    foreach letter $row span $spans {
+        lassign $span gx1 gx2
+        set gx1 [expr {$x0 + $gx1}]
+        set gx2 [expr {$x0 + $gx2}]
+        set box [paint $frame [dict get $layers $kind fet] $gx1 0 $gx2 $w]
+        if {$letter eq "D"} {
+            paint $frame poly $gx1 [expr {-$poly_top}] $gx2 0
+            paint $frame poly $gx1 $w $gx2 [expr {$w + $endcap}]
+            paint $frame pc [expr {$gx1 + 0.07}] [expr {-$c2}] [expr {$gx2 - 0.07}] [expr {-$c1}]
+            set left [expr {[lindex $terminals $gate] eq "S" ? $gx1 - 0.01 : $gx1 + 0.02}]
+            set right [expr {[lindex $terminals $gate+1] eq "S" ? $gx2 + 0.01 : $gx2 - 0.02}]
+            paint $frame metal1 $left [expr {-$m2}] $right [expr {-$m1}]
+        } else {
+            paint $frame poly $gx1 [expr {-$endcap}] $gx2 0
+            paint $frame poly $gx1 $w $gx2 [expr {$w + $poly_top}]
+            paint $frame pc [expr {$gx1 + 0.07}] [expr {$w + $c1}] [expr {$gx2 - 0.07}] [expr {$w + $c2}]
+            paint $frame metal1 [expr {$gx1 + 0.02}] [expr {$w + $m1}] [expr {$gx2 - 0.02}] [expr {$w + $m2}]
+        }
+        lappend fingers [dict create letter $letter box $box x [list $gx1 $gx2]]
+        incr gate
+    }
+    return $fingers
+}
+
+# The gate rail of a row with one gate net, or a Metal2 bus a gate net above the pads, each gate reaching its
+# own bus on Metal1. active lists each device gate as x1 x2 net. Returns the rail or the buses by net.
+proc ankerbias::mos::gate_rail {frame active x0 x_end gate_reach} {
+    variable pad_metal
+    variable gate_bus
+    variable gate_bus_pitch
+    lassign $frame - w
+    lassign $pad_metal m1 m2
+    set nets [lsort -unique [lmap gate $active {lindex $gate 2}]]
+    set boxes [dict create]
+    if {[llength $nets] == 1} {
+        set first [lindex $active 0 0]
+        set last [lindex $active end 1]
+        dict set boxes $nets [paint $frame metal1 [expr {$first + 0.02}] [expr {$w + $m1}] [expr {$last - 0.02}] [expr {$w + $gate_reach}]]
+        return $boxes
+    }
+    set bus_u [dict create]
+    set u [expr {$w + $m2 + 0.14}]
+    foreach net $nets {
+        dict set bus_u $net $u
+        dict set boxes $net [paint $frame metal2 $x0 $u $x_end [expr {$u + $gate_bus}]]
+        set u [expr {$u + $gate_bus_pitch}]
+    }
+    foreach gate $active {
+        lassign $gate gx1 gx2 net
+        set u [dict get $bus_u $net]
+        paint $frame metal1 [expr {$gx1 + 0.02}] [expr {$w + $m1}] [expr {$gx2 - 0.02}] [expr {$u + $gate_bus}]
+        paint $frame via1 [expr {$gx1 + 0.02}] $u [expr {$gx2 - 0.02}] [expr {$u + $gate_bus}]
+    }
+    return $boxes
+}
+
+# The drain buses share the band over the diffusion, as wide as it allows. Returns each bus's u, width and box.
+proc ankerbias::mos::drain_buses {frame nets x0 x_end} {
+    variable band_inset
+    variable bus_gap
+    variable bus_least
+    variable bus_most
+    lassign $frame - w
+    set count [llength $nets]
+    set width [expr {floor(($w - 2 * $band_inset - ($count - 1) * $bus_gap) / $count / 0.005 + 1e-6) * 0.005}]
+    set width [expr {min($bus_most, max($bus_least, $width))}]
+    set u [expr {($w - $count * $width - ($count - 1) * $bus_gap) / 2.0}]
+    set buses [dict create]
+    foreach net $nets {
+        dict set buses $net [dict create u $u width $width box [paint $frame metal2 $x0 $u $x_end [expr {$u + $width}]]]
+        set u [expr {$u + $width + $bus_gap}]
+    }
+    return $buses
+}
+
+# Contacts and Metal1 of the strips. Source strips run down to the rail, drain strips drop a via on their bus.
+proc ankerbias::mos::strips {frame kind row spans x0 net_of buses} {
+    variable strip
+    variable contact_width
+    variable contact_inset
+    variable pad_metal
+    variable layers
+    lassign $frame - w
+    set index 0
+    foreach terminal [strip_terminals $row] {
+        set sx1 [expr {$index == 0 ? $x0 : $x0 + [lindex $spans $index-1 1]}]
+        set sx2 [expr {$sx1 + $strip}]
+        set centre [expr {($sx1 + $sx2) / 2.0}]
+        paint $frame [dict get $layers $kind contact] [expr {$centre - $contact_width / 2.0}] $contact_inset \
+            [expr {$centre + $contact_width / 2.0}] [expr {$w - $contact_inset}]
+        if {$terminal eq "S"} {
+            paint $frame metal1 $sx1 [expr {-[lindex $pad_metal 1]}] $sx2 [expr {$w - 0.02}]
+        } else {
+            paint $frame metal1 $sx1 0.02 $sx2 [expr {$w - 0.02}]
+            set bus [dict get $buses [dict get $net_of $terminal]]
+            set u [dict get $bus u]
+            paint $frame via1 $sx1 $u $sx2 [expr {$u + [dict get $bus width]}]
+        }
+        incr index
+    }
+}
+
+# ROW STACK
+# Places the rows from y = 0 up, every other one flipped. Two rows whose gate sides face each other share one
+# Metal1 rail where each has one gate net and it is the same. Returns each row's y, flip and gate reach, and the
+# top of the stack.
+proc ankerbias::mos::stack {rows net_of w} {
+    variable pad_metal
+    variable shared_gate_gap
+    variable row_gap
+    variable rail
+    set count [llength $rows]
+    set gates [lmap row $rows {gate_nets $row $net_of}]
+    set reach [lmap nets $gates {gate_reach [llength $nets]}]
+    set shared {}
+    for {set index 0} {$index + 1 < $count} {incr index 2} {
+        set nets [lindex $gates $index]
+        if {[llength $nets] == 1 && $nets eq [lindex $gates $index+1]} {
+            lappend shared $index
+            lset reach $index [expr {$shared_gate_gap - [lindex $pad_metal 0]}]
+            lset reach $index+1 [lindex $reach $index]
+        }
+    }
+
+    set placed {}
+    set y [source_reach]
+    for {set index 0} {$index < $count} {incr index} {
+        set flip [expr {$index % 2}]
+        lappend placed [list $y $flip [lindex $reach $index]]
+        if {$index == $count - 1} {
+            break
+        }
+        if {$flip} {
+            set gap [expr {2 * [source_reach] - $rail}]
+        } elseif {$index in $shared} {
+            set gap $shared_gate_gap
+        } else {
+            set gap [expr {[lindex $reach $index] + $row_gap + [lindex $reach $index+1]}]
+        }
+        set y [expr {$y + $w + $gap}]
+    }
+    lassign [lindex $placed end] y flip last
+    return [list $placed [expr {$y + $w + ($flip ? [source_reach] : $last)}]]
+}
+
+# STRAPS
+# The left edge of each strap from the middle of the rows
+proc ankerbias::mos::strap_offsets {order strap pitch} {
+    set x [expr {round(-([llength $order] * $pitch - ($pitch - $strap)) / 2.0 / 0.005) * 0.005}]
+    set offsets [dict create]
+    foreach net $order {
+        dict set offsets $net $x
+        set x [expr {$x + $pitch}]
+    }
+    return $offsets
+}
+
+# Whether the straps, centred on a row, stay over it and land on its gate rail. Returns what is wrong, or "".
+proc ankerbias::mos::strap_fit {row l net_of order strap pitch {dummy_l ""}} {
+    lassign [gate_spans $row $l $dummy_l] spans length
+    set half [expr {$length / 2.0}]
+    set offsets [strap_offsets $order $strap $pitch]
+    set first [dict get $offsets [lindex $order 0]]
+    set last [expr {[dict get $offsets [lindex $order end]] + $strap}]
+    if {$first < -$half - 1e-9 || $last > $half + 1e-9} {
+        return "is [format %.2f [expr {2 * $half}]] um long, too short for [llength $order] straps of $strap um at $pitch um"
+    }
+    set gates [gate_nets $row $net_of]
+    if {[llength $gates] != 1} {
+        return ""
+    }
+    set active [lsearch -all -not -exact $row D]
+    set rail1 [expr {-$half + [lindex $spans [lindex $active 0] 0] + 0.02}]
+    set rail2 [expr {-$half + [lindex $spans [lindex $active end] 1] - 0.02}]
+    set x [dict get $offsets [lindex $gates 0]]
+    if {$x < $rail1 - 1e-9 || $x + $strap > $rail2 + 1e-9} {
+        return "has its gate rail from [format %.3f $rail1] to [format %.3f $rail2] um about its middle, which misses the strap of [lindex $gates 0]"
+    }
+    return ""
+}
+
+# One Metal3 strap a net across every row, side by side about the middle of the rows. Each lands on its net's
+# drain bus with a via2, and on its net's source or gate rail with a via1 and via2.
+proc ankerbias::mos::straps {order drawn net_of x_mid y1 y2 strap strap_pitch} {
+    set terminals [dict create]
+    set offsets [strap_offsets $order $strap $strap_pitch]
+    foreach net $order {
+        set x [expr {$x_mid + [dict get $offsets $net]}]
+        set sx2 [expr {$x + $strap}]
+        ankerbias::rect metal3 $x $y1 $sx2 $y2
+        dict set terminals $net [list $x $y1 $sx2 $y2]
+        foreach row $drawn {
+            if {[dict exists $row drains $net]} {
+                lassign [dict get $row drains $net] - by1 - by2
+                ankerbias::rect via2 $x $by1 $sx2 $by2
+            }
+            if {[dict get $net_of S] eq $net} {
+                lassign [dict get $row source] - by1 - by2
+                ankerbias::via_stack 1 3 $x $by1 $sx2 $by2
+            }
+            if {[dict exists $row gates $net]} {
+                lassign [dict get $row gates $net] gx1 by1 gx2 by2
+                if {[dict size [dict get $row gates]] == 1} {
+                    # In the middle of the rail, clear of the drain bus below it
+                    set middle [expr {($by1 + $by2) / 2.0}]
+                    ankerbias::via_stack 1 3 $x [expr {$middle - 0.15}] $sx2 [expr {$middle + 0.15}]
+                } else {
+                    ankerbias::rect via2 $x $by1 $sx2 $by2
+                }
+            }
+        }
+    }
+    return $terminals
+}
+
+# MIRROR
 # Draws the rows, their buses and straps inside a well-tie ring whose outer lower left corner is at origin.
 # Returns the strap of each net (Metal3), the ring's outer box, and every finger with its device letter and box.
 proc ankerbias::mos_mirror_draw {params} {
@@ -130,154 +547,43 @@ proc ankerbias::mos_mirror_draw {params} {
     set rows [dict get $params rows]
     set letters [lsort [dict keys [dict get $params ratio]]]
     lassign [dict get $params origin] ox oy
-    foreach {name layer} [dict get $mos::layers $kind] {
-        set $name $layer
+    set net_of [mos::net_map $letters [dict get $params nets]]
+    set order [dict get $params straps]
+    if {$order eq ""} {
+        set order [lsort -unique [dict values $net_of]]
     }
 
-    # Net of every terminal, dummy gates on the source
-    set net_of [dict create S S]
-    foreach letter $letters {
-        dict set net_of G$letter G$letter
-        dict set net_of D$letter D$letter
-    }
-    set net_of [dict merge $net_of [dict get $params nets]]
-    set nets [lsort -unique [dict values $net_of]]
-    set channel_nets [lsort -unique [lmap terminal [list S {*}[lmap letter $letters {string cat D $letter}]] {dict get $net_of $terminal}]]
-    set gate_nets [lsort -unique [lmap terminal [list S {*}[lmap letter $letters {string cat G $letter}]] {dict get $net_of $terminal}]]
-
-    # Each row has its source and drain buses below and its gate buses above
-    set pitch [expr {$l + $mos::strip}]
     set length 0.0
     foreach row $rows {
-        set length [expr {max($length, [llength $row] * $pitch + $mos::strip)}]
+        set length [expr {max($length, [lindex [mos::gate_spans $row $l] 1])}]
     }
-    set count [llength $rows]
-    set y 0.0
-    set bus_y [dict create]
-    set row_y {}
-    for {set index 0} {$index < $count} {incr index} {
-        if {$index > 0} {
-            set y [expr {$y + $mos::bus_pitch - $mos::bus}]
-        }
-        foreach net $channel_nets {
-            dict set bus_y channel$index $net [list $y [expr {$y + $mos::bus}]]
-            set y [expr {$y + $mos::bus_pitch}]
-        }
-        set y [expr {$y - $mos::bus_pitch + $mos::bus + $mos::bus_offset}]
-        lappend row_y $y
-        set y [expr {$y + $w + $mos::bus_offset}]
-        foreach net $gate_nets {
-            dict set bus_y gate$index $net [list $y [expr {$y + $mos::bus}]]
-            set y [expr {$y + $mos::bus_pitch}]
-        }
-        set y [expr {$y - $mos::bus_pitch + $mos::bus}]
-    }
-    set top $y
+    lassign [mos::stack $rows $net_of $w] placed top
 
-    # Straps right of the rows, one a net
-    set strap_x [dict create]
-    set x [expr {$length + $mos::ring_clearance}]
-    foreach net $nets {
-        dict set strap_x $net $x
-        set x [expr {$x + $mos::strap_pitch}]
-    }
-    set inner [list [expr {-$mos::ring_clearance}] [expr {-$mos::ring_clearance}] \
-        [expr {$x - $mos::strap_pitch + $mos::strap + $mos::ring_clearance}] [expr {$top + $mos::ring_clearance}]]
+    # The ring's outer corner lands on origin
+    set clearance $mos::ring_clearance
+    set dx [expr {$ox + $mos::ring_width + $clearance}]
+    set dy [expr {$oy + $mos::ring_width + $clearance}]
+    set inner [list [expr {$dx - $clearance}] [expr {$dy - $clearance}] [expr {$dx + $length + $clearance}] \
+        [expr {$dy + $top + $clearance}]]
 
-    # Shift so that the ring's outer corner lands on origin
-    set dx [expr {$ox - [lindex $inner 0] + $mos::ring_width}]
-    set dy [expr {$oy - [lindex $inner 1] + $mos::ring_width}]
-    set left [expr {$dx + [lindex $inner 0]}]
-
+    set drawn {}
     set fingers {}
-    for {set index 0} {$index < $count} {incr index} {
-        set row [lindex $rows $index]
-        set y1 [expr {$dy + [lindex $row_y $index]}]
-        set y2 [expr {$y1 + $w}]
-        set x0 $dx
-        set gates [llength $row]
+    foreach row $rows spot $placed {
+        lassign $spot y flip reach
+        set x0 [expr {$dx + ($length - [lindex [mos::gate_spans $row $l] 1]) / 2.0}]
+        set part [mos::row $kind $w $l $row $net_of $x0 [expr {$dy + $y}] $flip $reach]
+        lappend drawn $part
+        lappend fingers {*}[dict get $part fingers]
 
-        # Diffusion, gates and gate pads
-        rect $diff $x0 $y1 [expr {$x0 + $gates * $pitch + $mos::strip}] $y2
-        lassign $mos::pad_contact c1 c2
-        lassign $mos::pad_metal m1 m2
-        for {set gate 0} {$gate < $gates} {incr gate} {
-            set gx1 [expr {$x0 + $mos::strip + $gate * $pitch}]
-            set gx2 [expr {$gx1 + $l}]
-            rect poly $gx1 [expr {$y1 - $mos::endcap}] $gx2 $y1
-            rect poly $gx1 $y2 $gx2 [expr {$y2 + $mos::poly_top}]
-            rect $fet $gx1 $y1 $gx2 $y2
-            rect pc [expr {$gx1 + 0.07}] [expr {$y2 + $c1}] [expr {$gx2 - 0.07}] [expr {$y2 + $c2}]
-            rect metal1 [expr {$gx1 + 0.02}] [expr {$y2 + $m1}] [expr {$gx2 - 0.02}] [expr {$y2 + $m2}]
-            lappend fingers [dict create letter [lindex $row $gate] row $index gate $gate box [list $gx1 $y1 $gx2 $y2]]
-        }
-
-        # Source and drain strips run to their buses
-        for {set strip 0} {$strip <= $gates} {incr strip} {
-            set sx1 [expr {$x0 + $strip * $pitch}]
-            set sx2 [expr {$sx1 + $mos::strip}]
-            if {$strip % 2 == 0} {
-                set terminal S
-            } else {
-                set pair [lrange $row $strip-1 $strip]
-                set terminal D[expr {[lindex $pair 0] eq "D" ? [lindex $pair 1] : [lindex $pair 0]}]
-            }
-            set centre [expr {($sx1 + $sx2) / 2.0}]
-            rect $contact [expr {$centre - $mos::contact / 2.0}] [expr {$y1 + $mos::contact_inset}] \
-                [expr {$centre + $mos::contact / 2.0}] [expr {$y2 - $mos::contact_inset}]
-            lassign [dict get $bus_y channel$index [dict get $net_of $terminal]] by1 by2
-            set by1 [expr {$dy + $by1}]
-            set by2 [expr {$dy + $by2}]
-            rect metal1 $sx1 $by1 $sx2 [expr {$y2 - 0.02}]
-            rect via1 $sx1 $by1 $sx2 $by2
-        }
-
-        # Gates run to theirs, dummy gates to the source bus of the gate set
-        for {set gate 0} {$gate < $gates} {incr gate} {
-            set letter [lindex $row $gate]
-            set terminal [expr {$letter eq "D" ? "S" : "G$letter"}]
-            set centre [expr {$x0 + $mos::strip + $gate * $pitch + $l / 2.0}]
-            set half [expr {min(0.20, $l / 2.0 - 0.02)}]
-            lassign [dict get $bus_y gate$index [dict get $net_of $terminal]] by1 by2
-            set by1 [expr {$dy + $by1}]
-            set by2 [expr {$dy + $by2}]
-            rect metal1 [expr {$centre - $half}] [expr {$y2 + $m1}] [expr {$centre + $half}] $by2
-            rect via1 [expr {$centre - $half}] $by1 [expr {$centre + $half}] $by2
-        }
+        # The source rail runs on into the ring
+        lassign [dict get $part source] - ry1 - ry2
+        ankerbias::rect metal1 [expr {[lindex $inner 0] - 0.5}] $ry1 [expr {[lindex $inner 2] + 0.5}] $ry2
     }
+    set strap [dict get $params strap]
+    set terminals [mos::straps $order $drawn $net_of [expr {$dx + $length / 2.0}] $dy [expr {$dy + $top}] \
+        $strap [expr {$strap + $mos::strap_space}]]
 
-    # Buses run from the rows to the strap of their net, source buses on to the ring on the left
-    dict for {group buses} $bus_y {
-        dict for {net span} $buses {
-            set sx [expr {$dx + [dict get $strap_x $net]}]
-            lassign $span by1 by2
-            set by1 [expr {$dy + $by1}]
-            set by2 [expr {$dy + $by2}]
-            if {$net eq [dict get $net_of S]} {
-                rect metal2 [expr {$left + 0.05}] $by1 [expr {$sx + $mos::strap}] $by2
-                rect metal1 [expr {$left - 0.7}] [expr {$by1 - 0.05}] [expr {$left + 0.5}] [expr {$by2 + 0.05}]
-                rect via1 [expr {$left + 0.05}] $by1 [expr {$left + 0.45}] $by2
-            } else {
-                rect metal2 $dx $by1 [expr {$sx + $mos::strap}] $by2
-            }
-            rect via2 $sx $by1 [expr {$sx + $mos::strap}] $by2
-        }
-    }
-
-    # Straps
-    set terminals [dict create]
-    foreach net $nets {
-        set sx [expr {$dx + [dict get $strap_x $net]}]
-        set box [list $sx $dy [expr {$sx + $mos::strap}] [expr {$dy + $top}]]
-        rect metal3 {*}$box
-        dict set terminals $net $box
-    }
-
-    # Well tie
-    lassign $inner ix1 iy1 ix2 iy2
-    set ring [guard_ring [list box [list [expr {$ix1 + $dx}] [expr {$iy1 + $dy}] [expr {$ix2 + $dx}] [expr {$iy2 + $dy}]] \
-        kind $ring width $mos::ring_width]]
-
+    set ring [guard_ring [list box $inner kind [dict get $mos::layers $kind ring] width $mos::ring_width]]
     return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers]
 }
 

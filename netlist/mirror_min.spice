@@ -2,13 +2,15 @@
 
 .subckt mirror_min NG NOUT GND PG POUT VDD
 
-* NMOS, row "D A B B A D"
+* NMOS, rows "D A A D" and "D B B D"
 XNA NG NG GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2
 XNB NOUT NG GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2
-XND NG GND GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2
+XNDA NG GND GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2
+XNDB NOUT GND GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=2
 
-* PMOS, row "D A B B A D"
+* PMOS, rows "D A A D" and "D B B D"
 XPA PG PG VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=2
 XPB POUT PG VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=2
-XPD PG VDD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=2
+XPDA PG VDD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=2
+XPDB POUT VDD VDD VDD sg13_hv_pmos w=0.3u l=0.4u ng=1 m=2
 .ends

@@ -10,9 +10,9 @@ XNDA IREF GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=8
 XNDB PG GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=2
 
 * PMOS MIRROR
-* Unit 2/2 um, 34 + 32 + 34 output units in three rows, the diode unit in the middle row
+* Unit 2/2 um, 26 + 24 + 24 + 26 output units in four rows, the diode unit in the second row
 XPA PG PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XPB OUT PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=100
-XPDB OUT VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=6
+XPDB OUT VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=10
 XPDA PG VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 .ends

@@ -130,7 +130,7 @@ proc extracted_devices {file} {
 
 foreach {case mirror} {
     pmos_two_rows {kind pmos w 1.0 l 1.0 rows {{D A B B A D} {D B A A B D}} ratio {A 1 B 1}}
-    nmos_diode {kind nmos w 0.5 l 0.5 rows {{D A B B A D} {D A A A A D}} ratio {A 3 B 1} nets {S GND GA G DA G GB G DB OUT}}
+    nmos_diode {kind nmos w 1.0 l 0.5 rows {{D A B B A D} {D A A A A D}} ratio {A 3 B 1} nets {S GND GA G DA G GB G DB OUT} straps {GND G OUT}}
 } {
     lassign [run mirror_$case $magic [list ANKERBIAS_RUN [file join $root tests mirror_count.tcl] ANKERBIAS_MIRROR $mirror]] status output dir
     set netlist [file join $dir mirror.spice]
@@ -937,7 +937,7 @@ set kit_devices [list env KLAYOUT_PATH=[file join $kit libs.tech klayout] {*}$kl
 foreach {case arguments} {
     garbled_width {-rd device=rppd -rd w=2.x -rd l=2.0 -rd cell=bad -rd out=bad.gds}
     zero_length {-rd device=cmim -rd w=10 -rd l=0 -rd cell=bad -rd out=bad.gds}
-    unknown_device {-rd device=rhigh -rd w=2 -rd l=2 -rd cell=bad -rd out=bad.gds}
+    unknown_device {-rd device=rsil -rd w=2 -rd l=2 -rd cell=bad -rd out=bad.gds}
     no_cell_name {-rd device=rppd -rd w=2 -rd l=2 -rd out=bad.gds}
     no_output {-rd device=rppd -rd w=2 -rd l=2 -rd cell=bad}
 } {

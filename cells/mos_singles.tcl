@@ -1,0 +1,91 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require ankerbias
+
+# The stage bias cell's lone MOS devices at the block's sizes, split into fingers, and its rhigh pull-down. The
+# long-channel switches and the leaker have dummies of the least length, since nothing matches them. MC carries
+# QR's 1.0 mA, so its strap is 1.0 um of Metal3 and its source rail 1.2 um of Metal1, which takes four via1 cuts
+# under the strap (0.25 mA each against the kit's 0.4 mA).
+# Every terminal has a pin of its own, named after the block's instance and terminal, except sources on the
+# bulk, which the rails join to the ring. A pair with a gate net a device draws mos_mirror's gate buses, which
+# the block does not use.
+load mos_singles -force
+
+# NMOS
+set nmos [ankerbias::mos_devices {
+    kind nmos
+    devices {
+        {name MC w 10.0 l 0.45 fingers 20 nets {D MC_D G MC_G S MC_S} strap 1.0 rail 1.2}
+        {name MH w 10.0 l 1.0 fingers 2 nets {D MH_D G MH_G S MH_S}}
+        {name SW w 5.0 l 0.45 fingers 2 nets {D SW_D G SW_G S SW_S}}
+        {name MD w 2.5 l 1.0 fingers 2 nets {D MD_D G MD_G S MD_S}}
+        {name DC w 5.0 l 0.45 fingers 2 nets {D DC_D G DC_G S GND}}
+        {name DG w 0.3 l 10.0 dummy_l 0.45 fingers 1 nets {D DG_D G DG_G S GND}}
+        {name IN w 0.5 l 0.45 fingers 2 nets {D IN_D G IN_G S GND}}
+        {name DN w 0.5 l 0.45 fingers 2 nets {D DN_D G DN_G S GND}}
+        {name DM w 0.5 l 0.45 fingers 2 nets {D DM_D G DM_G S GND}}
+        {name LK w 0.3 l 20.0 dummy_l 0.45 fingers 1 nets {D LK_D G LK_G S GND}}
+    }
+    lines {{LK DG IN DN DM} {MC MH SW MD DC}}
+}]
+lassign [dict get $nmos ring] - - nmos_right nmos_top
+
+# PMOS ON VDD
+set pmos [ankerbias::mos_devices [list \
+    kind pmos \
+    devices {
+        {name PS w 8.0 l 2.0 fingers 2 nets {D PS_D G PS_G S VDD}}
+        {name PS2 w 8.0 l 2.0 fingers 2 nets {D PS2_D G PS2_G S VDD}}
+        {name IP w 0.5 l 10.0 dummy_l 0.45 fingers 1 nets {D IP_D G IP_G S VDD}}
+        {name UP w 0.5 l 0.45 fingers 2 nets {D UP_D G UP_G S VDD}}
+        {name US w 0.5 l 0.45 fingers 2 nets {D US_D G US_G S VDD}}
+    } \
+    lines {{IP UP US} {PS PS2}} \
+    origin [list 0 [expr {$nmos_top + 2.0}]]]]
+lassign [dict get $pmos ring] - - pmos_right pmos_top
+
+# PMOS IN ITS OWN WELL
+set well [ankerbias::mos_devices [list \
+    kind pmos bulk MZ_S \
+    devices {{name MZ w 2.0 l 6.0 fingers 2 nets {D MZ_D G MZ_D S MZ_S}}} \
+    origin [list [expr {$pmos_right + 3.0}] [expr {$nmos_top + 2.0}]]]]
+
+# PAIR WITH TWO GATE NETS
+set pair [ankerbias::mos_mirror [list \
+    kind nmos w 1.0 l 1.0 \
+    rows {{D A B B A D} {D B A A B D}} \
+    ratio {A 1 B 1} \
+    nets {S GND GA PA_G GB PB_G DA PA_D DB PB_D} \
+    origin [list [expr {$nmos_right + 2.0}] 0]]]
+lassign [dict get $pair ring] pair_left pair_bottom pair_right
+ankerbias::rect metal1 [expr {$nmos_right - 0.5}] [expr {$pair_bottom + 0.2}] [expr {$pair_left + 0.5}] [expr {$pair_bottom + 0.8}]
+
+# RHIGH PULL-DOWN
+set resistor [ankerbias::rppd_resistor [list material rhigh w 0.5 l 36.0 origin [list [expr {$pair_right + 3.0}] 2.0]]]
+
+# PORTS
+foreach {group name} {nmos MC nmos MH nmos SW nmos MD nmos DC nmos DG nmos IN nmos DN nmos DM nmos LK
+        pmos PS pmos PS2 pmos IP pmos UP pmos US well MZ} {
+    set device [dict get [set $group] devices $name]
+    foreach terminal {D G S} {
+        set box [dict get $device $terminal]
+        set net [expr {$terminal eq "S" && $group ne "well" ? "" : "${name}_$terminal"}]
+        if {$group eq "well" && $terminal eq "G"} {
+            continue
+        }
+        if {$net ne ""} {
+            ankerbias::pin $net metal3 {*}$box
+        }
+    }
+}
+foreach name {MC MH SW MD} {
+    ankerbias::pin ${name}_S metal3 {*}[dict get $nmos devices $name S]
+}
+foreach net {PA_G PB_G PA_D PB_D} {
+    ankerbias::pin $net metal3 {*}[dict get $pair nets $net]
+}
+ankerbias::pin RPD_A metal1 {*}[dict get $resistor end1]
+ankerbias::pin RPD_B metal1 {*}[dict get $resistor end2]
+ankerbias::pin GND metal1 {*}[dict get $nmos sides left]
+ankerbias::pin VDD metal1 {*}[dict get $pmos sides left]
+
+ankerbias::write_cell mos_singles

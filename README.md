@@ -9,16 +9,17 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 | Generator | Draws | Parameters | State |
 |---|---|---|---|
 | npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring. With degeneration, every unit over its own rppd emitter resistor, each output's resistor bypassed by two cap_cmim halves fed at their middle over Metal5 ground sheets, B and C raised to TopMetal2 at a column in the row's centre, and one return bus with a star point (doc/output_array.rst) | units (output units, at least 1; even with degeneration), reference (slot 0 to units, default the centre; 0 with degeneration), origin, degeneration (ohm of 2 um rppd a unit, 100 to 553), bypass (w l of each MIM half, TopMetal1 plates 1.65 um apart), pitch (at least 6.7 um and the plate's width plus 1.65 um) | built, test cells npn_mirror and npn_mirror_degen |
-| mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, Metal2 source, drain and gate buses a row, one Metal3 strap a net, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the sources | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), origin | built, test cell ref_mirror |
-| guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror and the rppd and cmim test cells |
-| rppd_resistor | straight rppd segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor and passive_min |
+| mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, every other row flipped so that neighbours share a Metal1 source rail or gate rail (Metal2 gate buses where a row has several gate nets), drain buses on Metal2 over the diffusion, one Metal3 strap a net across the middle of the rows, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the source rails | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid; w at least 0.60 n - 0.30 um for n drain nets in a row), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), straps (their order, left to right; the gate net's strap must land on its rail), strap (width, at least 0.5 um), origin | built, test cells ref_mirror, mirror_min and mos_singles |
+| mos_devices | lone sg13_hv devices, each a row of its fingers between two dummies with mos_mirror's rails, buses and a Metal3 strap for its drain, gate and source, side by side in lines inside one ring on the bulk net; sources on the bulk join the ring through the rails | kind, bulk (the ring's net, default GND or VDD), devices (a dict each: name, w, l, dummy_l (default l), fingers, nets D G S, strap, rail), lines (device names a line, bottom up), origin | built, test cell mos_singles |
+| guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror, mos_devices and the rppd and cmim test cells |
+| rppd_resistor | straight rppd or rhigh segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | material (rppd, rhigh), segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um for rppd and 0.96 um for rhigh, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor, passive_min and mos_singles (rhigh) |
 | cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin, tab (below or none) | built, test cells decap, passive_min and npn_mirror_degen |
 
-In a mos_mirror row, the strips between gates alternate source and drain, starting and ending with a source, so gates 2k and 2k+1 share one drain. Each such pair must be one device, or a dummy beside a device, and the generator refuses any other pattern. A dummy's gate and source are on the source net and its drain is on the drain of the device beside it, so LVS counts every dummy.
+In a mos_mirror row, the strips between gates alternate source and drain, starting and ending with a source, so gates 2k and 2k+1 share one drain. Each such pair must be one device, or a dummy beside a device, and the generator refuses any other pattern. A dummy's gate and source are on the source net and its drain is on the drain of the device beside it, so LVS counts every dummy. A one-finger device of mos_devices ends on a dummy with no partner, whose far strip is tied to the source, so that dummy is shorted and LVS drops it. The source rail, gate rail and drain buses lie beside and over the gates rather than beside the rows, which took ref_mirror from 4931 to 2540 um2 (doc/ref_mirror.rst).
 
-The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to build/gds/kit/npn13G2.gds by lib/kit_devices.py and read into Magic with `gds readonly true`, because Magic's own npn generator writes GDS that the kit's DRC deck refuses. The rppd and cap_cmim devices come the same way, because Magic writes rppd without the EXTBlock layer that the kit's LVS needs. rppd_resistor and cmim_array ask lib/kit_devices.py (through KLayout) for each size they draw, once, into build/gds/kit/, with a text file of the boxes they route to.
+The npn13G2 device is the kit's KLayout PCell (library SG13_dev), written to build/gds/kit/npn13G2.gds by lib/kit_devices.py and read into Magic with `gds readonly true`, because Magic's own npn generator writes GDS that the kit's DRC deck refuses. The rppd, rhigh and cap_cmim devices come the same way, because Magic writes rppd and rhigh without the EXTBlock layer that the kit's LVS needs. rppd_resistor and cmim_array ask lib/kit_devices.py (through KLayout) for each size they draw, once, into build/gds/kit/, with a text file of the boxes they route to.
 
-rppd_resistor computes the length of a segment from the kit's rppd subcircuit at its typical sheet resistance: R = 260 l / (w + 0.006) + 2 x 35 / w ohm, with w and l in um, rounded to the 0.005 um grid. At w = 2 um, 300 ohm gives l = 2.045 um (300.05 ohm).
+rppd_resistor computes the length of a segment from the kit's rppd subcircuit at its typical sheet resistance: R = 260 l / (w + 0.006) + 2 x 35 / w ohm, with w and l in um, rounded to the 0.005 um grid. At w = 2 um, 300 ohm gives l = 2.045 um (300.05 ohm). For rhigh it is R = 1360 l / (w - 0.04) + 2 x 80 / w ohm.
 
 ## Cells
 
@@ -30,6 +31,7 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 | npn_mirror_degen | cells/npn_mirror_degen.tcl | netlist/npn_mirror_degen.spice | C, B (TopMetal2 pads at the row's centre), CR, BR, GND (the ground sheets and ring), ER and EM (QR's emitter and the middle of its resistor), E0 to E7 (the output emitters): the stage bias cell's output array as the mismatch study chose it (attempt D) |
 | ref_mirror | cells/ref_mirror.tcl | netlist/ref_mirror.spice | IREF (100 uA in), OUT (1.0 mA out), VDD, GND |
 | mirror_min | cells/mirror_min.tcl | netlist/mirror_min.spice | NG, NOUT, GND (1:1 NMOS mirror), PG, POUT, VDD (1:1 PMOS mirror) |
+| mos_singles | cells/mos_singles.tcl | netlist/mos_singles.spice | a pin for each terminal of the stage bias cell's lone MOS devices (MC_D, MC_G, MC_S and so on), PA_G, PB_G, PA_D, PB_D (a pair with a gate net each), RPD_A, RPD_B (the rhigh pull-down), GND, VDD (doc/mos_singles.rst) |
 | rings | cells/rings.tcl | netlist/rings.spice | C, B, E (one npn13G2 unit), GND (its ptap ring), GUARD (an ntap guard ring round that, NWell over the ring only), S, D, G (one sg13_hv_pmos of 2/1 um), VDD (its ntap well tie) |
 | feed_resistor | cells/feed_resistor.tcl | netlist/feed_resistor.spice | MB, BIAS (the ends of the 300 ohm base feed RF), GND (ptap ring and substrate) |
 | base_resistor | cells/base_resistor.tcl | netlist/base_resistor.spice | MB, BR (the ends of the 2.4 kohm reference base resistor RR, eight segments identical to RF in series), GND |
@@ -39,8 +41,10 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 
 stage_bias is the stage bias cell, so far as a schematic only. The MOS chain of ref_mirror sets 1.0 mA in the npn reference QR, whose collector an sg13_hv_nmos cascode holds near 1.4 V, also with C at 0 V. The helper MH drives the mirror bus MB, which feeds QR through RR and the eight-unit array through RF and BIAS. PD opens the IREF path and pulls every inner node to a rail. signoff holds the schematic to each row of the specification as the item ROW/schematic, through the benches dc, supply, pd, open, feed, loop and startup (bench/*.sp, and bench/loop.tcl, which breaks the loop at MH's gate and reads its gain by double injection), and `make char-stage_bias` writes the same runs into build/char/, with the transient benches pdstep (PD released and asserted) and loopstep (steps of BIAS current and IREF). XCC, 0.60 pF of cap_cmim from CR to QR's base, compensates the loop. Every array unit and QR sit over 200 ohm of rppd, and each array unit's resistor is bypassed by two 7 x 14 um halves of cap_cmim (0.30 pF), which brings the 3-sigma ratio into the 8 % row and keeps the array's gain at 80 GHz. doc/mismatch_study.rst records the attempts that led there, the last of them on the kit's RF MIM model with the parasitics of the drawn array, and `make study-mismatch` reruns them. bench/feed_hand.tcl compares the simulated zfeed with the reference design's base impedances (`make feed-hand`, run by make test on the sign-off run's values). doc/stage_bias.rst gives the design, the operating point, the hand calculation that each dc figure, zfeed and the start-up time are held to, the ringing that the phase margin is held to, and every row's worst figure with the run that made it. The layout is still to come, and signoff/pending lists it.
 
-ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in three rows takes that up to 1.0 mA. doc/ref_mirror.rst gives its figures over corners, supply and mismatch, with the runs that made them.
-mirror_min draws both kinds of mirror at mos_mirror's least unit (0.30 um wide, 0.45 um long for NMOS and 0.40 um for PMOS), so the sign-off run checks the generator at its limits too.
+ref_mirror is the MOS half of the stage bias cell. A 1:10 sg13_hv_nmos mirror of 2/8 um units in four rows takes IREF down to 10 uA, and a 1:100 sg13_hv_pmos mirror of 2/2 um units in four rows takes that up to 1.0 mA, in 2540 um2 with nothing drawn above Metal3. It is extracted with wire resistance. doc/ref_mirror.rst gives its floor plan and its figures over corners, supply and mismatch, with the runs that made them.
+mirror_min draws both kinds of mirror at mos_mirror's least unit (0.30 um wide, 0.45 um long for NMOS and 0.40 um for PMOS), each device in a row of its own because a 0.30 um row has room for one drain bus, so the sign-off run checks the generator at its limits too.
+
+mos_singles holds the stage bias cell's lone MOS devices (XMC, MH, the cascode stack, the power-down switches and the pull-downs) at the block's sizes, split into fingers, with their dummies, and the rhigh pull-down XRPD. doc/mos_singles.rst gives the finger split, the dummies, the current of each strap and the area by group.
 
 feed_resistor and base_resistor are RF and RR as the stage bias cell will draw them: segments 2 um wide and 2.045 um long. The width keeps the segments' mismatch small, and the kit's PCell gives such a segment a current limit of 2.4 mA (1.2 mA a um of width), above the 1 mA that RF could carry with the collector supply off.
 
@@ -52,7 +56,7 @@ rings is the test cell of guard_ring, with one ring of each use. Its PMOS well s
 
 npn_mirror_degen is the output array of the stage bias cell as doc/mismatch_study.rst chose it: 200 ohm of rppd under every unit and QR, and across each output's resistor two 7 x 14 um cap_cmim halves, one above and one below the unit, fed at the middle through a stack from the emitter to a TopMetal1 plate. doc/output_array.rst gives its floor plan, the extracted B and C capacitance, the emitter return, the heating between units and the electromigration table. Its cell script writes the stacks, plates and bus pieces that lib/rf_parasitics.py measures (build/gds/npn_mirror_degen.rf), and `make build/rf/npn_mirror_degen.txt` writes their R and L, which study/mismatch/strip_copy.tcl adds with the kit's cap_rfcmim to copies of the schematic or of the extracted array.
 
-The collector straps, the collector bus and the emitter bus of npn_mirror, npn_mirror4 and npn_mirror2 are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All eleven cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
+The collector straps, the collector bus and the emitter bus of npn_mirror, npn_mirror4 and npn_mirror2 are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All twelve cells pass drc, lvs and pex in the sign-off run. No spec row simulates them, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
 ## Ring-presence check
 
@@ -64,7 +68,7 @@ It takes every npn13G2 emitter window (EmWind) and every MOS gate (GatPoly over 
 
 Every emitter and NMOS gate must lie in a closed ptap ring (on the same nBuLay when it sits in an isolated PWell), and every PMOS gate in a closed ntap ring on its own NWell. The check prints one line a device, then a last line with the counts. It fails on a device outside every closed ring of its kind (naming where the open ring is broken and in which layers), a ring of the wrong kind, a gate that straddles the NWell edge, a device across a ring's diffusion, no device, no closed ring, device counts that differ from the cell's line in tests/cases/ring_presence_expected.txt, and a missing or unreadable input. Shapes that touch only at a corner point count as apart. It measures no width or overlap, which DRC checks, so a ring joined through a 5 nm neck passes it (a listed miss in tests/misses.txt).
 
-`make ring-check` runs it on every cell of the library, with reports in build/ring_presence/. The cells that hold npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, ref_mirror, mirror_min, rings) must pass it. In the rppd and cmim cells it must find no device and complain of nothing else. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
+`make ring-check` runs it on every cell of the library, with reports in build/ring_presence/. The cells that hold npn13G2 or MOS devices (npn_mirror, npn_mirror4, npn_mirror2, npn_mirror_degen, ref_mirror, mirror_min, mos_singles, rings) must pass it. In the rppd and cmim cells it must find no device and complain of nothing else. The fault ring_segment (tests/faults/ring_segment.patch) leaves the top side out of every ntap ring. drc and lvs still pass on it, and the sign-off run must see `make ring-check` fail with "outside every closed ntap ring".
 
 ## Tools
 
@@ -85,6 +89,6 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | `make build/rf/npn_mirror_degen.txt` | measures the drawn array's stacks, plates and buses with lib/rf_parasitics.py at the kit's typical resistances |
 | `make feed-hand` | runs bench/feed_hand.tcl on tests/cases/reference_base_impedances.txt and the zfeed values of the last sign-off run |
 
-Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. They also measure strips and via stacks of known sheets and cuts with lib/rf_parasitics.py against hand values at the high and typical corners, make it refuse a missing net, a strip that leaves its shape, an empty via level, garbled and missing GDS, spec, LEF and extraction rules, and compare its bar rule with cap_rfcmim's own feed inductance (four listed misses, the rule reads 2.4 to 3 times lower), check that study/mismatch/strip_copy.tcl writes the expected ladders, plates and halves from a hand-written table and refuses missing or garbled entries, a netlist without units or bypass caps and a device after the caps, simulate the extracted npn_mirror_degen with bench/array_rc.sp and hold each emitter resistor to 200.25 ohm within 1 % and each bypass to 297.36 fF within 3 %, and hold the array's |h21| and MSG at 80 GHz (bench/array_sp.sp, on the extracted array with the study's parasitics and without Magic's wiring capacitance) to one schematic unit's (bench/unit_gain_rf.sp) within 5 % and 0.3 dB. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
+Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt, mos_devices and rhigh included), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. They also measure strips and via stacks of known sheets and cuts with lib/rf_parasitics.py against hand values at the high and typical corners, make it refuse a missing net, a strip that leaves its shape, an empty via level, garbled and missing GDS, spec, LEF and extraction rules, and compare its bar rule with cap_rfcmim's own feed inductance (four listed misses, the rule reads 2.4 to 3 times lower), check that study/mismatch/strip_copy.tcl writes the expected ladders, plates and halves from a hand-written table and refuses missing or garbled entries, a netlist without units or bypass caps and a device after the caps, simulate the extracted npn_mirror_degen with bench/array_rc.sp and hold each emitter resistor to 200.25 ohm within 1 % and each bypass to 297.36 fF within 3 %, and hold the array's |h21| and MSG at 80 GHz (bench/array_sp.sp, on the extracted array with the study's parasitics and without Magic's wiring capacitance) to one schematic unit's (bench/unit_gain_rf.sp) within 5 % and 0.3 dB. A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
 
 A whole sign-off run (lock, drc, lvs and pex of the eleven test cells, the spec rows on the stage_bias schematic with their 40 mismatch samples, the feed, loop and startup benches, and the faults dummy_removed and ring_segment) took 119 s in `.ci/run` on a clean clone of commit e120bba on an 8-core machine, as printed on the line "signoff run took N s". The faults took 73 s of it, because ring_segment rebuilds every layout, and the spec rows 46 s. The whole of `.ci/run` took 569 s there, most of it in our own tests. doc/passives.rst gives the figures of the resistor and decoupling cells from the run of commit e4e0751, which the later runs repeat.
