@@ -9,8 +9,8 @@ schematic is netlist/mos_singles.spice.
 
 .. image:: mos_singles.png
 
-doc/mos_singles.png is drawn by doc/plot_mos.py (KLayout) from the layout that
-cells/mos_singles.tcl builds (``klayout -zz -r doc/plot_mos.py -rd cell=mos_singles``,
+doc/mos_singles.png is drawn by doc/plot_layout.py (KLayout) from the layout that
+cells/mos_singles.tcl builds (``klayout -zz -r doc/plot_layout.py -rd cell=mos_singles``,
 run on the layout of this commit). The NMOS devices are in the large ptap ring at
 the lower left, the PMOS devices on VDD in the ntap ring above it, XMZ in its own
 well to the right of those, the pair in the small ptap ring at the lower right,

@@ -15,7 +15,7 @@ Floor plan
 
 .. image:: output_array.png
 
-doc/output_array.png is drawn by doc/plot_array.py (KLayout) from
+doc/output_array.png is drawn by doc/plot_layout.py (KLayout) from
 build/gds/npn_mirror_degen.gds of commit 526e3fc. Orange is the TopMetal1 plates,
 red the MIM, violet the Metal5 ground sheets, green Metal2, blue Metal1, brown the
 rppd bodies and grey the TopMetal2 pads of B and C.

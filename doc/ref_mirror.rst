@@ -102,8 +102,8 @@ Layout
 
 .. image:: ref_mirror.png
 
-doc/ref_mirror.png is drawn by doc/plot_mos.py (KLayout) from the layout that
-cells/ref_mirror.tcl builds (``klayout -zz -r doc/plot_mos.py -rd cell=ref_mirror``,
+doc/ref_mirror.png is drawn by doc/plot_layout.py (KLayout) from the layout that
+cells/ref_mirror.tcl builds (``klayout -zz -r doc/plot_layout.py -rd cell=ref_mirror``,
 run on the layout of this commit). The NMOS array is below, the PMOS array in its
 NWell above. Activ is green, GatPoly red, Metal1 blue, Metal2 orange and the
 Metal3 straps violet.

@@ -27,8 +27,8 @@ namespace eval ankerbias::mos {
     variable bus_gap 0.30
     variable bus_least 0.30
     variable bus_most 1.00
-    # Kit electromigration limits at 105 C: 2 mA/um of Metal3 and 0.4 mA a via, so a 1 um strap carries 1 mA.
-    # Straps stand 0.5 um apart and are at least 0.5 um wide.
+    # Straps stand 0.5 um apart and are at least 0.5 um wide. The kit allows 2 mA/um of Metal3 and 0.4 mA a via
+    # at 105 C, so the default 1 um strap takes the PMOS output's 1 mA at half the limit.
     variable strap_space 0.50
     variable strap_least 0.50
     variable ring_clearance 0.60
