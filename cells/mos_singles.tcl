@@ -63,22 +63,13 @@ ankerbias::rect metal1 [expr {$nmos_right - 0.5}] [expr {$pair_bottom + 0.2}] [e
 set resistor [ankerbias::rppd_resistor [list material rhigh w 0.5 l 36.0 origin [list [expr {$pair_right + 3.0}] 2.0]]]
 
 # PORTS
-foreach {group name} {nmos MC nmos MH nmos SW nmos MD nmos DC nmos DG nmos IN nmos DN nmos DM nmos LK
-        pmos PS pmos PS2 pmos IP pmos UP pmos US well MZ} {
-    set device [dict get [set $group] devices $name]
-    foreach terminal {D G S} {
-        set box [dict get $device $terminal]
-        set net [expr {$terminal eq "S" && $group ne "well" ? "" : "${name}_$terminal"}]
-        if {$group eq "well" && $terminal eq "G"} {
-            continue
-        }
-        if {$net ne ""} {
-            ankerbias::pin $net metal3 {*}$box
-        }
+# Sources on GND and VDD reach their pins through the rings, and XMZ's gate shares the strap of its drain
+foreach {group name terminals} {nmos MC {D G S} nmos MH {D G S} nmos SW {D G S} nmos MD {D G S} nmos DC {D G}
+        nmos DG {D G} nmos IN {D G} nmos DN {D G} nmos DM {D G} nmos LK {D G} pmos PS {D G} pmos PS2 {D G}
+        pmos IP {D G} pmos UP {D G} pmos US {D G} well MZ {D S}} {
+    foreach terminal $terminals {
+        ankerbias::pin ${name}_$terminal metal3 {*}[dict get [set $group] devices $name $terminal]
     }
-}
-foreach name {MC MH SW MD} {
-    ankerbias::pin ${name}_S metal3 {*}[dict get $nmos devices $name S]
 }
 foreach net {PA_G PB_G PA_D PB_D} {
     ankerbias::pin $net metal3 {*}[dict get $pair nets $net]
