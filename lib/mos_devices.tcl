@@ -92,8 +92,9 @@ proc ankerbias::mos_devices_check {params} {
     dict set params lines $lines
 
     # A device with its source on the bulk reaches the ring through its neighbours' source rails
+    set table [mos::device_table $checked]
     foreach line $lines {
-        set on_bulk [lmap name $line {expr {[mos::device_net $checked $name S] eq $bulk}}]
+        set on_bulk [lmap name $line {expr {[dict get $table $name nets S] eq $bulk}}]
         set count [llength $line]
         for {set index 0} {$index < $count} {incr index} {
             if {![lindex $on_bulk $index]} {
@@ -111,13 +112,13 @@ proc ankerbias::mos_devices_check {params} {
     return $params
 }
 
-proc ankerbias::mos::device_net {devices name terminal} {
+# The checked devices by name
+proc ankerbias::mos::device_table {devices} {
+    set table [dict create]
     foreach device $devices {
-        if {[dict get $device name] eq $name} {
-            return [dict get $device nets $terminal]
-        }
+        dict set table [dict get $device name] $device
     }
-    error "ankerbias: no device $name"
+    return $table
 }
 
 proc ankerbias::mos::device_nets {nets} {
@@ -144,7 +145,7 @@ proc ankerbias::mos::device_pattern {fingers} {
 proc ankerbias::mos_devices_draw {params} {
     set kind [dict get $params kind]
     set bulk [dict get $params bulk]
-    set devices [dict get $params devices]
+    set table [mos::device_table [dict get $params devices]]
     lassign [dict get $params origin] ox oy
     set clearance $mos::ring_clearance
     set gate_reach [mos::gate_reach 1]
@@ -156,20 +157,14 @@ proc ankerbias::mos_devices_draw {params} {
     set width 0.0
     foreach line [dict get $params lines] {
         set reach 0.0
-        foreach device $devices {
-            if {[dict get $device name] in $line} {
-                set reach [expr {max($reach, [mos::source_reach [dict get $device rail]])}]
-            }
+        foreach name $line {
+            set reach [expr {max($reach, [mos::source_reach [dict get $table $name rail]])}]
         }
         set y [expr {$y + $reach}]
         set x 0.0
         set tallest 0.0
         foreach name $line {
-            foreach device $devices {
-                if {[dict get $device name] eq $name} {
-                    break
-                }
-            }
+            set device [dict get $table $name]
             set length [lindex [mos::gate_spans [mos::device_pattern [dict get $device fingers]] [dict get $device l] \
                 [dict get $device dummy_l]] 1]
             dict set spots $name [list $x $y $length $device]

@@ -238,7 +238,6 @@ proc ankerbias::mos::gate_spans {row l {dummy_l ""}} {
 }
 
 proc ankerbias::mos::least_w {drains} {
-    variable band_inset
     variable bus_gap
     variable bus_least
     variable min_w
