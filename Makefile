@@ -2,12 +2,12 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings feed_resistor base_resistor decap passive_min
+CELLS := stage_bias npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings feed_resistor base_resistor decap passive_min
 LIBRARY := $(wildcard lib/*.tcl)
 KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 
 # Cells that hold npn13G2 or MOS devices, which the ring-presence check reads. It must find none in the others.
-RING_CELLS := npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings
+RING_CELLS := stage_bias npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings
 DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 
 .PHONY: all test unit ring-check signoff clean
@@ -23,13 +23,35 @@ build/gds/kit/npn13G2.gds: lib/kit_devices.py
 # rppd_resistor and cmim_array make their sizes on demand; a changed writer clears them
 build/gds/kit/variants.stamp: lib/kit_devices.py
 	@mkdir -p $(@D)
-	rm -f build/gds/kit/rppd_* build/gds/kit/rhigh_* build/gds/kit/cmim_*
+	rm -f build/gds/kit/rppd_* build/gds/kit/rhigh_* build/gds/kit/cmim_* build/gds/kit/dantenna_*
 	touch $@
 
 # CELLS
 build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 	@mkdir -p build/log $(@D)
 	ANKERBIAS_RUN=$< $(MAGIC) lib/batch.tcl < /dev/null > build/log/$*.log 2>&1 || { tail -20 build/log/$*.log; exit 1; }
+
+# The block's netlist with R and C. Magic's resistance extraction stops on signal 11 at any diode, so signoff
+# extracts a copy of the layout without the antenna diode on PD against the schematic without it, and the diode's
+# line goes back into the extracted netlist. signoff's pex check judges the result against the whole schematic.
+build/gds/stage_bias_nodiode.gds: cells/stage_bias.tcl $(LIBRARY) $(KIT_CELLS)
+	@mkdir -p build/log $(@D)
+	ANKERBIAS_WITHOUT_DIODE=1 ANKERBIAS_RUN=$< $(MAGIC) lib/batch.tcl < /dev/null > build/log/stage_bias_nodiode.log 2>&1 \
+		|| { tail -20 build/log/stage_bias_nodiode.log; exit 1; }
+
+build/netlist/stage_bias_nodiode.spice: netlist/stage_bias.spice
+	@mkdir -p $(@D)
+	grep -q '^XDA GND PD dantenna w=4u l=4u$$' $< || { echo "$<: no antenna diode XDA"; exit 1; }
+	sed -e '/^XDA GND PD dantenna /d' -e 's/^\.subckt stage_bias /.subckt stage_bias_nodiode /' $< > $@
+
+build/extracted/stage_bias_own.spice: build/gds/stage_bias_nodiode.gds build/netlist/stage_bias_nodiode.spice
+	signoff extract signoff/ankerbias.toml stage_bias_nodiode > build/log/stage_bias_own.log 2>&1 || { cat build/log/stage_bias_own.log; exit 1; }
+	grep -qi '^\.subckt stage_bias_nodiode ' build/extracted/stage_bias_nodiode.spice || { echo "no subcircuit stage_bias_nodiode"; exit 1; }
+	awk 'tolower($$1) == ".subckt" && tolower($$2) == "stage_bias_nodiode" { $$2 = "stage_bias" } \
+		tolower($$1) == ".ends" && !done { print "XDA GND PD dantenna w=4u l=4u"; done = 1; if (NF > 1) $$2 = "stage_bias" } { print }' \
+		build/extracted/stage_bias_nodiode.spice > $@.part
+	grep -c '^XDA ' $@.part | grep -qx 1 || { echo "the diode's line did not go in once"; exit 1; }
+	mv $@.part $@
 
 # TESTS
 unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds \
@@ -56,7 +78,7 @@ ring-check: $(CELLS:%=build/gds/%.gds)
 		else status=1; tail -n 5 build/ring_presence/$$cell.txt; fi; \
 	done; exit $$status
 
-signoff: all
+signoff: all build/extracted/stage_bias_own.spice
 	@start=$$(date +%s); status=0; signoff run signoff/ankerbias.toml || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -65,6 +87,7 @@ test:
 	$(MAKE) ring-check
 	$(MAKE) signoff
 	$(MAKE) feed-hand
+	$(MAKE) open-own
 
 clean:
 	rm -rf build
@@ -115,6 +138,42 @@ char-stage_bias:
 		> $(CHAR)/stage_bias_loopstep.txt 2>&1 || { cat $(CHAR)/stage_bias_loopstep.txt; exit 1; }
 	@grep '^loopstep' $(CHAR)/stage_bias_loopstep.txt
 	tclsh bench/feed_hand.tcl tests/cases/reference_base_impedances.txt $(CHAR)/stage_bias_feed/spec/values.csv
+
+# The stretch row iref_open on the last signoff run's own decks, with the npn13G2 thermal nodesets that signoff
+# renames given back (signoff/pending, own:spec:iref_open_nodeset)
+.PHONY: open-own
+open-own:
+	tclsh bench/open_own.tcl build/signoff/ankerbias/spec signoff/ankerbias.limits.toml build/open_own
+
+# EXTRACTED AGAINST SCHEMATIC
+# Copies of the block's extracted netlist with the wiring of some nets taken out (study/extracted/parasitic_copy.awk),
+# each simulated with signoff sim at the condition where the figure that it explains falls:
+#   NAME:WHAT:NETS:BENCH:CORNER:AT
+PARASITIC_COPIES := \
+	no_r:R:*:dc:tt:temp=27,vdd=3.3 \
+	no_r_em:R:EM:dc:tt:temp=27,vdd=3.3 \
+	no_r_gnd:R:GND:dc:tt:temp=27,vdd=3.3 \
+	no_r_supply:R:*:supply:ss_wcs:temp=125 \
+	no_r_em_supply:R:EM:supply:ss_wcs:temp=125 \
+	no_r_gnd_supply:R:GND:supply:ss_wcs:temp=125 \
+	no_r_vdd_supply:R:VDD:supply:ss_wcs:temp=125 \
+	no_c_b:C:B:feed:sf_wcs:temp=-40 \
+	no_c_pg:C:PG:startup:ss_wcs:temp=125
+
+.PHONY: char-parasitics
+char-parasitics: build/extracted/stage_bias_own.spice
+	@mkdir -p $(CHAR)/parasitics
+	@for copy in $(PARASITIC_COPIES); do \
+		name=$$(echo "$$copy" | cut -d: -f1); what=$$(echo "$$copy" | cut -d: -f2); nets=$$(echo "$$copy" | cut -d: -f3); \
+		bench=$$(echo "$$copy" | cut -d: -f4); corner=$$(echo "$$copy" | cut -d: -f5); \
+		at=$$(echo "$$copy" | cut -d: -f6 | sed 's/^/--at /; s/,/ --at /g'); \
+		dir=$(CHAR)/parasitics/$$name; rm -rf $$dir; mkdir -p $$dir; \
+		awk -v what=$$what -v nets="$$nets" -f study/extracted/parasitic_copy.awk $< > $$dir/stage_bias.spice || exit 1; \
+		sed -e "s#@NAME@#$$name#" -e "s#@NETLIST@#$$dir/stage_bias.spice#" study/extracted/copy.toml.in > $$dir/copy.toml; \
+		signoff sim $$dir/copy.toml $$bench --corner $$corner $$at --samples 0 --out $$dir/runs > $$dir/sim.txt 2>&1 \
+			|| { grep -q "^$$bench " $$dir/sim.txt || { cat $$dir/sim.txt; exit 1; }; }; \
+		echo "$$name ($$what of $$nets taken out): $$(grep "^$$bench " $$dir/sim.txt)"; \
+	done
 
 # The feed hand check on the zfeed values of the last signoff run
 .PHONY: feed-hand

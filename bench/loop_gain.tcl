@@ -25,8 +25,10 @@ proc c_abs {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
 # bench/loop.sp joins CR and LOOPF again through the 0 V source VLP, so the operating point is kept, and drives
 # VLP in one ac run and a current ILP into CR in the other.
 # The netlist text with MH's gate moved to LOOPF and the gate's net and LOOPF added to the ports of
-# subcircuit cell. MH is every sg13_hv_nmos in that subcircuit whose gate is CR (or a piece CR__N of it
-# after extraction) and whose drain or source is MB (or a piece of it). All of them must share one gate net.
+# subcircuit cell. MH is every sg13_hv_nmos in that subcircuit whose gate is CR (or a piece CR__ANY of it
+# after extraction with resistance) and whose drain or source is MB (or a piece of it). Its fingers may sit on
+# different pieces of CR. Then the break's gate net is the first of them in sorted order: the pieces meet through
+# wire resistance of a few ohms on a node of megaohms, so the loop is cut at MH's gates wherever CR is read.
 # Returns {text gate_net count}. Finding no such device, or the cell missing, is an error.
 proc loop_break {text {cell stage_bias}} {
     # Continuation lines are joined first, so a device written over several lines is one line.
@@ -72,8 +74,8 @@ proc loop_break {text {cell stage_bias}} {
             }
             if {[llength $plain] == 5 && [string equal -nocase [lindex $plain 4] sg13_hv_nmos]} {
                 lassign $plain drain gate source
-                if {[regexp -nocase {^cr(__[0-9]+)?$} $gate]
-                        && ([regexp -nocase {^mb(__[0-9]+)?$} $drain] || [regexp -nocase {^mb(__[0-9]+)?$} $source])} {
+                if {[regexp -nocase {^cr(__\S+)?$} $gate]
+                        && ([regexp -nocase {^mb(__\S+)?$} $drain] || [regexp -nocase {^mb(__\S+)?$} $source])} {
                     lappend gates [string tolower $gate]
                     incr count
                     set words [lreplace $words 2 2 LOOPF]
@@ -92,11 +94,7 @@ proc loop_break {text {cell stage_bias}} {
     if {$count == 0} {
         error "no sg13_hv_nmos with its gate on CR and MB on its source or drain in $cell"
     }
-    set gates [lsort -unique $gates]
-    if {[llength $gates] != 1} {
-        error "MH's gates sit on [llength $gates] nets ([join $gates {, }]), so one break can't cut the loop"
-    }
-    set gate [lindex $gates 0]
+    set gate [lindex [lsort -unique $gates] 0]
     set ports [lrange [regexp -all -inline {\S+} [lindex $out $header]] 2 end]
     foreach port $ports {
         if {[string equal -nocase $port $gate] || [string equal -nocase $port LOOPF]} {

@@ -1,8 +1,9 @@
 """Draws the floor plans of the documents from the built layouts: doc/output_array.png from
-build/gds/npn_mirror_degen.gds, and doc/ref_mirror.png and doc/mos_singles.png from their cells.
+build/gds/npn_mirror_degen.gds, doc/stage_bias.png from build/gds/stage_bias.gds, and doc/ref_mirror.png and
+doc/mos_singles.png from their cells.
 
-Run as: klayout -zz -r doc/plot_layout.py -rd cell=npn_mirror_degen|ref_mirror|mos_singles [-rd gds=FILE.gds]
-[-rd out=FILE.png]
+Run as: klayout -zz -r doc/plot_layout.py -rd cell=npn_mirror_degen|stage_bias|ref_mirror|mos_singles
+[-rd gds=FILE.gds] [-rd out=FILE.png]
 """
 import os
 import sys
@@ -33,9 +34,24 @@ MOS = [
     ((30, 0), 0x9467bd, 3, "Metal3"),
     ((128, 0), 0x8b4513, 0, "rhigh body"),
 ]
+# The whole block: devices and the lower metals solid, the routing metals and the capacitors hatched
+BLOCK = [
+    ((31, 0), 0xdddddd, 1, "NWell"),
+    ((1, 0), 0x2e8b57, 1, "Activ"),
+    ((5, 0), 0xd62728, 1, "GatPoly"),
+    ((128, 0), 0x8b4513, 0, "rppd and rhigh bodies"),
+    ((33, 0), 0x000000, 0, "emitter"),
+    ((8, 0), 0x1f77b4, 2, "Metal1"),
+    ((30, 0), 0x9467bd, 3, "Metal3"),
+    ((50, 0), 0xbcbd22, 3, "Metal4"),
+    ((36, 0), 0xd62728, 3, "MIM"),
+    ((126, 0), 0xff7f0e, 3, "TopMetal1"),
+    ((134, 0), 0x7f7f7f, 1, "TopMetal2 B and C"),
+]
 # Each cell's picture, its layers, and its size in pixels (None keeps the layout's own aspect at 960 wide)
 CELLS = {
     "npn_mirror_degen": ("doc/output_array.png", ARRAY, (960, 480)),
+    "stage_bias": ("doc/stage_bias.png", BLOCK, None),
     "ref_mirror": ("doc/ref_mirror.png", MOS, None),
     "mos_singles": ("doc/mos_singles.png", MOS, None),
 }

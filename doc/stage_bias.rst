@@ -7,8 +7,9 @@ sg13_hv_nmos mirror and to 1.0 mA by an sg13_hv_pmos mirror, and that current se
 the reference unit QR. The helper MH drives the mirror bus MB from QR's collector
 node CR, and MB biases QR through RR (2.4 kohm) and the array through RF
 (300 ohm) and the pin BIAS. The array sits at eight times QR's current, 8.0 mA.
-The schematic is netlist/stage_bias.spice. It has no layout yet, so every figure
-here is the schematic's.
+The schematic is netlist/stage_bias.spice and the layout cells/stage_bias.tcl
+(section Layout). Each figure says whether it comes from the schematic or from the
+extracted netlist, and names the run that made it.
 
 Design
 ------
@@ -82,28 +83,28 @@ bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
      - Size
    * - XIP, XIN
      - power-down inverter, PD to PDB
-     - 0.5/10 um PMOS, 1/0.45 um NMOS
+     - 0.5/10 um PMOS, 2 x 0.5/0.45 um NMOS
    * - XSW
      - IREF switch, opened by PD
-     - 10/0.45 um NMOS
+     - 2 x 5/0.45 um NMOS
    * - XNA, XNB, XNS
      - NMOS mirror: diode, 10 uA output, 5 uA cascode bias
      - 20, 2 and 1 units of 2/8 um
-   * - XNDA, XNDB
-     - NMOS dummies on NG and PG
-     - 8 and 2 units of 2/8 um
+   * - XNDA, XNDB, XNSD
+     - NMOS dummies on NG, PG and VS
+     - 8, 2 and 1 units of 2/8 um
    * - XPA, XPB
      - PMOS mirror: diode, 1.0 mA output into CR
      - 1 and 100 units of 2/2 um
    * - XPDA, XPDB
      - PMOS dummies on PG and CR
-     - 1 and 6 units of 2/2 um
+     - 1 and 10 units of 2/2 um
    * - XPS, XPS2
      - PMOS mirror of the cascode bias
-     - 16/2 um each
+     - 2 x 8/2 um each
    * - XMD, XMZ
      - cascode bias stack from VG to GND
-     - 5/1 um NMOS, 4/6 um PMOS (NWell on Z)
+     - 2 x 2.5/1 um NMOS, 2 x 2/6 um PMOS (NWell on Z)
    * - XMC
      - cascode of QR's collector
      - 20 units of 10/0.45 um NMOS
@@ -115,7 +116,7 @@ bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
      - four rppd segments of 2/1.275 um, two by two
    * - XMH
      - helper, source follower from VDD to MB
-     - 20/1 um NMOS
+     - 2 x 10/1 um NMOS
    * - XRR0 to XRR7, XRF
      - RR and RF
      - nine rppd segments of 2/2.045 um
@@ -125,21 +126,27 @@ bias share reaches 14.78 % at fs_bcs, 125 C, 3.6 V.
    * - XCC
      - loop compensation, CR to QR's base
      - cap_cmim of 20 x 20 um (0.60 pF)
-   * - XRPD
+   * - XRPD0 to XRPD3
      - permanent pull-down of MB
-     - rhigh 0.5/36 um
+     - four rhigh segments of 0.5/9 um in series
    * - XLK
      - leaker on CR, on while VDD is up
      - 0.3/20 um NMOS
    * - XDN, XDC, XDM
      - power-down pull-downs of NG, CR and MB
-     - 1/0.45, 10/0.45 and 1/0.45 um NMOS
+     - 2 x 0.5/0.45, 2 x 5/0.45 and 2 x 0.5/0.45 um NMOS
    * - XDG
      - power-down pull-down of VG, released last
      - 0.3/10 um NMOS
    * - XUP, XUS
      - power-down pull-ups of PG and VS
-     - 1/0.45 um PMOS each
+     - 2 x 0.5/0.45 um PMOS each
+   * - XMCD, XMHD, XSWD, XMDD, XDCD, XDGD, XIND, XDND, XDMD, XLKD, XPSD, XPS2D, XIPD, XUPD, XUSD, XMZD
+     - dummies of the lone devices, on each device's drain, with gate and source on its source
+     - two a device of two or more fingers, one a one-finger device; 0.45 um long for XDG, XLK and XIP
+   * - XDA
+     - antenna diode on PD
+     - the kit's dantenna, 4 x 4 um
    * - XQ0 to XQ7
      - output array
      - eight npn13G2, Nx=1, each its own instance

@@ -25,6 +25,15 @@ proc ankerbias::pin {name layer x1 y1 x2 y2} {
     uplevel #0 {port make}
 }
 
+# Names an inner net at the centre of metal that is already drawn, without making it a port, so that probes and
+# faulted copies find the schematic's name.
+proc ankerbias::net_label {name layer x1 y1 x2 y2} {
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
 # Kit devices come in as read-only GDS cells, because Magic's own npn generator writes GDS that the kit's deck refuses.
 proc ankerbias::kit_cell {cell gds} {
     variable kit_gds
@@ -90,6 +99,31 @@ proc ankerbias::via_stack {from to x1 y1 x2 y2} {
     for {set level $from} {$level < $to} {incr level} {
         rect via$level $x1 $y1 $x2 $y2
     }
+}
+
+# ROUTING
+# Joins a vertical Metal3 strap to a Metal4 track that crosses it at y: the strap runs on to the track where it
+# ends short of it, and a via3 fills the crossing. Returns the strap's x1 and x2.
+proc ankerbias::tap {strap y {width 0.4}} {
+    lassign $strap x1 y1 x2 y2
+    set h [expr {$width / 2.0}]
+    rect metal3 $x1 [expr {min($y1, $y - $h)}] $x2 [expr {max($y2, $y + $h)}]
+    rect via3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    return [list $x1 $x2]
+}
+
+# A horizontal Metal4 track at y over every strap given, each tapped. It reaches from the first strap to the last,
+# and on to x1 or x2 where one is given ("" for none).
+proc ankerbias::track {y x1 x2 straps {width 0.4}} {
+    set ends [lsearch -all -inline -not -exact [list $x1 $x2] {}]
+    foreach strap $straps {
+        lappend ends {*}[tap $strap $y $width]
+    }
+    if {[llength $ends] < 2} {
+        error "ankerbias::track: the track at y $y has nothing to run between"
+    }
+    set h [expr {$width / 2.0}]
+    rect metal4 [tcl::mathfunc::min {*}$ends] [expr {$y - $h}] [tcl::mathfunc::max {*}$ends] [expr {$y + $h}]
 }
 
 # Writes the top cell to the file in the global out, which tests set, or else to build/gds/CELL.gds.

@@ -4,10 +4,11 @@
 #   klayout -zz -r lib/kit_devices.py -rd device=rppd -rd w=2.0 -rd l=2.045 -rd cell=NAME -rd out=PATH.gds
 #   klayout -zz -r lib/kit_devices.py -rd device=rhigh -rd w=0.5 -rd l=36 -rd cell=NAME -rd out=PATH.gds
 #   klayout -zz -r lib/kit_devices.py -rd device=cmim -rd w=13.0 -rd l=13.0 -rd cell=NAME -rd out=PATH.gds
+#   klayout -zz -r lib/kit_devices.py -rd device=dantenna -rd w=0.78 -rd l=0.78 -rd cell=NAME -rd out=PATH.gds
 # For rppd, rhigh and cmim it also writes PATH.txt, one line a box in um ("name x1 y1 x2 y2"), which the Tcl
 # generators read to route to the device: the cell's extent, and for a resistor its two Metal1 terminals (end1
 # below end2), for
-# cmim the MIM, the Metal5 bottom plate and the TopMetal1 top plate.
+# cmim the MIM, the Metal5 bottom plate and the TopMetal1 top plate, for dantenna its diffusion and its Metal1.
 import os
 import sys
 
@@ -57,7 +58,7 @@ if device_name == "npn13G2":
     # one emitter of 0.07 x 0.9 um
     cell_name = "npn13G2_nx1"
     pcell = ("npn13G2", {"Nx": 1, "le": "0.9u", "we": "0.07u"})
-elif device_name in ("rppd", "rhigh", "cmim"):
+elif device_name in ("rppd", "rhigh", "cmim", "dantenna"):
     cell_name = globals().get("cell")
     if not cell_name:
         fail("give the cell name with -rd cell=NAME")
@@ -69,7 +70,7 @@ elif device_name in ("rppd", "rhigh", "cmim"):
         parameters["b"] = 0
     pcell = (device_name, parameters)
 else:
-    fail("device must be npn13G2, rppd, rhigh or cmim, got %r" % device_name)
+    fail("device must be npn13G2, rppd, rhigh, cmim or dantenna, got %r" % device_name)
 
 variant = layout.create_cell(pcell[0], "SG13_dev", pcell[1])
 if variant is None:
@@ -95,6 +96,15 @@ elif device_name in ("rppd", "rhigh"):
     if abs(body.bbox().width() - round(w * 1000)) > 0 or abs(body.bbox().height() - round(l * 1000)) > 0:
         fail("the %s body is %s, not %g x %g um" % (device_name, um(body.bbox()), w, l))
     boxes = [("extent", device.bbox()), ("end1", terminals[0].bbox()), ("end2", terminals[1].bbox())]
+elif device_name == "dantenna":
+    diffusion = region(device, 1, 0)
+    # The PCell draws its Metal1 twice over
+    metal = region(device, 8, 0).merged()
+    if diffusion.count() != 1 or metal.count() != 1:
+        fail("expected one Activ and one Metal1 shape in dantenna, found %d and %d" % (diffusion.count(), metal.count()))
+    if diffusion.bbox().width() != round(w * 1000) or diffusion.bbox().height() != round(l * 1000):
+        fail("the dantenna diffusion is %s, not %g x %g um" % (um(diffusion.bbox()), w, l))
+    boxes = [("extent", device.bbox()), ("diffusion", diffusion.bbox()), ("cathode", metal.bbox())]
 else:
     mim = region(device, 36, 0)
     bottom = region(device, 67, 0)

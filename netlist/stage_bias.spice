@@ -2,42 +2,57 @@
 
 .subckt stage_bias VDD GND IREF PD BIAS B C
 
+* The MOS devices are written as drawn (cells/stage_bias.tcl): a lone device of two or more fingers is m of one
+* finger with a dummy at each end on its drain, a one-finger device has one dummy (the far one, all on its source,
+* is left out, as LVS drops it), and the long-channel switches and the leaker have dummies of the least length.
+
 * POWER-DOWN INVERTER
 * XIP is long, because PD may sit 0.6 V below a 3.6 V rail and XIP then leaks.
 XIP PDB PD VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 m=1
-XIN PDB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XIPD PDB VDD VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=1
+XIN PDB PD GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+XIND PDB GND GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
 
 * IREF SWITCH
-XSW IREF PDB NG GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XSW IREF PDB NG GND sg13_hv_nmos w=5u l=0.45u ng=1 m=2
+XSWD IREF NG NG GND sg13_hv_nmos w=5u l=0.45u ng=1 m=2
 
 * NMOS MIRROR
-* Unit 2/8 um as in ref_mirror, with one more unit (XNS) for the cascode bias branch
+* ref_mirror's array, unit 2/8 um in four rows, and one more unit XNS for the cascode bias branch, drawn apart
 XNA NG NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=20
 XNB PG NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=2
-XNS VS NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1
 XNDA NG GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=8
 XNDB PG GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=2
+XNS VS NG GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1
+XNSD VS GND GND GND sg13_hv_nmos w=2u l=8u ng=1 m=1
 
 * PMOS MIRROR
+* ref_mirror's array, unit 2/2 um in four rows of 28
 XPA PG PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XPB CR PG VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=100
-XPDB CR VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=6
+XPDB CR VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=10
 XPDA PG VDD VDD VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 
 * CASCODE BIAS
 * VG sits one XMD gate-source voltage above Z. XMD runs near XMC's current density and source voltage,
 * so QR's collector follows Z, the source-gate voltage of the PMOS diode XMZ, which hardly moves with
 * temperature at 5 uA.
-XPS VS VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
-XPS2 VG VS VDD VDD sg13_hv_pmos w=16u l=2u ng=1 m=1
-XMD VG VG Z GND sg13_hv_nmos w=5u l=1u ng=1 m=1
-XMZ GND GND Z Z sg13_hv_pmos w=4u l=6u ng=1 m=1
+XPS VS VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=2
+XPSD VS VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=2
+XPS2 VG VS VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=2
+XPS2D VG VDD VDD VDD sg13_hv_pmos w=8u l=2u ng=1 m=2
+XMD VG VG Z GND sg13_hv_nmos w=2.5u l=1u ng=1 m=2
+XMDD VG Z Z GND sg13_hv_nmos w=2.5u l=1u ng=1 m=2
+XMZ GND GND Z Z sg13_hv_pmos w=2u l=6u ng=1 m=2
+XMZD GND Z Z Z sg13_hv_pmos w=2u l=6u ng=1 m=2
 
 * REFERENCE LOOP
 * XMC holds QR's collector near 1.4 V whatever CR does, also with C at 0 V.
 XMC CR VG QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=20
+XMCD CR QC QC GND sg13_hv_nmos w=10u l=0.45u ng=1 m=2
 XQR QC BR ER GND npn13G2 Nx=1 le=0.9u we=0.07u
-XMH VDD CR MB GND sg13_hv_nmos w=20u l=1u ng=1 m=1
+XMH VDD CR MB GND sg13_hv_nmos w=10u l=1u ng=1 m=2
+XMHD VDD MB MB GND sg13_hv_nmos w=10u l=1u ng=1 m=2
 
 * QR DEGENERATION
 * Four segments of the array's 200 ohm emitter resistor, two in series and two in parallel, so QR's drop
@@ -66,17 +81,33 @@ XCC CR BR cap_cmim w=20u l=20u m=1
 
 * PULL-DOWNS
 * XRPD holds MB low without IREF or VDD, and XLK drains the PMOS leakage from CR without IREF, so MH stays
-* off. XLK takes 3 to 9 uA from QR's 1.0 mA.
+* off. XLK takes 3 to 9 uA from QR's 1.0 mA. XRPD is four rhigh segments of 9 um in series.
 * With PD high, XDC sinks more than XPB sources, so CR and MH fall at once, and the weak XDG lets the cascode go
 * last. Released the other way round, QR was cut off while XPB still ran and MH drove the array to 79 mA.
-XRPD MB GND GND rhigh w=0.5u l=36u b=0 m=1
+XRPD0 MB RP1 GND rhigh w=0.5u l=9u b=0 m=1
+XRPD1 RP1 RP2 GND rhigh w=0.5u l=9u b=0 m=1
+XRPD2 RP2 RP3 GND rhigh w=0.5u l=9u b=0 m=1
+XRPD3 RP3 GND GND rhigh w=0.5u l=9u b=0 m=1
 XLK CR VDD GND GND sg13_hv_nmos w=0.3u l=20u ng=1 m=1
-XDN NG PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-XUP PG PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
-XUS VS PDB VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 m=1
+XLKD CR GND GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XDN NG PD GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+XDND NG GND GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+XUP PG PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=2
+XUPD PG VDD VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=2
+XUS VS PDB VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=2
+XUSD VS VDD VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1 m=2
 XDG VG PD GND GND sg13_hv_nmos w=0.3u l=10u ng=1 m=1
-XDC CR PD GND GND sg13_hv_nmos w=10u l=0.45u ng=1 m=1
-XDM MB PD GND GND sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+XDGD VG GND GND GND sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XDC CR PD GND GND sg13_hv_nmos w=5u l=0.45u ng=1 m=2
+XDCD CR GND GND GND sg13_hv_nmos w=5u l=0.45u ng=1 m=2
+XDM MB PD GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+XDMD MB GND GND GND sg13_hv_nmos w=0.5u l=0.45u ng=1 m=2
+
+* ANTENNA DIODE
+* PD drives only gates, so the kit's n+ diode on PD keeps the cell's antenna result when the parent routes PD far.
+* It is 4.0 um square, because at the least 0.78 um, and up to 2.5 um inside the cell, the kit's model stops
+* ngspice's transient where PD falls to 0 V.
+XDA GND PD dantenna w=4u l=4u
 
 * OUTPUT ARRAY
 * 200 ohm of rppd under every unit scales the ratio's spread from the kit's 10 % npn13G2 area mismatch by

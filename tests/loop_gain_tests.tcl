@@ -76,7 +76,7 @@ apply {{root} {
         set mh [lsearch -regexp $before {^XMH }]
         result loop_gain.break_schematic_header [expr {[lindex $after $header] eq "[lindex $before $header] cr LOOPF"}] \
             "header \"[lindex $after $header]\""
-        result loop_gain.break_schematic_mh [expr {[lindex $after $mh] eq "XMH VDD LOOPF MB GND sg13_hv_nmos w=20u l=1u ng=1 m=1"}] \
+        result loop_gain.break_schematic_mh [expr {[lindex $after $mh] eq "XMH VDD LOOPF MB GND sg13_hv_nmos w=10u l=1u ng=1 m=2"}] \
             "MH line \"[lindex $after $mh]\""
         set changed {}
         foreach old $before new $after {
@@ -113,13 +113,28 @@ apply {{root} {
             "[llength $after] lines, expected [llength $expected]: [join $differ {, }]"
     }
 
+    # BREAK OVER PIECES OF CR
+    # Magic's resistance extraction names pieces NET__labelNxtM, and MH's two fingers land on two of them. Both
+    # move to LOOPF, the first piece in sorted order becomes the port, and so it is in both orders of the lines.
+    foreach {case first} {two_gates cr__1 two_gates_labelled cr__label1xt70 two_gates_labelled_swapped cr__label1xt70} {
+        if {[catch {
+            lassign [loop_break [text_read [file join $cases loop_break_$case.spice]]] text gate count
+        } problem]} {
+            result loop_gain.break_$case 0 $problem
+            continue
+        }
+        set moved [llength [regexp -all -inline -line {^X\S+ \S+ LOOPF } $text]]
+        result loop_gain.break_$case [expr {$count == 2 && $gate eq $first && $moved == 2
+            && [regexp -line "^\\.subckt stage_bias .* $first LOOPF\$" $text]}] \
+            "count $count, gate net \"$gate\" (expected $first), $moved gates on LOOPF"
+    }
+
     # BREAK REFUSES BAD NETLISTS
     foreach {case text} {
         no_cell            {no subcircuit stage_bias}
         no_ends            {subcircuit stage_bias has no .ends}
         no_ends_before_cell {subcircuit stage_bias has no .ends}
         no_device          {no sg13_hv_nmos with its gate on CR}
-        two_gates          {sit on 2 nets (cr__1, cr__2)}
         gate_port          {CR is a port of stage_bias already}
         loopf_port         {loopf is a port of stage_bias already}
         twice              {subcircuit stage_bias is defined twice}

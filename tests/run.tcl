@@ -205,7 +205,8 @@ foreach {cell deck figure target percent} {
 
 # STAGE BIAS BENCHES AGAINST THE HAND CALCULATION
 # Each bench runs on the schematic at tt, 27 C and 3.3 V with the kit's models, in a copy that gets the corner's
-# libraries, parameters and the netlist after its title line, as signoff gives them. The hand values and their
+# libraries (cornerDIO for the antenna diode too), parameters and the netlist after its title line, as signoff gives
+# them. The hand values and their
 # derivation are in doc/stage_bias.rst, section Hand calculation. A factor of 2, a ratio error of the wrong sign,
 # IREF counted twice or the supply step taken the wrong way round each lands outside the tolerance.
 # The [spice] options of signoff/ankerbias.toml, for the decks that the tests write themselves
@@ -224,7 +225,7 @@ proc stage_bias_run {case bench netlist params {deck ""}} {
     set lines [split [read $handle] "\n"]
     close $handle
     set header [list]
-    foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ} {
+    foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ cornerDIO.lib\ dio_tt} {
         lappend header ".lib $library"
     }
     dict for {name value} $params {
@@ -401,7 +402,7 @@ set loop_dir [file join $root build tests stage_bias_loop]
 file delete -force $loop_dir
 file mkdir $loop_dir
 set handle [open [file join $loop_dir header.spice] w]
-foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ} {
+foreach library {cornerMOShv.lib\ mos_tt cornerHBT.lib\ hbt_typ cornerRES.lib\ res_typ cornerCAP.lib\ cap_typ cornerDIO.lib\ dio_tt} {
     puts $handle ".lib $library"
 }
 dict for {name value} $nominal {
@@ -952,6 +953,8 @@ result batch.script_error [expr {$status != 0}] "Magic exited $status after a sc
 source [file join $root tests feed_hand_tests.tcl]
 source [file join $root tests loop_gain_tests.tcl]
 source [file join $root tests ringing_tests.tcl]
+source [file join $root tests open_own_tests.tcl]
+source [file join $root tests parasitic_copy_tests.tcl]
 
 puts "$missed listed misses"
 puts "$passed passed, $failed failed"

@@ -1,0 +1,69 @@
+# TESTS OF bench/open_own.tcl
+# Each case writes run folders from tests/cases/open_own_deck.sp into build/tests, with the value that the deck
+# prints and the node that its nodeset names, and runs the check on them.
+source [file join $root bench open_own.tcl]
+
+proc open_own_case {case runs {limits ""}} {
+    global root
+    set dir [file join $root build tests open_own_$case]
+    file delete -force $dir
+    set deck [text_read [file join $root tests cases open_own_deck.sp]]
+    foreach {name value node} $runs {
+        set run [file join $dir spec open $name]
+        file mkdir $run
+        set text [string map [list @VALUE@ $value @NODE@ $node] $deck]
+        if {$node eq "none"} {
+            regsub -line {^\.nodeset.*$} $text {.nodeset v(n)=1} text
+        }
+        set handle [open [file join $run run.sp] w]
+        puts $handle $text
+        close $handle
+        close [open [file join $run cells.spice] w]
+    }
+    file mkdir [file join $dir spec open]
+    if {$limits eq ""} {
+        set limits [file join $root tests cases open_own_limits.toml]
+    }
+    set status [catch {open_own_main [file join $dir spec] $limits [file join $dir out] 2} result]
+    return [list $status $result]
+}
+
+# The greatest value and its condition, in both orders, and the limit from the table
+foreach {case runs where} {
+    greatest_first {a_cond 3.0 xq0 b_cond 1.0 xq0} a_cond
+    greatest_last {a_cond 1.0 xq0 b_cond 3.0 xq0} b_cond
+} {
+    lassign [open_own_case $case $runs] status met
+    set log [text_read [file join $root build tests open_own_$case out $where run.log]]
+    result open_own.$case [expr {$status == 0 && $met == 1 && [figure_read $log iout_ua] == 3.0}] "status $status, $met"
+}
+result open_own.greatest_pairs [expr {[open_own_greatest {{a 1} {b 3} {c 2}}] eq {b 3}
+    && [open_own_greatest {{a 3} {b 1}}] eq {a 3} && [open_own_greatest {{a 1} {b 3}}] eq {b 3}}] \
+    "open_own_greatest picked the wrong pair"
+result open_own.limit_from_table [expr {[open_own_limit [file join $root tests cases open_own_limits.toml] iref_open] == 5}] \
+    "the limit read is not the table's 5"
+
+# Just inside and just past the limit
+foreach {case value met} {just_inside 4.9999 1 just_past 5.0001 0} {
+    lassign [open_own_case $case [list a_cond $value xq0]] status result
+    result open_own.$case [expr {$status == 0 && $result == $met}] "status $status, $result, expected $met"
+}
+
+# Failures: no folder, no renamed nodeset, a node that stays unknown, a garbled figure, no limit
+foreach {case runs text} {
+    no_folder {} "no run folder"
+    no_nodeset {a_cond 1.0 none} "holds no renamed thermal nodeset"
+    unknown_node {a_cond 1.0 xq9} "still finds no node"
+    garbled_value {a_cond fish xq0} "gave no value"
+} {
+    lassign [open_own_case $case $runs] status message
+    result open_own.refuses_$case [expr {$status == 1 && [string first $text $message] >= 0}] "status $status: $message"
+}
+set limits [file join $root build tests open_own_limits_none.toml]
+set handle [open $limits w]
+puts $handle "\[\[spec\]\]\nname = \"iout\"\nmax = 8.8"
+close $handle
+lassign [open_own_case no_limit {a_cond 1.0 xq0} $limits] status message
+result open_own.refuses_no_limit [expr {$status == 1 && [string first "no numeric max" $message] >= 0}] "status $status: $message"
+lassign [open_own_case missing_limits {a_cond 1.0 xq0} [file join $root build tests no_such_limits.toml]] status message
+result open_own.refuses_missing_limits [expr {$status == 1 && [string first "no limits file" $message] >= 0}] "status $status: $message"
