@@ -63,29 +63,12 @@ set pmos [ankerbias::mos_devices [list \
 lassign [dict get $pmos ring] pmos_left - pmos_right pmos_top
 
 # MOS CHAIN
-# As ref_mirror, with NG for its IREF and CR for its OUT
+# ref_mirror's chain (cells/mos_chain.tcl), with NG for its IREF and CR for its OUT
+source [file join [file dirname [file normalize [info script]]] mos_chain.tcl]
 set chain_y [expr {$nmos_top + 4.87}]
-set nmir [ankerbias::mos_mirror [list \
-    kind nmos w 2.0 l 8.0 \
-    rows {{D A A A A A A D} {D A A A D B A D} {D A B D A A A D} {D A A A A A A D}} \
-    ratio {A 10 B 1} \
-    nets {S GND GA NG DA NG GB NG DB PG} \
-    straps {GND NG PG} \
-    origin [list $ring_left $chain_y]]]
+lassign [mos_chain NG CR [list $ring_left $chain_y]] nmir pmir
 lassign [dict get $nmir ring] - - nmir_right nmir_top
-set full "D [string repeat {B } 26]D"
-set pmir [ankerbias::mos_mirror [list \
-    kind pmos w 2.0 l 2.0 \
-    rows [list $full "D [string repeat {B } 11]D A [string repeat {B } 13]D" \
-        "D [string repeat {B } 12]D D [string repeat {B } 12]D" $full] \
-    ratio {A 1 B 100} \
-    nets {S VDD GA PG DA PG GB PG DB CR} \
-    straps {VDD CR PG} \
-    origin [list $ring_left [expr {$nmir_top + 1.0}]]]]
 lassign [dict get $pmir ring] - - - pmir_top
-lassign [dict get $nmir nets PG] x1 - x2 y1
-lassign [dict get $pmir nets PG] - y2
-ankerbias::rect metal3 $x1 $y1 $x2 $y2
 
 # XMZ IN ITS OWN WELL
 set well [ankerbias::mos_devices [list \

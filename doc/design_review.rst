@@ -20,12 +20,14 @@ passive_min, and all twelve pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
 sign-off run, the ring-presence check runs in every make test, and the 10 uA
 branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
-exists as a schematic, and its dc, supply, pd, open, feed, loop and startup
-benches run on it in every sign-off run, so the tests of findings 1, 2, 3, 5, 8,
-9, 10, 11 and 12 have run on the schematic. Every other test below guards a part that is not built yet, so it is
-planned and has not run. The
-figures quoted in the first table come from the first review's own rough runs,
-which we did not repeat.
+is laid out (cells/stage_bias.tcl) and passes drc, lvs and pex, and its dc,
+supply, pd, open, feed, loop and startup benches run on its extracted netlist
+with R and C in every sign-off run, so the tests of findings 1, 2, 3, 5, 8, 9,
+10, 11 and 12 of the first reviews have run on it (doc/stage_bias.rst, section
+Extracted against schematic). The tests that guard faults not planted yet, the
+named faults on the block and the emitter-return check, are planned and have not
+run. The figures quoted in the first table come from the first review's own rough
+runs, which we did not repeat.
 
 Findings of the first review
 ----------------------------
@@ -622,11 +624,16 @@ bench/pd_step.sp before and after the fix.
    * - R7
      - No antenna diode on PD, though the plan puts one in the cell.
      - minor
-     - The diode comes with the layout, because LVS needs it in both views at
+     - The diode came with the layout, because LVS needs it in both views at
        once. A trial with the kit's dantenna stopped the pdstep transient at the
-       PD edge (timestep too small in the diode's internal node).
-     - lvs of stage_bias.
-     - Open, for the layout.
+       PD edge (timestep too small in the diode's internal node), and so did the
+       least size and 2.5 um in the cell, so XDA is 4 x 4 um.
+     - lvs of stage_bias; the startup and pdstep benches with the diode.
+     - Fixed. lvs matches XDA in the sign-off run of c2e6e52's layout, which
+       measured every startup condition with it, and make char-stage_bias ran
+       pdstep on the schematic with it. Magic's resistance extraction stops at
+       the diode, so the block's netlist is extracted without it and gets its
+       line back (signoff/pending, own:pex:stage_bias_diode).
 
 Checked and not a fault, by the reviewer's own runs on commit 68ae88c:
 
@@ -643,6 +650,81 @@ Checked and not a fault, by the reviewer's own runs on commit 68ae88c:
 
 The reviewer did not run the loop's AC response, the feed bench, mismatch in a
 transient, or anything on a layout.
+
+Third review: the floor plan
+----------------------------
+
+The third review read the floor plan, the area budget and the instance rule
+against the plan and the kit (Design review of the stage bias cell plan, section
+Third review: the floor plan). Its fixes went into the plan, the fourth review's
+into the array, and the block's layout now stands for the rest. The figures come
+from the sign-off run on the layout of commit c2e6e52 and the runs named in
+doc/stage_bias.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 11
+     - The emitter-bus drop shifts the 1:8 ratio, and the extraction gives the
+       wires to an npn13G2 no resistance, so no ratio row sees it.
+     - serious
+     - QR's far end sits at the outputs' mean drop on the return bus
+       (doc/output_array.rst, section Emitter return, +0.013 % by hand). The
+       block's layout showed a second part of the same gap: the extraction also
+       leaves out the contact of every emitter-side rppd head, which moves the
+       extracted ratio by about +0.45 points (doc/stage_bias.rst, section
+       Extracted against schematic).
+     - The own emitter-return check on the drawn shapes, under a pending row
+       whose reason starts with 'tool:'.
+     - Open. The check comes with the block's faults; make char-parasitics shows
+       the heads' share on the extracted netlist.
+   * - 12
+     - A series resistor in the MB decoupling hides a shorted feed.
+     - serious
+     - XCD is plain cap_cmim at RF's MB end, nothing in series: RF's MB head
+       rises through a 3 x 3 um stack to TopMetal1, and XCD's plate runs down to
+       it, 6.5 um. The compensation XCC sits at CR.
+     - lvs of stage_bias (XCD between MB and GND only); the hand value of MB at
+       80 GHz from lib/rf_parasitics.py on the drawn lead (doc/stage_bias.rst,
+       section MB at 80 GHz); zin_b_positive in the sign-off run.
+     - Drawn. MB reads 1.54 ohm at 80 GHz by hand (1.8 ohm with cap_rfcmim's
+       feed inductance), so a shorted feed would read about 2 ohm against the
+       100 ohm row. zin_b_positive is met at 3.211 ohm. The fault entry
+       feed_short_zfeed is still to come.
+   * - 13
+     - No room budgeted for the emitter bypass.
+     - serious
+     - Replaced by the fixes of findings 14 and 15: each bypass is two halves over
+       its own unit.
+     - signoff's stage_bias.area_um2 and the area by part (doc/stage_bias.rst,
+       section Area by part).
+     - Measured. 9619.3 um2 against the 6000 um2 stretch row, missed; the array
+       with its bypass takes 4057 um2.
+
+The minor findings:
+
+- Heating between QR and the array. By hand QR runs 0.13 K cooler than the
+  outputs' mean within the array (+0.10 % of ratio), and the block's XMC warms QR
+  0.003 K more than the outputs (-0.003 %) (doc/stage_bias.rst, section Heating).
+- Electromigration at the taps. The array's straps and buses meet the kit's limit
+  derated to 125 C (doc/output_array.rst), and the block's emitter return, ground
+  return and QR's 1.1 mA path are tabled in doc/stage_bias.rst, section
+  Electromigration. Two 1.0 um Metal3 straps on QR's path, XMC's and the chain's
+  CR strap, run at 110 % of the derated limit, about 9 years at a constant 125 C.
+- The antenna diode on PD is in the cell: the kit's dantenna, 4 x 4 um, because
+  the model's transient stops at smaller sizes (doc/stage_bias.rst, section
+  Antenna diode). make antenna on the block is still to come.
+- The BIAS route. RF's BIAS end sits in the corner above QR, about 55 um from B's
+  pad, with 0.54 fF of wiring. B's extracted capacitance in the block is 17.96 fF,
+  the array's own, and the parent's route from BIAS to B adds an estimated 3 to
+  6 fF (doc/stage_bias.rst, section B, C and BIAS).
 
 Fourth review: the array as drawn
 ---------------------------------
@@ -705,7 +787,7 @@ doc/output_array.rst and doc/mismatch_study.rst, on commit 526e3fc.
        R and L go into the study's copies.
      - degen.sp_h21 and degen.sp_msg (the extracted array against one unit);
        attempt strip against strip_caps.
-     - Run. The buses and stacks cost 0.6 % of |h21| and no MSG against one unit.
+     - Run. The buses and stacks cost 0.6 % of \|h21\| and no MSG against one unit.
        The C ladder's inductance is what brings the real part at B down to
        5.29 ohm, and below zero at three times the bar rule.
    * - 18
@@ -721,8 +803,11 @@ The review's minor points: QR now stands at the row's end, and by hand it runs
 0.13 K cooler than the outputs' mean, +0.10 % of ratio at 27 C (doc/output_array.rst,
 section Heating between units). The emitter return puts QR's far end 0.032 mV
 above the outputs' mean, +0.013 % (section Emitter return). The ground return at
-the MOS sources and the lead from XCD to RF belong to the stage bias cell's layout
-and have not been drawn.
+the MOS sources and the lead from XCD to RF belong to the stage bias cell's layout:
+the chain's and the lone NMOS devices' rings join the array's ring, not its
+emitter return bus, so the array's 9 mA stays off the MOS sources, and the lead
+from XCD to RF is 6.5 um of TopMetal1 (doc/stage_bias.rst, section MB at
+80 GHz).
 
 What was not run
 ----------------

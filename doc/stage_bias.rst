@@ -206,6 +206,282 @@ XRPD holds MB low when nothing drives it. With IREF open, the PMOS output still
 leaks into CR, and without XLK that leakage would lift CR until MH turned on. XLK
 drains it. It costs 3 to 9 uA of QR's 1.0 mA while the cell runs, 4.9 uA at tt.
 
+Layout
+------
+
+cells/stage_bias.tcl draws the cell from the generators: npn_array for the output
+array with QR, mos_mirror for the MOS chain, mos_devices for the lone MOS devices,
+rppd_resistor for RR, RF and XRPD, cmim_array for XCD and XCC, and guard_ring
+through each of them. Routing goes through ankerbias::track and ankerbias::tap
+(Metal4 tracks tapped onto the Metal3 straps) and ankerbias::via_stack in
+lib/ankerbias.tcl. The antenna diode XDA is the kit's dantenna PCell, read in as
+the rppd and cmim PCells are (lib/kit_devices.py). No device is painted by hand.
+The schematic writes every MOS device as drawn: the finger split and the dummies
+of mos_singles and ref_mirror, one more unit XNS beside the chain with its own
+dummy, and XRPD as four rhigh segments of 9 um.
+
+Floor plan
+~~~~~~~~~~
+
+.. image:: stage_bias.png
+
+doc/stage_bias.png is drawn by doc/plot_layout.py (KLayout, ``-rd cell=stage_bias``)
+from build/gds/stage_bias.gds of commit c2e6e52. Orange is TopMetal1 and red the
+MIM, olive Metal4 and violet Metal3, blue Metal1, green the diffusion, brown the
+rppd and rhigh bodies, and grey the TopMetal2 pads of B and C.
+
+- The output array lies along the lower edge, which faces the gain stage, as
+  npn_mirror_degen draws it (doc/output_array.rst): QR at the left end of the
+  row, in the array's own ring and on its emitter return, B and C on TopMetal2
+  pads in the column at the row's centre, and the bypass halves above and below
+  the units on their Metal5 ground sheets.
+- The array's upper ground sheet leaves Metal4 and everything below it free. The
+  lone NMOS devices (XMC, XMH, XSW, XMD, XDC, XNS, XLK, XDG, XIN, XDN, XDM) and the
+  lone PMOS devices on VDD (XPS, XPS2, XIP, XUP, XUS) stand partly under it, each
+  group in its own ring. RR (two rows of four segments), XRPD and RF fill the
+  corner above QR, where no sheet lies.
+- The MOS chain, ref_mirror's two arrays with NG for its IREF and CR for its OUT,
+  stands above the lone NMOS devices, with XMZ in its own well at its right.
+- XCD (2 x 4 units of 13 x 13 um) lies over the chain's NMOS half. Its TopMetal1
+  plate reaches down the corner to RF's MB end, and its Metal5 plate runs down
+  over the lone NMOS devices into the array's upper ground sheet. XCC lies over
+  the free space right of the chain, above XMZ.
+- The lone devices carry their nets on Metal4 tracks across their straps. The
+  tracks meet on Metal3 trunks in the gap between the two groups of lone devices,
+  in the channel below the chain and in the corner, where QC runs down to QR's
+  collector. VDD reaches the chain's PMOS ring on a Metal5 trunk at the right.
+
+Area by part
+~~~~~~~~~~~~
+
+signoff's stage_bias.area_um2 is 9619.3 um2, 103.5 x 92.9 um (the sign-off run
+of c2e6e52's layout, below), against the stretch row's 6000 um2, which is missed.
+The footprints are the rings or extents that the cell script prints into
+build/log/stage_bias.log. The lone devices and RR lie partly inside the array's
+footprint, under its upper sheet, so the parts add up to more than they cover.
+
+.. list-table:: Area by part against the plan's budget (Floor plan and area)
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - Part
+     - Footprint (um2)
+     - Budget (um2)
+     - Notes
+   * - Output array with QR, emitter resistors, bypass halves and ring
+     - 4057
+     - 1600 + 0 to 1840
+     - npn_mirror_degen's 93.1 x 43.6 um; the upper 14 um carry only the sheet
+       and the MIMs, and 1049 um2 of lone devices and RR stand under them
+   * - MOS chain (ref_mirror)
+     - 2495
+     - 2500
+     - both rings, 70.8 x 35.2 um
+   * - Lone NMOS devices, lone PMOS devices, XMZ, XRPD
+     - 1172 + 399 + 199 + 61 = 1831
+     - 800
+     - three rings of their own; doc/mos_singles.rst gives the split
+   * - RR and RF
+     - 98 + 10 = 108
+     - 300
+     - 2 um rppd segments in the corner above QR
+   * - XCD
+     - 0
+     - 0 to 100
+     - over the chain
+   * - XCC
+     - 492
+     - (in the line above)
+     - over free space; nothing under it
+   * - Routing, spacing and empty space
+     - 1685
+     - 1000
+     - what the bounding box holds besides the parts; the largest empty pieces are
+       the two corners at the right of the chain and of the lone PMOS devices
+   * - Whole cell
+     - 9619
+     - 6200 to 8100
+     - stretch row: at most 6000
+
+The array and the lone devices are where the cell exceeds the plan. The array
+carries its bypass halves beside its units (4057 um2 against 3440 um2 at most,
+doc/output_array.rst), and the lone devices, each in a row between two dummies
+and in three rings, take 1831 um2 against 800. XCC could lie over the chain only
+if XCD did not fill it. The right column, from the chain's and the array's right
+edges at 59 and 81 um to the cell's at 91.5 um, holds the lone PMOS devices, XMZ
+and XCC, and about 900 um2 would go if they fitted within the array's width. No attempt
+at the stretch row has been made yet: this layout records the area as drawn.
+
+MB at 80 GHz
+~~~~~~~~~~~~
+
+MB keeps a plain decoupling capacitor at RF's MB end, with nothing in series
+(design review finding 12). RF's MB head rises through a 3 x 3 um stack from
+Metal1 to TopMetal1, and XCD's TopMetal1 plate runs down to it. lib/rf_parasitics.py
+measures both on the drawn shapes (make build/rf/stage_bias.txt on the layout of
+c2e6e52, kit's typical resistances):
+
+.. list-table:: MB's lead
+   :header-rows: 1
+   :widths: 34 12 12 34
+
+   * - Piece
+     - R (ohm)
+     - L (pH)
+     - Drawn as
+   * - Stack at RF's MB head, Metal1 to TopMetal1
+     - 1.244
+     - 1.48
+     - 36 cuts of Via1 to Via4 each, 9 TopVia1
+   * - Lead to XCD's MIM
+     - 0.040
+     - 2.14
+     - TopMetal1, 2.96 um wide, 6.5 um long
+
+By hand at 80 GHz, XCD's 2044.6 fF is -j0.973 ohm and the lead's 3.61 pH is
++j1.816 ohm, so MB reads 1.28 + j0.84 ohm, 1.54 ohm, against the 20 ohm that
+finding 12 allows. cap_cmim's model has no inductance. If XCD's eight units
+carried the kit's cap_rfcmim feed inductance of about 4.5 to 6 pH each
+(doc/output_array.rst), in parallel about 0.7 pH more, MB would read about
+1.28 + j1.2 ohm, 1.8 ohm.
+
+With RF shorted (the fault feed_short_zfeed of the plan), BIAS sits on RF's MB
+head, and the feed reads MB's 1.5 to 1.8 ohm plus the short's own metal, against
+the 100 ohm of zfeed. The intact feed adds RF's 300.05 ohm, its own 0.384 fF at
+the BIAS end and 0.54 fF of extracted wiring there: by hand 300 / (1 + j 0.139)
++ 1.28 + j0.84 ohm = 295.6 - j40.0 ohm, 298.3 ohm at tt, 27 C. The extracted
+netlist gives 300.52 ohm there in the sign-off run (+0.7 %), the schematic
+298.78 ohm.
+
+B, C and BIAS
+~~~~~~~~~~~~~
+
+The extraction of the whole cell (build/extracted/stage_bias_own.spice of
+c2e6e52) gives B 17.96 fF in all (10.10 fF to GND, 7.06 fF to the emitter plates,
+0.77 fF to C) and C 25.40 fF (16.12 fF to GND). These are npn_mirror_degen's
+figures (doc/output_array.rst): nothing of the rest of the cell couples into B or
+C. BIAS carries 0.54 fF of wiring at RF's lower head in the corner above QR, about
+55 um from B's pad (design review, third review, minor findings). The gain stage
+joins BIAS to B, so that route, in the parent, adds its own capacitance to B. A
+TopMetal2 line of 2 um over the Metal5 sheets, taken at 0.05 to 0.1 fF/um, would
+add about 3 to 6 fF, a sixth to a third of B's own 18 fF. No such route is drawn
+or extracted here.
+
+Electromigration
+~~~~~~~~~~~~~~~~
+
+The kit's current densities hold for 11 years at 105 C: Metal1 1 mA/um, Metal2 to
+Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut. The table takes the iout row's
+greatest current, 8.8 mA in the array and 1.1 mA in QR, and gives each
+conductor's use of the limit at 105 C and, halved by Black's law with n = 2 and
+0.9 eV, at 125 C. Widths are as cells/stage_bias.tcl draws them, and the cut
+counts come from lib/rf_parasitics.py (make build/rf/stage_bias.txt on c2e6e52).
+
+.. list-table:: Use of the kit's limit, at the iout row's greatest current
+   :header-rows: 1
+   :widths: 40 18 10 10
+
+   * - Conductor
+     - Density
+     - 105 C
+     - 125 C
+   * - Emitter return bus, Metal2 and Metal3 4 um, 5.5 mA beside the star
+       (doc/output_array.rst)
+     - 0.69 mA/um
+     - 0.34
+     - 0.69
+   * - Star, 64 Via3 and Via4 cuts, 9.8 mA (doc/output_array.rst)
+     - 0.15 mA a cut
+     - 0.38
+     - 0.77
+   * - Ground return from the star: the lower Metal5 sheet, 79 um wide, to the
+       cell's lower edge (the GND pin sits on the star)
+     - 0.12 mA/um
+     - 0.06
+     - 0.12
+   * - QR's collector strap, Metal1, Metal2 and Metal3 1.2 um each, 60 Via1 and Via2
+     - 1.1 mA in 6.0 mA; 0.018 mA a cut
+     - 0.18
+     - 0.37
+   * - QC down the corner, Metal3 1.2 um
+     - 0.92 mA/um
+     - 0.46
+     - 0.92
+   * - QC and CR tracks, Metal4 2.0 um
+     - 0.55 mA/um
+     - 0.28
+     - 0.55
+   * - CR trunk, Metal3 1.2 um
+     - 0.92 mA/um
+     - 0.46
+     - 0.92
+   * - Via3 onto XMC's and XPB's straps, 10 cuts each
+     - 0.11 mA a cut
+     - 0.28
+     - 0.55
+   * - XMC's source and drain straps and XPB's CR strap, Metal3 1.0 um
+     - 1.1 mA/um
+     - 0.55
+     - 1.10
+
+The emitter return and the ground return hold the kit's limit derated to 125 C.
+Of QR's 1.1 mA path, the 1.0 um Metal3 straps of XMC and of the chain's CR net
+(mos_mirror's and mos_devices' strap of 1.0 um, doc/ref_mirror.rst and
+doc/mos_singles.rst) use 55 % of the 105 C limit and 110 % of the derated one, so
+at a constant 125 C with 8.8 mA they last about 9 years rather than 11. Everything
+else of that path holds the derated limit. VDD enters on the chain's PMOS ring, a
+1 um Metal1 side along the top edge, and the ring's sides and the chain's 1 um
+Metal3 VDD strap carry XPB's 1.1 mA to the source rails. A parent that lands VDD
+at one corner of that side puts the whole current into 1 um of Metal1, at 110 %
+of the 105 C limit, so VDD must land along the side.
+
+Heating
+~~~~~~~
+
+The kit's npn13G2 model gives each unit its own thermal node (design review, third
+review, minor findings). Within the array, QR at the row's end runs 0.13 K cooler
+than the outputs' mean, +0.10 % of ratio at 27 C (doc/output_array.rst, section
+Heating between units). The block adds XMC, 0.71 mW at tt, 27 C (1.0 mA from CR at
+2.10 V to QC at 1.39 V at tt, 27 C, 3.3 V in the sign-off run), about 26 um from QR and 20 to 61 um from the outputs. As a point
+source on a silicon half-space (k = 148 W/m K) it warms QR by 0.029 K and the
+outputs by 0.026 K on average, so QR runs 0.003 K warmer, -0.003 % of ratio. XPB
+(1.2 mW, 1.0 mA across 1.19 V) lies 60 to 100 um from every unit and warms each
+by 0.013 to 0.021 K. The
+heating of the MOS devices moves the ratio by less than 0.01 %.
+
+Antenna diode
+~~~~~~~~~~~~~
+
+PD drives only gates, so XDA, the kit's dantenna, sits on PD inside the cell, in
+the channel above the lone NMOS ring. It is 4 x 4 um, not the kit's least
+0.78 um, because the kit's model stops ngspice's transient where PD falls to 0 V:
+a deck that holds the diode alone stops at 27 and 125 C at 0.78 and 1.0 um and
+runs at 2.0 to 3.0 um at -40, 27 and 125 C on both edges, while inside the cell
+2.5 um still stopped the startup bench at ff_bcs and ff_wcs, 125 C, and 3.0, 4.0
+and 6.0 um ran there. The model's darea has nbv = 48.9 with tt = 0.7 us and
+360 kohm of series resistance at 0.78 um, and a copy without any one of these
+runs; the kit's own issue tracker shows the same darea trouble in the IO pads
+(IHP-Open-PDK issue 921). With 4 um the sign-off run measured every startup
+condition. The diode adds about 15 fF to PD, whose wiring holds 40.7 fF. make
+antenna (a later change) checks the cell's antenna rules.
+
+Extraction
+~~~~~~~~~~
+
+Magic's resistance extraction, which signoff runs for parasitics = "rc", stops on
+signal 11 at any diode: the kit's dantenna PCell and Magic's own ndiode paint
+both stopped it, and the cell without the diode extracts in 4 s. make therefore
+builds stage_bias_nodiode, the same layout without XDA (cells/stage_bias.tcl with
+ANKERBIAS_WITHOUT_DIODE set), which signoff checks for drc and lvs and extracts
+with R and C against the schematic without XDA, and adds XDA's line back into the
+extracted netlist (build/extracted/stage_bias_own.spice). The [[cell]] entry of
+stage_bias names that file as its extracted netlist, and signoff's pex check holds
+it to the whole schematic and to Magic's capacitance. drc and lvs run on the
+layout with the diode. The wiring from PD to the diode gets no resistance, and
+signoff/pending keeps the item open as own:pex:stage_bias_diode. In the sign-off run
+the extracted netlist holds 790.1 fF of wiring capacitance and 2621 wiring
+resistors.
+
 Testbenches
 -----------
 
@@ -465,6 +741,201 @@ vce_max_v reads each collector against GND. With the emitters 0.2 V up, that
 overstates the collector-emitter voltage by the emitter drop, so the row is held
 on a bound from above.
 
+Extracted against schematic
+---------------------------
+
+The extracted figures come from the sign-off run of 2026-12-20 on the layout and
+netlists of commit c2e6e52 (``signoff run signoff/ankerbias.toml``, 1051 s,
+SIGNOFF PASS; iref_open from ``make open-own`` on that run's own decks). The
+schematic figures come from ``make char-stage_bias`` on the schematic of the same
+commit, the same benches, corners, temperatures, supplies and 40 fixed seeds. The
+last column names what moves a figure where the two differ by more than a tenth
+of the schematic figure's margin to its limit, and the runs that show it follow
+the table.
+
+.. list-table:: Worst figure of each row, schematic and extracted
+   :header-rows: 1
+   :widths: 13 11 22 22 8 24
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+     - Tenth of margin
+     - Moved by
+   * - iout
+     - 7.2 to 8.8 mA
+     - 7.9184 (ss_wcs, 125 C, 3.0 V), 8.0568 (ff_bcs, 125 C, 3.6 V)
+     - 7.9381 (ss_wcs, 125 C, 3.0 V), 8.0912 (ff_bcs, 125 C, 3.6 V)
+     - 0.072, 0.074
+     - within a tenth
+   * - ratio_typ
+     - -3 to 3 %
+     - +0.3612 (tt)
+     - +0.6881 (tt)
+     - 0.264
+     - the wiring resistance of QR's middle node EM
+   * - ratio_mc
+     - -8 to 8 % at 3 sigma
+     - -6.016 to +9.240, missed (tt, 40 samples)
+     - -5.503 to +6.883 (tt, 40 samples)
+     - missed
+     - the samples' draws, not a parasitic
+   * - bias_share
+     - at most 15 %
+     - 14.775 (fs_bcs, 125 C, 3.6 V)
+     - 14.731 (fs_bcs, 125 C, 3.6 V)
+     - 0.023
+     - the ratio's shift, through the output current
+   * - vce_max
+     - at most 1.6 V
+     - 1.5 (every condition)
+     - 1.5 (every condition)
+     - 0.010
+     - none
+   * - zfeed
+     - at least 100 ohm
+     - 272.42 (ff_bcs, -40 C)
+     - 273.99 (ff_bcs, -40 C)
+     - 17.2
+     - within a tenth
+   * - supply
+     - -2 to 2 %
+     - +0.9625 (ss_wcs, 125 C)
+     - +1.0829 (ss_wcs, 125 C)
+     - 0.104
+     - wiring resistance of several nets
+   * - power_down
+     - at most 5 uA
+     - 0.02772 (ff_bcs, 125 C, 3.6 V)
+     - 0.02746 (ff_bcs, 125 C, 3.6 V)
+     - 0.497
+     - within a tenth
+   * - loop_pm
+     - at least 45 degrees
+     - 62.10 (ff_bcs, -40 C, 3.6 V)
+     - 62.74 (ff_bcs, -40 C, 3.6 V)
+     - 1.71
+     - within a tenth
+   * - startup (stretch)
+     - at most 1 us
+     - 0.4592 (ss_wcs, 125 C)
+     - 0.5230 (ss_wcs, 125 C)
+     - 0.054
+     - PG's wiring capacitance
+   * - ratio_all (stretch)
+     - -3 to 3 %
+     - +0.1306 to +0.6970 (ff_bcs, -40 C, 3.0 V)
+     - +0.4135 to +1.0632 (ff_bcs, -40 C, 3.0 V)
+     - 0.230
+     - as ratio_typ
+   * - iref_open (stretch)
+     - at most 5 uA
+     - 0.000772 (ff_bcs, 125 C, 3.6 V)
+     - 0.000776 (ff_bcs, 125 C, 3.6 V)
+     - 0.50
+     - within a tenth
+   * - area (stretch)
+     - at most 6000 um2
+     - (no layout)
+     - 9619.3, missed
+     - 
+     - section Area by part
+   * - vce_max_vcc_off (project, stretch)
+     - at most 1.6 V
+     - 1.4818 (ss_wcs, 125 C, 3.0 V)
+     - 1.4832 (ss_wcs, 125 C, 3.0 V)
+     - 0.012
+     - within a tenth
+   * - iout_mc (project, stretch)
+     - 7.2 to 8.8 mA at 3 sigma
+     - 7.459 to 8.754 (tt, 40 samples)
+     - 7.524 to 8.522 (tt, 40 samples)
+     - 0.0046
+     - the samples' draws, as ratio_mc
+   * - zin_b_positive (project, stretch)
+     - at least 0 ohm
+     - 6.346 (sf_wcs, -40 C)
+     - 3.211 (sf_wcs, -40 C)
+     - 0.635
+     - B's wiring capacitance
+
+``make char-parasitics`` writes copies of the extracted netlist in which
+study/extracted/parasitic_copy.awk sets the wiring resistors of some nets to
+1 mohm or drops their wiring capacitors, and simulates each at the condition where
+the figure falls (signoff sim, on c2e6e52):
+
+.. list-table:: Copies of the extracted netlist
+   :header-rows: 1
+   :widths: 34 22 22
+
+   * - Copy
+     - Condition
+     - Figure
+   * - The extracted netlist itself (sign-off run)
+     - tt, 27 C, 3.3 V
+     - ratio_dev_pct +0.6881
+   * - Every wiring resistance taken out
+     - tt, 27 C, 3.3 V
+     - ratio_dev_pct +0.3706
+   * - EM's wiring resistance taken out
+     - tt, 27 C, 3.3 V
+     - ratio_dev_pct -0.4909
+   * - GND's wiring resistance taken out
+     - tt, 27 C, 3.3 V
+     - ratio_dev_pct +0.9009
+   * - The extracted netlist itself (sign-off run)
+     - ss_wcs, 125 C
+     - iout_change_pct +1.0829
+   * - Every wiring resistance taken out
+     - ss_wcs, 125 C
+     - iout_change_pct +0.9443
+   * - GND's, EM's or VDD's wiring resistance taken out
+     - ss_wcs, 125 C
+     - iout_change_pct +1.0477, +1.0578, +1.0704
+   * - PG's wiring capacitance taken out
+     - ss_wcs, 125 C
+     - t_settle_us 0.4403 (0.5230 with it)
+   * - B's wiring capacitance taken out
+     - sf_wcs, -40 C
+     - rin_b_min_ohm 6.412 (3.211 with it)
+
+- ratio_typ, ratio_all and bias_share. The kit's rppd model, called with
+  postsim = 1 as the extraction writes it, leaves out the contact resistance of
+  each head (rqrc / w, 2.25 ohm for a 2 um segment), because the extraction is to
+  bring it as wiring. Magic gives no resistance to the wires that touch an
+  npn13G2, so the heads at every emitter lose it, while QR's middle node EM, which
+  touches only resistor heads, gets it back (2.50 and 2.83 ohm a head in the
+  extracted netlist). QR is then degenerated by about 1.1 ohm more than an output,
+  and the ratio reads higher. With every wiring resistance taken out the extracted
+  ratio falls to +0.371 %, the schematic's +0.361 %, and with EM's alone it
+  overshoots to -0.491 %, because the heads that the model left out at QR's middle
+  are gone too. By hand, giving each emitter head its 2.25 ohm back (1.125 ohm
+  for QR's two parallel segments) lowers the extracted ratio by about 0.45 points,
+  to about +0.24 %. The silicon has the contact at every head, so the schematic's
+  figure is the closer one; the emitter-return check on the drawn shapes (design
+  review finding 11) adds the emitter heads to the extracted netlist. bias_share
+  follows: the output current rises with the ratio.
+- supply. Taking every wiring resistance out gives +0.944 %, the schematic's
+  +0.963 %. No single net carries the shift: GND's, EM's and VDD's wiring each
+  account for 0.035, 0.025 and 0.013 points of the 0.139.
+- startup. PG holds 187 fF of extracted wiring (the straps across both mirrors and
+  the track to XUP), 14 % on top of its 1.38 pF, and the start-up time is PG's
+  charge over XNB's 10 uA (section Start-up). Without that wiring the copy settles
+  in 0.440 us.
+- zin_b_positive. B holds 17.96 fF of wiring, 7.06 fF of it to the emitter plates,
+  which the array's own input sees near 100 GHz. Without B's wiring the copy
+  reads 6.412 ohm, the schematic's 6.346 ohm.
+- ratio_mc and iout_mc. The two netlists write their devices in other orders, so
+  the 40 fixed seeds give each npn13G2 and rppd other draws. The schematic's 40
+  samples hold one at +10.38 %, and their 3 sigma reaches 9.24 %, past the row's
+  8 %. 300 samples at tt, 27 C, 3.3 V give on the schematic a mean of +0.720 %
+  and a sigma of 2.282 % (-6.13 to +7.57 % at 3 sigma), and on the extracted
+  netlist +0.586 % and 2.167 % (-5.92 to +7.09 %) (signoff sim --samples 300 on
+  c2e6e52, bench/sample_stats.awk). Both hold the row over 300 samples, with 0.4
+  to 0.9 points to spare, and a 40-sample run can miss it: the sign-off row is
+  met on the extracted netlist's 40 samples with 1.1 points.
+
 Results over corners
 --------------------
 
@@ -474,8 +945,9 @@ rshunt 1e12). It runs ``signoff sim signoff/ankerbias.toml BENCH --schematic``
 for dc, supply, pd, open, feed, loop and startup over the seven corners of the
 specification at the temperatures and supplies of each row and the 40 fixed-seed
 samples at tt, pdstep at every corner, -40/27/125 C and 3.0/3.6 V, and loopstep at
-tt, 27 C, 3.3 V. Every row is met on the schematic. The signoff run of make test
-repeats all but pdstep and loopstep.
+tt, 27 C, 3.3 V. Every row was met on that schematic. The sign-off run of make test
+now runs the rows on the extracted netlist (section Extracted against schematic,
+which also gives the schematic of the layout's commit).
 
 .. list-table:: Worst figure of each row on the schematic
    :header-rows: 1
@@ -932,7 +1404,7 @@ most 0.005 us.
 
 The start-up is set by the PMOS gate PG, not by the loop. At tt, 27 C, PG carries
 1.38 pF (XPB's 1.343 pF, XPA's 13 fF and the rest) and is discharged by XNB's
-10 uA. PG must first fall by |Vth| = 0.69 V before XPB conducts, which takes
+10 uA. PG must first fall by \|Vth\| = 0.69 V before XPB conducts, which takes
 1.38 pF x 0.69 V / 10 uA = 95 ns. From there the square-law diode XPA takes the
 current, and its overdrive x follows C dx/dt = I (1 - (x / x0)^2), so the output
 current goes as tanh^2(t / tau) with tau = C x0 / I = 1.38 pF x 0.794 V / 10 uA =
@@ -1001,11 +1473,10 @@ extracted netlist gives every finger its own.
 Not run
 -------
 
-- No layout, so no figure here is after extraction. The ratio rows still judge an
-  ideal emitter return, and no lead runs from an emitter to its bypass cap.
-- The benches' starting points name the schematic's npn13G2 instances (their
-  thermal nodes). On an extracted netlist with renamed devices ngspice only warns,
-  and the convergence failures that the nodesets cure may come back.
+- The ratio rows judge an ideal emitter return: the extraction gives the wires to
+  an npn13G2 no resistance and leaves out the contact of every emitter-side rppd
+  head (section Extracted against schematic). The emitter-return check of design
+  review finding 11 is still to come.
 - No transient runs with mismatch. The loop's margin and the start-up have no
   mismatch samples, and the second method ran at tt, 27 C, 3.3 V only.
 - The loop bench reads one break at MH's gate. The margin of the Miller loop
@@ -1013,12 +1484,18 @@ Not run
   printed.
 - The VDD ramp of the startup bench is 0.1 us only. The design review's 10 us
   ramp was run by hand.
-- The feed bench has no stray capacitance on BIAS or B. The layout's extraction
-  brings it.
 - The state with VDD off and C at 1.5 V has no committed bench. The design review
   ran it by hand at 125 C (0.73 nA).
 - The bench's IREF is ideal in dc, supply, open, feed, loop and loopstep. Only pd,
   pdstep and startup model the reference's compliance.
-- The antenna diode on PD is not in the schematic. It comes with the layout. A
-  trial with the kit's dantenna on PD stopped the pdstep transient at the PD edge
-  with "timestep too small" in the diode's internal node.
+- signoff renames the thermal nodesets of the benches for the extracted netlist
+  (signoff/pending, own:spec:iref_open_nodeset), so on it the dc and supply
+  benches start without them, and the open bench's row is read by make open-own.
+  The dc bench's operating points converged, some only by ngspice's transient
+  fallback, as the sign-off run notes.
+- pdstep and loopstep ran on the schematic only (make char-stage_bias), not on
+  the extracted netlist.
+- The gain stage's route from BIAS to B is not drawn; its capacitance on B is
+  estimated by hand (section B, C and BIAS).
+- XCD's and XCC's own series inductance is not modelled (cap_cmim has none), and
+  MB's impedance at 80 GHz is a hand value from the drawn lead.
