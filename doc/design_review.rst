@@ -158,15 +158,15 @@ Findings of the first review
      - Fault ring_segment, and own tests for a clean block, one erased side, an
        empty input and a garbled input.
      - Run. lib/ring_presence.py reads every cell that holds devices in make
-       test (npn_mirror, npn_mirror4, npn_mirror2, npn_mirror_degen, ref_mirror,
-       mirror_min, mos_singles and rings). Its 43 cases in tests/run.tcl (ring_presence.*) include an erased
+       test (stage_bias, npn_mirror, npn_mirror4, npn_mirror2, npn_mirror_degen,
+       ref_mirror, mirror_min, mos_singles and rings). Its 43 cases in tests/run.tcl (ring_presence.*) include an erased
        side, an erased corner, Metal1 and contact gaps, both wrong kinds, rings
        that lean on another tap's contacts, an empty cell, a garbled file and
        counts one more and one less. Three are listed misses, because the check
        measures no width or overlap. The fault ring_segment leaves the top side
        out of every ntap ring, still passes drc and lvs, and is caught by the
-       check. The stage bias cell is not laid out yet, so the check has not read
-       it.
+       check. It reads the stage bias cell's 9 npn13G2 units, 91 NMOS and 135
+       PMOS gates in six closed rings.
    * - 8
      - IREF pin above the rail in power-down. The bench's clamp put the IREF pin
        at VDD plus 0.4 V.

@@ -35,8 +35,9 @@ Design
    * - C
      - collector of the output array, 1.5 V from the stage's load
 
-The MOS chain is ref_mirror with its sizes unchanged (doc/ref_mirror.rst). The
-NMOS array gains one 2/8 um unit, XNS, which feeds the cascode bias with 5 uA.
+The MOS chain is ref_mirror with its sizes unchanged (doc/ref_mirror.rst). One
+more 2/8 um unit, XNS, drawn among the lone NMOS devices, feeds the cascode bias
+with 5 uA.
 
 QR's collector does not sit on CR. The cascode XMC (200/0.45 um) holds it at
 VG less XMC's gate-source voltage, whatever CR does. VG is one gate-source

@@ -15,23 +15,20 @@ proc ankerbias::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Labels a port at the centre of metal that is already drawn. port make runs at global level, because
-# inside a namespace it fails with an empty message.
-proc ankerbias::pin {name layer x1 y1 x2 y2} {
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {($y1 + $y2) / 2.0}]
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    uplevel #0 {port make}
-}
-
-# Names an inner net at the centre of metal that is already drawn, without making it a port, so that probes and
+# Names a net at the centre of metal that is already drawn, without making it a port, so that probes and
 # faulted copies find the schematic's name.
 proc ankerbias::net_label {name layer x1 y1 x2 y2} {
     set x [expr {($x1 + $x2) / 2.0}]
     set y [expr {($y1 + $y2) / 2.0}]
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $name c $layer
+}
+
+# Labels a port at the centre of metal that is already drawn. port make runs at global level, because
+# inside a namespace it fails with an empty message.
+proc ankerbias::pin {name layer x1 y1 x2 y2} {
+    net_label $name $layer $x1 $y1 $x2 $y2
+    uplevel #0 {port make}
 }
 
 # Kit devices come in as read-only GDS cells, because Magic's own npn generator writes GDS that the kit's deck refuses.
