@@ -34,6 +34,9 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY) $(KIT_CELLS)
 # ref_mirror and the block draw the same MOS chain
 build/gds/ref_mirror.gds build/gds/stage_bias.gds build/gds/stage_bias_nodiode.gds: cells/mos_chain.tcl
 
+# mos_singles and the block take their lone devices' sizes from one table
+build/gds/mos_singles.gds build/gds/stage_bias.gds build/gds/stage_bias_nodiode.gds: cells/lone_devices.tcl
+
 # The block's netlist with R and C. Magic's resistance extraction stops on signal 11 at any diode, so signoff
 # extracts a copy of the layout without the antenna diode on PD against the schematic without it, and the diode's
 # line goes back into the extracted netlist. signoff's pex check judges the result against the whole schematic.

@@ -11,34 +11,24 @@ package require ankerbias
 load mos_singles -force
 
 # NMOS
-set nmos [ankerbias::mos_devices {
-    kind nmos
-    devices {
-        {name MC w 10.0 l 0.45 fingers 20 nets {D MC_D G MC_G S MC_S} strap 1.0 rail 1.2}
-        {name MH w 10.0 l 1.0 fingers 2 nets {D MH_D G MH_G S MH_S}}
-        {name SW w 5.0 l 0.45 fingers 2 nets {D SW_D G SW_G S SW_S}}
-        {name MD w 2.5 l 1.0 fingers 2 nets {D MD_D G MD_G S MD_S}}
-        {name DC w 5.0 l 0.45 fingers 2 nets {D DC_D G DC_G S GND}}
-        {name DG w 0.3 l 10.0 dummy_l 0.45 fingers 1 nets {D DG_D G DG_G S GND}}
-        {name IN w 0.5 l 0.45 fingers 2 nets {D IN_D G IN_G S GND}}
-        {name DN w 0.5 l 0.45 fingers 2 nets {D DN_D G DN_G S GND}}
-        {name DM w 0.5 l 0.45 fingers 2 nets {D DM_D G DM_G S GND}}
-        {name LK w 0.3 l 20.0 dummy_l 0.45 fingers 1 nets {D LK_D G LK_G S GND}}
-    }
-    lines {{LK DG IN DN DM} {MC MH SW MD DC}}
-}]
+source [file join [file dirname [file normalize [info script]]] lone_devices.tcl]
+set nmos [ankerbias::mos_devices [list \
+    kind nmos \
+    devices [lone_devices {
+        MC {D MC_D G MC_G S MC_S} MH {D MH_D G MH_G S MH_S} SW {D SW_D G SW_G S SW_S} MD {D MD_D G MD_G S MD_S}
+        DC {D DC_D G DC_G S GND} DG {D DG_D G DG_G S GND} IN {D IN_D G IN_G S GND} DN {D DN_D G DN_G S GND}
+        DM {D DM_D G DM_G S GND} LK {D LK_D G LK_G S GND}
+    }] \
+    lines {{LK DG IN DN DM} {MC MH SW MD DC}}]]
 lassign [dict get $nmos ring] - - nmos_right nmos_top
 
 # PMOS ON VDD
 set pmos [ankerbias::mos_devices [list \
     kind pmos \
-    devices {
-        {name PS w 8.0 l 2.0 fingers 2 nets {D PS_D G PS_G S VDD}}
-        {name PS2 w 8.0 l 2.0 fingers 2 nets {D PS2_D G PS2_G S VDD}}
-        {name IP w 0.5 l 10.0 dummy_l 0.45 fingers 1 nets {D IP_D G IP_G S VDD}}
-        {name UP w 0.5 l 0.45 fingers 2 nets {D UP_D G UP_G S VDD}}
-        {name US w 0.5 l 0.45 fingers 2 nets {D US_D G US_G S VDD}}
-    } \
+    devices [lone_devices {
+        PS {D PS_D G PS_G S VDD} PS2 {D PS2_D G PS2_G S VDD} IP {D IP_D G IP_G S VDD} UP {D UP_D G UP_G S VDD}
+        US {D US_D G US_G S VDD}
+    }] \
     lines {{IP UP US} {PS PS2}} \
     origin [list 0 [expr {$nmos_top + 2.0}]]]]
 lassign [dict get $pmos ring] - - pmos_right pmos_top
@@ -46,7 +36,7 @@ lassign [dict get $pmos ring] - - pmos_right pmos_top
 # PMOS IN ITS OWN WELL
 set well [ankerbias::mos_devices [list \
     kind pmos bulk MZ_S \
-    devices {{name MZ w 2.0 l 6.0 fingers 2 nets {D MZ_D G MZ_D S MZ_S}}} \
+    devices [lone_devices {MZ {D MZ_D G MZ_D S MZ_S}}] \
     origin [list [expr {$pmos_right + 3.0}] [expr {$nmos_top + 2.0}]]]]
 
 # PAIR WITH TWO GATE NETS

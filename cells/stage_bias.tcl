@@ -27,37 +27,25 @@ set array [ankerbias::npn_array {units 8 reference 0 degeneration 200 bypass {7.
 lassign [dict get $array ring] ring_left - - ring_top
 
 # LONE NMOS DEVICES
-# XMC carries QR's 1.0 mA, hence its wider strap and rail (doc/mos_singles.rst)
-set nmos [ankerbias::mos_devices {
-    kind nmos
-    devices {
-        {name MC w 10.0 l 0.45 fingers 20 nets {D CR G VG S QC} strap 1.0 rail 1.2}
-        {name MH w 10.0 l 1.0 fingers 2 nets {D VDD G CR S MB}}
-        {name SW w 5.0 l 0.45 fingers 2 nets {D IREF G PDB S NG}}
-        {name MD w 2.5 l 1.0 fingers 2 nets {D VG G VG S Z}}
-        {name DC w 5.0 l 0.45 fingers 2 nets {D CR G PD S GND}}
-        {name NS w 2.0 l 8.0 fingers 1 nets {D VS G NG S GND}}
-        {name LK w 0.3 l 20.0 dummy_l 0.45 fingers 1 nets {D CR G VDD S GND}}
-        {name DG w 0.3 l 10.0 dummy_l 0.45 fingers 1 nets {D VG G PD S GND}}
-        {name IN w 0.5 l 0.45 fingers 2 nets {D PDB G PD S GND}}
-        {name DN w 0.5 l 0.45 fingers 2 nets {D NG G PD S GND}}
-        {name DM w 0.5 l 0.45 fingers 2 nets {D MB G PD S GND}}
-    }
-    lines {{MC MH SW MD DC} {NS LK} {DG IN DN DM}}
-    origin {6.0 11.8}
-}]
+# Their sizes are cells/lone_devices.tcl's, which mos_singles draws too
+source [file join [file dirname [file normalize [info script]]] lone_devices.tcl]
+set nmos [ankerbias::mos_devices [list \
+    kind nmos \
+    devices [lone_devices {
+        MC {D CR G VG S QC} MH {D VDD G CR S MB} SW {D IREF G PDB S NG} MD {D VG G VG S Z} DC {D CR G PD S GND}
+        NS {D VS G NG S GND} LK {D CR G VDD S GND} DG {D VG G PD S GND} IN {D PDB G PD S GND}
+        DN {D NG G PD S GND} DM {D MB G PD S GND}
+    }] \
+    lines {{MC MH SW MD DC} {NS LK} {DG IN DN DM}} \
+    origin {6.0 11.8}]]
 lassign [dict get $nmos ring] nmos_left nmos_bottom nmos_right nmos_top
 
 # LONE PMOS DEVICES ON VDD
 set pmos [ankerbias::mos_devices [list \
     kind pmos \
-    devices {
-        {name PS w 8.0 l 2.0 fingers 2 nets {D VS G VS S VDD}}
-        {name PS2 w 8.0 l 2.0 fingers 2 nets {D VG G VS S VDD}}
-        {name IP w 0.5 l 10.0 dummy_l 0.45 fingers 1 nets {D PDB G PD S VDD}}
-        {name UP w 0.5 l 0.45 fingers 2 nets {D PG G PDB S VDD}}
-        {name US w 0.5 l 0.45 fingers 2 nets {D VS G PDB S VDD}}
-    } \
+    devices [lone_devices {
+        PS {D VS G VS S VDD} PS2 {D VG G VS S VDD} IP {D PDB G PD S VDD} UP {D PG G PDB S VDD} US {D VS G PDB S VDD}
+    }] \
     lines {{IP UP US} {PS PS2}} \
     origin [list [expr {$nmos_right + 5.5}] $nmos_bottom]]]
 lassign [dict get $pmos ring] pmos_left - pmos_right pmos_top
@@ -73,7 +61,7 @@ lassign [dict get $pmir ring] - - - pmir_top
 # XMZ IN ITS OWN WELL
 set well [ankerbias::mos_devices [list \
     kind pmos bulk Z \
-    devices {{name MZ w 2.0 l 6.0 fingers 2 nets {D GND G GND S Z}}} \
+    devices [lone_devices {MZ {D GND G GND S Z}}] \
     origin [list [expr {$nmir_right + 2.9}] $chain_y]]]
 lassign [dict get $well ring] - - - well_top
 
