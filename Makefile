@@ -13,7 +13,9 @@ DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 .PHONY: all test unit ring-check signoff clean
 .DELETE_ON_ERROR:
 
-all: $(CELLS:%=build/gds/%.gds)
+# Everything that signoff/ankerbias.toml names, so that make and signoff run are all a new user needs
+all: $(CELLS:%=build/gds/%.gds) build/gds/stage_bias_nodiode.gds build/netlist/stage_bias_nodiode.spice \
+	build/extracted/stage_bias_own.spice
 
 # KIT DEVICES
 build/gds/kit/npn13G2.gds: lib/kit_devices.py
@@ -61,7 +63,7 @@ build/extracted/stage_bias_own.spice: build/gds/stage_bias_nodiode.gds build/net
 
 # TESTS
 unit: $(KIT_CELLS) build/gds/feed_resistor.gds build/gds/base_resistor.gds build/gds/decap.gds build/gds/rings.gds \
-	build/gds/npn_mirror_degen.gds build/rf/npn_mirror_degen.txt
+	build/gds/npn_mirror_degen.gds build/rf/npn_mirror_degen.txt build/extracted/stage_bias_own.spice build/rf/stage_bias.txt
 	tclsh tests/run.tcl
 
 # The ring-presence check on every cell of the library. Each report lands in build/ring_presence/, and the log
@@ -84,7 +86,7 @@ ring-check: $(CELLS:%=build/gds/%.gds)
 		else status=1; tail -n 5 build/ring_presence/$$cell.txt; fi; \
 	done; exit $$status
 
-signoff: all build/extracted/stage_bias_own.spice
+signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/ankerbias.toml || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -94,6 +96,7 @@ test:
 	$(MAKE) signoff
 	$(MAKE) feed-hand
 	$(MAKE) open-own
+	$(MAKE) feed-ground
 
 clean:
 	rm -rf build
@@ -180,6 +183,23 @@ char-parasitics: build/extracted/stage_bias_own.spice
 			|| { grep -q "^$$bench " $$dir/sim.txt || { cat $$dir/sim.txt; exit 1; }; }; \
 		echo "$$name ($$what of $$nets taken out): $$(grep "^$$bench " $$dir/sim.txt)"; \
 	done
+
+# The least real part at B at every condition of the row zin_b_positive, on the block's extracted netlist with the
+# drawn array's buses, stacks, plates and ground sheets in it (study/mismatch/strip_copy.tcl), Magic's wiring
+# resistance of B, C and GND taken out in their place. signoff sim takes a netlist with inductors only as a
+# schematic, so the copy stands in for netlist/stage_bias.spice in a folder of its own. It exits 1 when a row
+# misses, and every one of the 21 conditions must give a value.
+GROUND := build/rf_ground
+
+.PHONY: feed-ground
+feed-ground: build/extracted/stage_bias_own.spice build/rf/stage_bias.txt
+	rm -rf $(GROUND) && mkdir -p $(GROUND)
+	cp -r bench signoff netlist $(GROUND)/
+	awk -v what=R -v nets=B,C,GND -f study/extracted/parasitic_copy.awk build/extracted/stage_bias_own.spice > $(GROUND)/no_ground_r.spice
+	tclsh study/mismatch/strip_copy.tcl $(GROUND)/no_ground_r.spice build/rf/stage_bias.txt $(GROUND)/netlist/stage_bias.spice --extracted
+	cd $(GROUND) && signoff sim signoff/ankerbias.toml feed --schematic -j 4 --out feed > feed.txt 2>&1 || { tail -n 20 feed.txt; exit 1; }
+	@grep '^row zin_b_positive' $(GROUND)/feed.txt
+	@grep -q '^row zin_b_positive, met .* 21 values from' $(GROUND)/feed.txt || { echo "feed-ground: zin_b_positive not met at all 21 conditions"; exit 1; }
 
 # The feed hand check on the zfeed values of the last signoff run
 .PHONY: feed-hand

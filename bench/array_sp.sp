@@ -1,4 +1,4 @@
-Degenerated npn array at 80 GHz by S-parameters: short-circuit current gain and MSG at 1 mA a unit and 1.5 V
+Degenerated npn array from 40 to 120 GHz by S-parameters: short-circuit current gain and MSG at 1 mA a unit and 1.5 V
 * tests/run.tcl puts the cell's name for CELL on the XDUT line of a copy of this deck and runs it beside dut.spice,
 * a copy of the extracted array with the RF parasitics of the study (study/mismatch/strip_copy.tcl), with the
 * typical libraries and 27 C. QR's base and collector sit on ground, so it stays off.
@@ -37,9 +37,14 @@ op
 let iunit_ma = 1e3 * i(lcc) / 8
 print iunit_ma
 
-sp lin 1 80g 80g
-let h21 = mag(-2 * s_2_1 / ((1 - s_1_1) * (1 + s_2_2) + s_1_2 * s_2_1))
-let msg_db = 10 * log10(mag(s_2_1) / mag(s_1_2))
-print h21 msg_db
+* 0.5 GHz steps, so point 80 is 80 GHz
+sp lin 161 40g 120g
+let h21_sweep = mag(-2 * s_2_1 / ((1 - s_1_1) * (1 + s_2_2) + s_1_2 * s_2_1))
+let msg_sweep = 10 * log10(mag(s_2_1) / mag(s_1_2))
+wrdata h21.dat h21_sweep
+let h21 = h21_sweep[80]
+let msg_db = msg_sweep[80]
+let f80_ghz = real(frequency[80]) / 1e9
+print f80_ghz h21 msg_db
 .endc
 .end

@@ -327,13 +327,15 @@ foreach box [dict get $array emitters] {
 }
 
 # MEASUREMENTS
-# MB's lead from RF's head up to XCD, for lib/rf_parasitics.py (make build/rf/stage_bias.txt), beside the GDS
+# The array's stacks, plates, buses and ground sheets, and MB's lead from RF's head up to XCD, for
+# lib/rf_parasitics.py (make build/rf/stage_bias.txt), beside the GDS
 set lead_x [expr {($sx1 + $sx2) / 2.0}]
 set lead_y [expr {($sy1 + $sy2) / 2.0}]
 puts [format "stage_bias: MB lead from the middle of RF's stack to XCD's MIM, TopMetal1 %.2f um wide and %.2f um long" \
     [expr {$sx2 - $sx1}] [expr {$cd_bottom - $lead_y}]]
 set file [expr {[info exists ::out] ? $::out : "build/gds/$cell.gds"}]
 set handle [open [file rootname $file].rf w]
+puts $handle [join [dict get $array measurements] "\n"]
 puts $handle [format "stack MB.stack MB %.3f %.3f metal1 topmetal1" $lead_x $lead_y]
 puts $handle [format "strip MB.lead MB topmetal1 %.3f %.3f %.3f %.3f" $lead_x $lead_y $lead_x $cd_bottom]
 # The cuts on QR's 1.0 mA path, for the electromigration table

@@ -3,8 +3,8 @@
 # output resistor two cap_cmim halves fed at their middle: the emitter rises through a stack from Metal2 to
 # TopMetal1, and a TopMetal1 plate as wide as the MIM carries it to one half above the row and one below it.
 # The halves' bottom plates join two Metal5 ground sheets, one above and one below the row, which meet at the
-# row's ends and are stitched to the ring there. The slot between the sheets holds the B and C buses, so no
-# ground plate lies over them. B and C rise to TopMetal2 in a column at the row's centre. QR sits at the left
+# row's ends, where they are stitched to the ring, and through Metal5 stitches across the slot between
+# neighbouring units. The slot holds the B and C buses, so no ground plate lies along them. B and C rise to TopMetal2 in a column at the row's centre. QR sits at the left
 # end, over four segments (two in parallel, twice in series), and every resistor's far end returns to one
 # Metal2 and Metal3 bus that meets the lower sheet at one star point, placed where QR's far end sits closest to
 # the outputs' mean drop.
@@ -27,6 +27,10 @@ namespace eval ankerbias::npn_rf {
     variable upper_sheet_bottom 10.0
     variable enclosure 0.6
     variable join 2.0
+    # Metal5 stitches across the slot keep 1.4 um from the emitter islands beside them, 3.05 um wide at the 8.65 um
+    # pitch. Each stitch adds about 0.2 fF to C where it crosses the C bus, nearly whatever its width, and at 1.2 um
+    # C rose by 5.0 % over the array without stitches.
+    variable stitch_clearance 1.4
     # Metal2 and Metal3 in parallel, 0.103 ohm/sq each in the kit's technology LEF
     variable return_height 4.0
     variable return_sheet 0.0515
@@ -331,16 +335,58 @@ proc ankerbias::npn_array_rf_draw {params} {
     set sheet_top [expr {$upper_bottom + $cl + $e}]
     set notch_left [expr {$centre - $c - $e}]
     set notch_right [expr {$centre + $c + $e}]
-    rect metal5 $sheet_left $sheet_bottom $notch_left [expr {$y0 + $npn_rf::lower_sheet_top}]
-    rect metal5 $notch_right $sheet_bottom $sheet_right [expr {$y0 + $npn_rf::lower_sheet_top}]
+    set slot_bottom [expr {$y0 + $npn_rf::lower_sheet_top}]
+    set slot_top [expr {$y0 + $npn_rf::upper_sheet_bottom}]
+    rect metal5 $sheet_left $sheet_bottom $notch_left $slot_bottom
+    rect metal5 $notch_right $sheet_bottom $sheet_right $slot_bottom
     rect metal5 $notch_left $sheet_bottom $notch_right [expr {$base_stack_bottom - $e}]
-    rect metal5 $sheet_left [expr {$y0 + $npn_rf::upper_sheet_bottom}] $sheet_right $sheet_top
+    rect metal5 $sheet_left $slot_top $sheet_right $sheet_top
+    set joins [list [expr {$sheet_left + $npn_rf::join / 2.0}] [expr {$sheet_right - $npn_rf::join / 2.0}]]
     foreach {jx1 jx2} [list $sheet_left [expr {$sheet_left + $npn_rf::join}] [expr {$sheet_right - $npn_rf::join}] $sheet_right] {
         rect metal5 $jx1 $sheet_bottom $jx2 $sheet_top
         foreach side {top bottom} {
             lassign [dict get $ring sides $side] - sy1 - sy2
             via_stack 1 5 [expr {$jx1 + 0.2}] [expr {$sy1 + 0.1}] [expr {$jx2 - 0.2}] [expr {$sy2 - 0.1}]
         }
+    }
+
+    # Stitches across the slot between neighbouring outputs, none at the column. Through the joins alone the upper
+    # halves shared a few picohenries that each unit sees eight times, and against the lower halves they
+    # anti-resonated near 80 GHz.
+    set stitches [dict create]
+    for {set k 0} {$k < $units - 1} {incr k} {
+        if {$k == $half - 1} {
+            continue
+        }
+        set x1 [expr {[lindex $outputs $k] + $npn_rf::island + $npn_rf::stitch_clearance}]
+        set x2 [expr {[lindex $outputs [expr {$k + 1}]] - $npn_rf::island - $npn_rf::stitch_clearance}]
+        rect metal5 $x1 $slot_bottom $x2 $slot_top
+        dict set stitches $k [expr {($x1 + $x2) / 2.0}]
+    }
+
+    # The joins and stitches from sheet to sheet, and the upper sheet between the nodes where they and the upper
+    # halves meet it, at its middle height. k counts the outputs: stitch k lies right of output k.
+    set run_y [expr {($slot_top + $sheet_top) / 2.0}]
+    foreach name {join0 join1} x $joins {
+        lappend spec [format "strip G.%s GND metal5 %.3f %.3f %.3f %.3f" $name $x $slot_bottom $x $slot_top]
+    }
+    dict for {k x} $stitches {
+        lappend spec [format "strip G.stitch%d GND metal5 %.3f %.3f %.3f %.3f" $k $x $slot_bottom $x $slot_top]
+    }
+    for {set k 0} {$k < $units} {incr k} {
+        set x [lindex $outputs $k]
+        if {$k != $half} {
+            set left [expr {$k == 0 ? [lindex $joins 0] : [dict get $stitches [expr {$k - 1}]]}]
+            lappend spec [format "strip G.sheet%d.left GND metal5 %.3f %.3f %.3f %.3f" $k $x $run_y $left $run_y]
+        }
+        if {$k == $half - 1} {
+            set right [lindex $outputs $half]
+        } elseif {$k == $units - 1} {
+            set right [lindex $joins 1]
+        } else {
+            set right [dict get $stitches $k]
+        }
+        lappend spec [format "strip G.sheet%d.right GND metal5 %.3f %.3f %.3f %.3f" $k $x $run_y $right $run_y]
     }
 
     dict set result emitters $islands

@@ -873,12 +873,16 @@ if {$rf_ok} {
 
 # THE STUDY'S NETLIST WRITER
 # study/mismatch/strip_copy.tcl on the schematic with a hand-written table of made-up values. In full it writes
-# the C and B ladders (a stack, 8 segments and 8 straps each) and each unit's stack and two plate pieces, 58
-# resistors in all, and 16 cap_rfcmim halves; without the buses 24 resistors; bare none. Every other line of the
-# schematic must come through unchanged, and --inductance-scale 3 turns E0's 5 pH stack into 15 pH. Each broken
-# input must exit non-zero with its message and write nothing.
+# the C and B ladders (a stack, 8 segments and 8 straps each), each unit's stack and two plate pieces and the
+# upper ground sheet (2 joins, 6 stitches and 15 runs of sheet), 81 resistors in all, and 16 cap_rfcmim halves, the
+# 8 upper ones on the sheet's nodes GU0 to GU7; without the stitches 75 resistors; with the halves grounded at
+# their plates 58; without the buses 24; bare none. Every other line of the schematic must come through
+# unchanged, and --inductance-scale 3 turns E0's 5 pH stack into 15 pH. Each broken input must exit non-zero with
+# its message and write nothing.
 set writer_table [file join $cases_dir strip_copy_table.txt]
-foreach {case options resistors} {full {} 58 no_buses --no-buses 24 bare --bare 0} {
+foreach {case options resistors upper} {
+    full {} 81 8 no_stitches --no-stitches 75 8 grounded --grounded-halves 58 0 no_buses --no-buses 24 0 bare --bare 0 0
+} {
     set copy [file join $root build tests strip_copy_$case.spice]
     file delete $copy
     set status [catch {exec tclsh $writer $schematic $writer_table $copy {*}$options 2>@1} message]
@@ -889,11 +893,19 @@ foreach {case options resistors} {full {} 58 no_buses --no-buses 24 bare --bare 
     set lines [split [text_read $copy] "\n"]
     set counted [llength [lsearch -all -regexp $lines {^R\S+ }]]
     set halves [llength [lsearch -all -regexp $lines {^XCE[0-9]+_(upper|lower) .* cap_rfcmim w=7u l=14u wfeed=5.8u$}]]
+    set on_sheet [llength [lsearch -all -regexp $lines {^XCE([0-9]+)_upper \S+ GU\1 }]]
     set lost [lmap line [split [text_read $schematic] "\n"] {
         expr {[regexp {^X(Q|CE)[0-9]} $line] || $line in $lines ? [continue] : $line}}]
-    result strip_copy.$case [expr {$counted == $resistors && $halves == 16 && [llength $lost] == 0}] \
-        "$counted resistors (expected $resistors), $halves halves (expected 16), lines lost: [lrange $lost 0 2]"
+    result strip_copy.$case [expr {$counted == $resistors && $halves == 16 && $on_sheet == $upper && [llength $lost] == 0}] \
+        "$counted resistors (expected $resistors), $halves halves (expected 16), $on_sheet upper halves on the sheet (expected $upper), lines lost: [lrange $lost 0 2]"
 }
+# Bypass caps on pieces of the emitter and ground nets, E0__pieceA and GND__sheetA, are the units' caps
+set copy [file join $root build tests strip_copy_pieces.spice]
+set status [catch {exec tclsh $writer [file join $cases_dir strip_copy_pieces.spice] $writer_table $copy --extracted 2>@1} message]
+set lines [expr {$status ? {} : [split [text_read $copy] "\n"]}]
+set halves [llength [lsearch -all -regexp $lines {^XCE[0-9]+_(upper|lower) .* cap_rfcmim }]]
+result strip_copy.pieces [expr {!$status && $halves == 16 && [llength [lsearch -all -regexp $lines {^XCE[0-9][AB] }]] == 0}] \
+    "exited $status, $halves halves (expected 16): $message"
 set copy [file join $root build tests strip_copy_scaled.spice]
 catch {exec tclsh $writer $schematic $writer_table $copy --inductance-scale 3 2>@1} message
 set scaled [lsearch -inline -regexp [split [text_read $copy] "\n"] {^LE0_stack }]
@@ -906,6 +918,9 @@ foreach {case arguments text} [list \
     no_units [list [file join $root netlist ref_mirror.spice] $writer_table] {no array units XQ0, XQ1 and so on} \
     late_device [list [file join $cases_dir strip_copy_late_device.spice] $writer_table] {which must come last} \
     bad_scale [list $schematic $writer_table --inductance-scale none] {--inductance-scale takes a positive number} \
+    missing_stitch [list $schematic [file join $cases_dir strip_copy_table_no_stitch.txt]] {no entry G.stitch4} \
+    two_grounds [list [file join $cases_dir strip_copy_two_grounds.spice] $writer_table] {not on the other caps' GND} \
+    bare_no_stitches [list $schematic $writer_table --bare --no-stitches] {go with the full set of pieces} \
 ] {
     set copy [file join $root build tests strip_copy_$case.spice]
     file delete $copy
@@ -955,6 +970,7 @@ source [file join $root tests loop_gain_tests.tcl]
 source [file join $root tests ringing_tests.tcl]
 source [file join $root tests open_own_tests.tcl]
 source [file join $root tests parasitic_copy_tests.tcl]
+source [file join $root tests ground_sheet_tests.tcl]
 
 puts "$missed listed misses"
 puts "$passed passed, $failed failed"

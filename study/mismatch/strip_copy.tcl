@@ -6,6 +6,7 @@ proc fail {message} {
 # ARGUMENTS
 set buses 1
 set leads 1
+set ground ""
 set extracted 0
 set inductance_scale 1.0
 set half_length 14
@@ -25,6 +26,10 @@ foreach argument $argv {
     } elseif {$argument eq "--bare"} {
         set buses 0
         set leads 0
+    } elseif {$argument eq "--no-stitches"} {
+        set ground joins
+    } elseif {$argument eq "--grounded-halves"} {
+        set ground plates
     } elseif {$argument eq "--extracted"} {
         set extracted 1
     } elseif {$argument in {--inductance-scale --half-length}} {
@@ -39,7 +44,13 @@ if {$value_for ne ""} {
     fail "$value_for takes a positive number"
 }
 if {[llength $paths] != 3} {
-    fail "usage: tclsh study/mismatch/strip_copy.tcl NETLIST TABLE OUT \[--no-buses | --bare\] \[--extracted\] \[--inductance-scale F\] \[--half-length L\]"
+    fail "usage: tclsh study/mismatch/strip_copy.tcl NETLIST TABLE OUT \[--no-buses | --bare\] \[--no-stitches | --grounded-halves\] \[--extracted\] \[--inductance-scale F\] \[--half-length L\]"
+}
+# The ground sheets go with the full set of pieces only
+if {$ground eq ""} {
+    set ground [expr {$buses ? "ladder" : "plates"}]
+} elseif {!$buses} {
+    fail "--no-stitches and --grounded-halves go with the full set of pieces, not with --no-buses or --bare"
 }
 lassign $paths schematic table out
 
@@ -157,7 +168,12 @@ if {$count % 2} {
     fail "$schematic: $count array units, which do not split about a centre column"
 }
 
-# Bypass caps: every cap_cmim whose top plate is a unit's emitter, in the netlist's order
+# Bypass caps: every cap_cmim whose top plate is a unit's emitter, in the netlist's order. Magic's resistance
+# extraction splits a net into pieces NET__*, so a piece of the emitter counts as the emitter.
+proc net_base {node} {
+    regsub {__.*$} $node {} node
+    return [string tolower $node]
+}
 set caps [dict create]
 set cap_indices {}
 for {set unit 0} {$unit < $count} {incr unit} {
@@ -167,13 +183,23 @@ for {set unit 0} {$unit < $count} {incr unit} {
     set emitter [lindex [dict get $units $unit] 1 2]
     foreach cap $cap_lines {
         lassign $cap index plus minus
-        if {[string equal -nocase $plus $emitter]} {
+        if {[net_base $plus] eq [net_base $emitter]} {
             dict lappend caps $unit $index $minus
             lappend cap_indices $index
         }
     }
     if {![dict exists $caps $unit]} {
         fail "$schematic: no cap_cmim bypasses XQ$unit's emitter $emitter"
+    }
+}
+
+# The ground sheets join the bottom plates of every bypass cap, so the ladder needs them on one net
+set sheet [lindex [dict get $caps 0] 1]
+dict for {unit found} $caps {
+    foreach {index minus} $found {
+        if {[net_base $minus] ne [net_base $sheet]} {
+            fail "$schematic line [expr {$index + 1}]: the bypass cap of XQ$unit sits on $minus, not on the other caps' $sheet, so the ground sheets can't be modelled"
+        }
     }
 }
 set cap_indices [lsort -integer $cap_indices]
@@ -207,7 +233,8 @@ if {$buses} {
 # NETLIST PIECES
 set new_names {}
 
-proc piece {name from to} {
+# to is a new node unless existing is 1
+proc piece {name from to {existing 0}} {
     global pieces table new_names writer inductance_scale
     if {![dict exists $pieces $name]} {
         if {[lindex [regexp -all -inline {\S+} $writer] 0] eq $name} {
@@ -217,7 +244,10 @@ proc piece {name from to} {
     }
     lassign [dict get $pieces $name] resistance inductance
     set label [string map {. _} $name]
-    lappend new_names $label $to R$label L$label
+    lappend new_names $label R$label L$label
+    if {!$existing} {
+        lappend new_names $to
+    }
     return [list \
         "R$label $from $label [format %.9g $resistance]" \
         "L$label $label $to [format %.6e [expr {$inductance * $inductance_scale * 1e-12}]]"]
@@ -241,6 +271,36 @@ if {$buses} {
         }
     }
 }
+# GROUND SHEETS
+# The lower halves sit on the lower Metal5 sheet, which the gain stage's ground joins, so it is the ground here.
+# The upper halves sit on the upper sheet, which reaches the lower one through the joins at the row's ends and the
+# stitches between units. Its nodes lie under each output (GUK), at each stitch (GSK, right of output K,
+# none at the column) and at each join. Without stitches the sheet still runs through their places.
+set sheet_lines {}
+if {$ground ne "plates"} {
+    lappend sheet_lines {*}[piece G.join0 GJ0 $sheet 1] {*}[piece G.join1 GJ1 $sheet 1]
+    for {set unit 0} {$unit < $count - 1} {incr unit} {
+        if {$unit != $left - 1 && $ground eq "ladder"} {
+            lappend sheet_lines {*}[piece G.stitch$unit GS$unit $sheet 1]
+        }
+    }
+    for {set unit 0} {$unit < $count} {incr unit} {
+        if {$unit != $left} {
+            set node [expr {$unit == 0 ? "GJ0" : "GS[expr {$unit - 1}]"}]
+            lappend sheet_lines {*}[piece G.sheet$unit.left GU$unit $node]
+        }
+        if {$unit == $left - 1} {
+            set node GU$left
+        } elseif {$unit == $count - 1} {
+            set node GJ1
+        } else {
+            set node GS$unit
+        }
+        lappend sheet_lines {*}[piece G.sheet$unit.right GU$unit $node]
+        lappend new_names GU$unit
+    }
+}
+
 # Halves unit by unit, so the caps still draw their mismatch after every other device. Bare halves sit on the
 # emitter itself, with no stack and no plate.
 set plates {}
@@ -258,7 +318,8 @@ for {set unit 0} {$unit < $count} {incr unit} {
         } else {
             set top $emitter
         }
-        lappend halves "XCE${unit}_$half $top $minus $minus cap_rfcmim w=7u l=${half_length}u wfeed=5.8u"
+        set bottom [expr {$half eq "upper" && $ground ne "plates" ? "GU$unit" : $minus}]
+        lappend halves "XCE${unit}_$half $top $bottom $minus cap_rfcmim w=7u l=${half_length}u wfeed=5.8u"
         lappend new_names XCE${unit}_$half
     }
 }
@@ -271,7 +332,10 @@ set named {}
 for {set unit 0} {$unit < $count} {incr unit} {
     lappend named E$unit.stack E$unit.up E$unit.down C$unit.seg C$unit.strap B$unit.seg B$unit.strap
 }
-lappend named C.stack B.stack
+lappend named C.stack B.stack G.join0 G.join1
+for {set unit 0} {$unit < $count} {incr unit} {
+    lappend named G.stitch$unit G.sheet$unit.left G.sheet$unit.right
+}
 if {!$leads} {
     set named {}
 } elseif {!$buses} {
@@ -302,6 +366,10 @@ for {set index 0} {$index < [llength $lines]} {incr index} {
         }
         if {$leads} {
             lappend output "* EMITTER PLATES" "* From $source" {*}$plates ""
+        }
+        if {$ground ne "plates"} {
+            set what [expr {$ground eq "ladder" ? "joins and stitches" : "joins alone, without the stitches"}]
+            lappend output "* UPPER GROUND SHEET, to the lower one through the $what" "* From $source" {*}$sheet_lines ""
         }
     }
     if {[regexp -nocase {^XQ([0-9]+)\s} $line -> unit] && $buses} {
