@@ -809,6 +809,88 @@ emitter return bus, so the array's 9 mA stays off the MOS sources, and the lead
 from XCD to RF is 6.5 um of TopMetal1 (doc/stage_bias.rst, section MB at
 80 GHz).
 
+Fifth review: the cell as drawn, and the way to its area row
+-------------------------------------------------------------
+
+The fifth review read the plan with its area section, the block's notes, the cell
+script and the schematic against the kit, after the cell was drawn and signed off
+at 9619.3 um2 (Design review of the stage bias cell plan, section Fifth review).
+Findings 19 and 22 are repaired in the cell now. Findings 20, 21 and 23 concern
+the area attempts, which come later, and stay open until they are recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - 19
+     - The upper bypass halves reached the gain stage's ground only through the
+       2 um joins at the row's ends. The few picohenries there, seen eight times
+       by each unit, anti-resonate with the lower halves and dip |h21| near
+       75 GHz, and the sign-off run has no inductance to see it.
+     - serious
+     - Six Metal5 stitches, 3.05 x 13.2 um, cross the slot between neighbouring
+       outputs, none at the column. By the bar rule the shared inductance falls
+       from 4.78 to 0.95 pH (from 4.89 to 1.63 pH with the stitches' mutual
+       inductance by hand). lib/rf_parasitics.py measures joins, stitches and
+       sheet runs, and study/mismatch/strip_copy.tcl puts them into the copies
+       as a ladder.
+     - make test: notch.* (the notch reader), degen.notch_1x and _2x,
+       degen.h21_grounded_1x and _2x, degen.unstitched_dip_1x and _2x,
+       degen.msg_plain, and the same stage_bias.* tests on the block's own
+       extracted array; make feed-ground for the real part at B at every
+       corner; B's and C's extracted capacitance in doc/output_array.rst.
+     - Met at the rule: no notch from 40 to 120 GHz, |h21| at 80 GHz within
+       0.1 % of grounded halves, MSG 0.19 dB under the array without
+       degeneration, real part at B at least 2.97 ohm, B +1.9 % and C +4.8 %.
+       Missed at twice the rule: a notch at 88 GHz, 7.4 % deep (listed misses
+       degen.notch_2x and stage_bias.notch_2x). The copy without stitches dips
+       at 73.0 GHz against 77.6 GHz by hand. Runs of make test on a64583f.
+   * - 20
+     - The lower band under the array is not free: the emitter resistors, their
+       straps and stacks, the return bus, the star and B's stack fill it, and a
+       net that leaves the strip left there crosses B and C.
+     - serious
+     - The plan strikes the lower band as a lever and ranks the rest. No device
+       moves into the strip before the area attempts.
+     - Each area attempt reports B's and C's extracted capacitance beside its
+       area.
+     - Open until the area attempts. Today B is 18.31 fF and C 26.64 fF in the
+       block (doc/stage_bias.rst, section B, C and BIAS).
+   * - 21
+     - 6000 um2 cannot be reached with what must stay: the array is 93.1 x
+       43.6 um, and the floor of the plan's analysis is near 6760 um2.
+     - serious
+     - The stretch row stays printed as missed with its best figure,
+       plan:stretch:area in signoff/pending, until three recorded attempts make
+       it out of reach or one meets it.
+     - The area by part of each attempt against the floor of the plan's
+       analysis.
+     - Open. 9619.3 um2 today, no attempt made yet.
+   * - 22
+     - MH's path was sized for its running current, not for the 0.57 mA that RF
+       draws through it with the collector supply off, and QR's 1.1 mA ran at
+       110 % of the limit derated to 125 C in two 1.0 um Metal3 straps.
+     - minor
+     - @MH_FIX@
+     - The electromigration table of doc/stage_bias.rst, with cut counts from
+       make build/rf/stage_bias.txt and currents from the dc bench at vcc = 0.
+     - @MH_STATUS@
+   * - 23
+     - B's capacitance test reads B in the cell alone, so an attempt that moves
+       BIAS away from B's pad lengthens the parent's route without failing it.
+     - minor
+     - Each area attempt records BIAS's distance to B's pad and the route's
+       estimated capacitance, and none lengthens it.
+     - One extraction with a drawn stub from BIAS to B against the estimate.
+     - Open until the area attempts. BIAS lies about 55 um from B's pad today
+       (doc/stage_bias.rst, section B, C and BIAS).
+
 What was not run
 ----------------
 

@@ -16,7 +16,7 @@ Floor plan
 .. image:: output_array.png
 
 doc/output_array.png is drawn by doc/plot_layout.py (KLayout) from
-build/gds/npn_mirror_degen.gds of commit 526e3fc. Orange is the TopMetal1 plates,
+build/gds/npn_mirror_degen.gds of commit a64583f. Orange is the TopMetal1 plates,
 red the MIM, violet the Metal5 ground sheets, green Metal2, blue Metal1, brown the
 rppd bodies and grey the TopMetal2 pads of B and C.
 
@@ -32,10 +32,12 @@ rppd bodies and grey the TopMetal2 pads of B and C.
   centre. Its plate runs from there to one MIM half above the row and one below it,
   so the bypass current divides at the middle of the strip.
 - The MIMs sit on two Metal5 ground sheets, one above the row and one below it.
-  They meet through 2 um strips at both ends of the outputs, where they are also
-  stitched to the ptap ring, and each sheet runs out to the cell's upper or lower
-  edge, where the gain stage's ground can join it. The slot between them holds the
-  B and C buses, so no ground plate lies over either bus.
+  They meet through 2 um joins at both ends of the outputs, where they are also
+  stitched to the ptap ring, and through six Metal5 stitches across the slot, one
+  between each pair of neighbouring outputs and none at the column (section Upper
+  ground sheet). Each sheet runs out to the cell's upper or lower edge, where the
+  gain stage's ground can join it. The slot holds the B and C buses, so no ground
+  plate lies along either bus.
 - B and C rise to TopMetal2 pads in a column 14.7 um wide between Q3 and Q4, where
   the gain stage takes them. The C bus is widest at the column and narrows towards
   the ends. B's stack hangs below its bus into a notch of the lower sheet, because
@@ -51,37 +53,53 @@ B and C
 -------
 
 The gain stage sees every femtofarad on B and C. Magic's extraction of the cell
-(signoff extract on commit 526e3fc) gives:
+(signoff extract, on commit 526e3fc before the stitches and on a64583f with
+them) gives:
 
 .. list-table:: Extracted capacitance of B and C
    :header-rows: 1
-   :widths: 30 18 18
+   :widths: 30 18 18 18
 
    * - 
      - npn_mirror_degen
+     - without the stitches
      - npn_mirror
    * - B to GND
+     - 10.69 fF
      - 10.09 fF
      - 11.56 fF
    * - C to GND
+     - 18.27 fF
      - 16.46 fF
      - 17.50 fF
    * - B to the eight emitters
+     - 6.82 fF
      - 7.06 fF
      - (emitters on GND)
    * - C to the eight emitters
+     - 7.67 fF
      - 8.24 fF
      - (emitters on GND)
    * - B to C
      - 0.77 fF
+     - 0.77 fF
      - 0.14 fF
+   * - B in all
+     - 18.31 fF
+     - 17.96 fF
+     - 
+   * - C in all
+     - 26.73 fF
+     - 25.49 fF
+     - 
 
-Both buses lie lower to GND than in npn_mirror. The emitters are no longer GND,
-though, and the bypass holds them within a few ohms of ground at 80 GHz, so at the
-signal frequency B carries 17.2 fF and C 24.7 fF in all, against 11.6 and 17.5 fF.
-Most of the emitter coupling is the TopMetal1 plates crossing the buses and the
-emitter stacks beside them. The 0.63 fF more from B to C is feedback that MSG pays
-for.
+The emitters are no longer GND, but the bypass holds them within a few ohms of
+ground at 80 GHz, so what counts at the signal frequency is each bus in all.
+The stitches raise B by 1.9 % and C by 4.8 % (the stitches may add at most 5 %).
+Where a stitch crosses a bus it takes over some of the plates' coupling to it, so
+the coupling to GND rises by more than the total. Most of the emitter coupling is
+the TopMetal1 plates crossing the buses and the emitter stacks beside them. The
+0.63 fF more from B to C than in npn_mirror is feedback that MSG pays for.
 
 The resistance and inductance of the stacks, plates and buses come from
 lib/rf_parasitics.py on the drawn shapes (make build/rf/npn_mirror_degen.txt, kit's
@@ -131,8 +149,10 @@ At 80 GHz
 
 tests/run.tcl (section The degenerated array, extracted) writes copies of the
 extracted cell in which study/mismatch/strip_copy.tcl puts the pieces above in
-series and each bypass half on the kit's cap_rfcmim, and bench/array_sp.sp reads
-|h21| and MSG of the eight units at 1 mA each and 1.5 V. On commit 526e3fc:
+series, each bypass half on the kit's cap_rfcmim and the upper halves on the
+upper ground sheet's ladder (section Upper ground sheet), and bench/array_sp.sp
+reads |h21| and MSG of the eight units at 1 mA each and 1.5 V. make test on the
+tree of commit a64583f gave:
 
 .. list-table:: The array at 80 GHz, tt, 27 C
    :header-rows: 1
@@ -141,20 +161,175 @@ series and each bypass half on the kit's cap_rfcmim, and bench/array_sp.sp reads
    * - 
      - \|h21\|
      - MSG (dB)
-   * - One schematic unit with the same stack, plate and halves (bench/unit_gain_rf.sp)
+   * - One schematic unit without degeneration (bench/unit_plain.sp)
+     - 3.868
+     - 12.45
+   * - One schematic unit with the same stack, plate and halves, the halves
+       grounded at their plates (bench/unit_gain_rf.sp)
      - 3.814
      - 12.27
    * - The extracted array with the pieces above, without Magic's wiring capacitance
-     - 3.792
-     - 12.27
+     - 3.795
+     - 12.26
    * - The extracted array with the pieces above and the wiring capacitance
-     - 3.067
-     - 12.05
+     - 3.058
+     - 12.06
 
-The buses and stacks cost 0.6 % of |h21| and nothing of MSG. The wiring
-capacitance costs a fifth of |h21| and 0.22 dB of MSG. Most of it loads B, which
+The buses, stacks and sheets cost 0.5 % of |h21| and nothing of MSG, and the
+degeneration with its bypass 0.19 dB of MSG. The wiring capacitance costs a fifth
+of |h21| and 0.20 dB of MSG. Most of it loads B, which
 the input match absorbs, so MSG falls far less than |h21|. The study compares the
 attempts on the schematic, where none of this wiring is drawn.
+
+Upper ground sheet
+------------------
+
+The lower halves sit on the lower sheet, which the gain stage's ground joins at
+the array's lower edge. The upper halves sit on the upper sheet, and their
+current must cross the slot that holds B and C to reach it. Through the joins at
+the row's ends alone the eight upper halves share a few picohenries, which each
+unit sees eight times in its upper half, and against the lower half of the same
+unit that branch anti-resonates near 75 GHz, where |h21| dips (design review
+finding 19). npn_array therefore draws six Metal5 stitches across the slot, one
+between each pair of neighbouring outputs and none at the column, 3.05 um wide,
+13.2 um long and 1.4 um clear of the emitter islands.
+
+C sets the stitches' width. Each stitch crosses the C bus and adds about 0.2 fF
+to C, nearly whatever its width. Scratch builds with stitches 5.25 to 2.65 um wide
+gave C 26.93 to 26.74 fF against 25.49 fF without them, and 3.45 um gave
++5.0 %. Stitches necked to 2 or 3 um over the C bus gave 27.15 and 27.03 fF,
+more than a plain 4.65 um stitch, because the plates above then see more of the
+bus. At 3.05 um C rises by 4.8 % (section B and C).
+
+lib/rf_parasitics.py measures the joins and stitches from sheet to sheet, and the
+upper sheet at its middle height between the nodes where the upper halves, the
+stitches and the joins meet it (make build/rf/npn_mirror_degen.txt on commit
+a64583f, kit's typical resistances):
+
+.. list-table:: The upper sheet's way to the lower one
+   :header-rows: 1
+   :widths: 40 12 12 30
+
+   * - Piece
+     - R (ohm)
+     - L (pH)
+     - Drawn as
+   * - Join at each end of the outputs
+     - 0.581
+     - 7.71
+     - Metal5, 2 x 13.2 um
+   * - Stitch between two outputs
+     - 0.381
+     - 6.81
+     - Metal5, 3.05 x 13.2 um
+   * - Upper sheet from an output to the next stitch or join
+     - 0.025 to 0.030
+     - 0.62 to 0.77
+     - Metal5, 15.2 um tall and 4.3 to 5.1 um long, very short for the rule
+   * - Upper sheet across the column
+     - 0.085
+     - 4.02
+     - Metal5, 15.2 um tall and 14.7 um long
+
+study/mismatch/strip_copy.tcl writes these pieces into the study's copies as the
+ladder they form: a node under each output, at each stitch and at each join, the
+runs of sheet between them, and the stitches and joins from those nodes to the
+lower sheet, which is the ground of the copy. With --no-stitches it leaves the
+stitches out, and with --grounded-halves it puts every half on the ground as
+before.
+
+With every unit alike, the shared inductance Lc is the sum of L n^2 over the
+pieces, divided by 8^2, where n is the number of units whose current a piece
+carries. Without the stitches the sheet is a tree: each join and the run beside
+it carry four units, the run between the first and second output three, and so
+on, so Lc = 4.78 pH by the rule. With the stitches the ladder, solved by hand as
+a nodal network, gives Lc = 0.95 pH. Both figures take each piece's own
+inductance alone. The joins and stitches stand side by side 8.65 to 80 um apart
+and carry their current the same way, so their mutual inductance adds. With
+Grover's formula for parallel filaments 13.2 um long, Lc becomes 4.89 pH without
+the stitches and 1.63 pH with them, so the drawn return lies between one and
+two times the rule.
+
+Each half is cap_rfcmim of 7 x 14 um: 148.68 fF (1.5 fF/um2 x 98 + 0.04 fF/um x 42)
+behind lplate + lfeed - lskin = 5.915 + 3.294 - 2.159 = 7.05 pH, plus about
+0.13 pH of Lskin beside Rskin near 75 GHz, 7.18 pH in all. The upper branch holds
+the plate's run up (3.28 pH) and 8 Lc, the lower one the run down (0.65 pH), and
+two series L-C branches of one C anti-resonate at f = sqrt(2 / (C (L1 + L2))) / 2 pi.
+Without the stitches that is 77.6 GHz by the rule and 58.7 GHz at twice it, with
+them 114.8 and 95.4 GHz. The emitter stack is common to both halves and does
+not enter.
+
+make test reads |h21| from 40 to 120 GHz in 0.5 GHz steps on the stitched copy,
+the copy without stitches and the copy with the halves grounded at their plates,
+each at one, two and three times the rule (tests/run.tcl, section The upper
+ground sheet from 40 to 120 GHz). A notch is a local minimum of |h21| after
+which it climbs again by at least 0.5 %, and the dip is where a copy falls
+furthest below the grounded one. make test on the tree of commit a64583f gave,
+for npn_mirror_degen at 1 mA a unit:
+
+.. list-table:: The array from 40 to 120 GHz, tt, 27 C
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Inductance
+     - Grounded halves, \|h21\| and MSG at 80 GHz
+     - Stitched, \|h21\| and MSG at 80 GHz
+     - Stitched, notch and dip
+     - Without stitches, \|h21\| at 80 GHz and dip
+     - Hand value without stitches
+   * - The rule
+     - 3.055, 12.06 dB
+     - 3.058, 12.06 dB
+     - no notch; -2.8 % at 102.5 GHz
+     - 2.939; -8.5 % at 73.0 GHz
+     - 77.6 GHz
+   * - Twice the rule
+     - 3.194, 12.11 dB
+     - 3.182, 12.02 dB
+     - notch at 88.0 GHz; -7.4 % there
+     - 3.159; -16.1 % at 56.0 GHz
+     - 58.7 GHz
+   * - Three times the rule
+     - 3.328, 12.17 dB
+     - 3.074, 11.07 dB
+     - notch at 78.0 GHz; -11.7 % there
+     - 3.304; -21.2 % at 47.0 GHz
+     - 49.2 GHz
+
+.. image:: ground_sheet.svg
+
+doc/ground_sheet.svg is drawn by doc/plot_ground_sheet.py from the sweeps of the
+same run (build/tests/degen_*/h21.dat). The dashed lines mark 60 and 100 GHz.
+
+With the rule's inductance the stitched array has no notch from 40 to 120 GHz,
+and at 80 GHz it matches the grounded copy to 0.1 % and 0.004 dB. Without the
+stitches it dips at 73 GHz, 6 % under the hand value, and loses 3.8 % of |h21|
+and 0.5 dB of MSG at 80 GHz. The block's own extracted array (bench/cell_sp.sp,
+biased by the cell at 8.05 mA) gives the same picture: no notch at the rule,
+-2.9 % at 102 GHz, and without the stitches a dip at 71 GHz against 75.6 GHz by
+hand (its sheet runs read longer, because the upper sheet there joins XCD's
+Metal5 plate and the rule takes the runs as 43 to 58 um wide).
+
+At twice the rule the stitched array still notches, at 88 GHz and 7.4 % deep in
+npn_mirror_degen and 7.6 % in the block, and the tests degen.notch_2x and
+stage_bias.notch_2x are listed misses. Each half's own series inductance in the
+kit's model keeps the branches' sum high, so the anti-resonance leaves 100 GHz at
+twice the rule only when Lc falls to about 0.45 pH by the rule (allowing for the
+8 % by which the hand value stood above the simulated dip), half of what six
+stitches give. A wider stitch would lower Lc only a little (4.65 um gives
+0.85 pH) and costs C's allowance, and the slot's height is set by the C bus,
+which is as wide as its current needs at 125 C. With the mutual inductance the
+drawn return sits near 1.7 times the rule, so a notch near 90 GHz a few per cent
+deep is what we expect of the silicon, against a notch near 75 GHz and 8 % deep
+without the stitches. The gain stage's designers should keep their band clear of
+it or measure it.
+
+make feed-ground runs the feed bench at every corner and -40/27/125 C on the
+block's extracted netlist with the same pieces and the stitched ladder, with
+Magic's wiring resistance of B, C and GND taken out in their place. On the tree
+of commit a64583f the least real part at B was 2.97 ohm (sf_wcs, -40 C), positive
+at all 21 conditions, against 3.21 ohm on the extracted netlist alone in the
+sign-off run of c2e6e52.
 
 Extracted values
 ----------------
@@ -323,9 +498,10 @@ whether the C bus is widened.
 Not run
 -------
 
-- The ground sheets are not modelled. Their joins at the row's ends lie 2 um wide
-  and up to 35 um from a unit, and the study takes them as ideal ground.
-- No inductance between units was modelled, only each piece's own.
+- The lower ground sheet is the copies' ground. Its own way to the gain stage's
+  ground at the array's lower edge is common to both halves and is not modelled.
+- No mutual inductance between pieces was modelled, only each piece's own. The
+  estimate of the stitches' and joins' mutual inductance above is by hand.
 - The rfcmim comparison of lib/rf_parasitics.py fails by 2.4 to 3 times, and no
   field solver was run to settle which figure holds for the drawn plates and buses.
 - The thermal estimate is a point-source sum, not a run. The B and C pads' leads to

@@ -235,7 +235,9 @@ rppd and rhigh bodies, and grey the TopMetal2 pads of B and C.
   npn_mirror_degen draws it (doc/output_array.rst): QR at the left end of the
   row, in the array's own ring and on its emitter return, B and C on TopMetal2
   pads in the column at the row's centre, and the bypass halves above and below
-  the units on their Metal5 ground sheets.
+  the units on their Metal5 ground sheets, which Metal5 stitches between the
+  units join across the slot of B and C (doc/output_array.rst, section Upper
+  ground sheet).
 - The array's upper ground sheet leaves Metal4 and everything below it free. The
   lone NMOS devices (XMC, XMH, XSW, XMD, XDC, XNS, XLK, XDG, XIN, XDN, XDM) and the
   lone PMOS devices on VDD (XPS, XPS2, XIP, XUP, XUS) stand partly under it, each
@@ -357,11 +359,14 @@ netlist gives 300.52 ohm there in the sign-off run (+0.7 %), the schematic
 B, C and BIAS
 ~~~~~~~~~~~~~
 
-The extraction of the whole cell (build/extracted/stage_bias_own.spice of
-c2e6e52) gives B 17.96 fF in all (10.10 fF to GND, 7.06 fF to the emitter plates,
-0.77 fF to C) and C 25.40 fF (16.12 fF to GND). These are npn_mirror_degen's
-figures (doc/output_array.rst): nothing of the rest of the cell couples into B or
-C. BIAS carries 0.54 fF of wiring at RF's lower head in the corner above QR, about
+The extraction of the whole cell (build/extracted/stage_bias_own.spice, built on
+the tree of commit a64583f) gives B 18.31 fF in all (10.69 fF to GND, 6.82 fF to
+the emitter plates, 0.77 fF to C) and C 26.64 fF (17.93 fF to GND, 7.67 fF to the
+emitter plates). Before the stitches of the upper ground sheet (c2e6e52) they
+were 17.96 and 25.40 fF, so the stitches add 1.9 % to B and 4.9 % to C, within
+the 5 % they may add. These are npn_mirror_degen's figures (doc/output_array.rst)
+but for 0.12 fF more on C from PDB and QC, which pass near the array's upper
+edge. BIAS carries 0.54 fF of wiring at RF's lower head in the corner above QR, about
 55 um from B's pad (design review, third review, minor findings). The gain stage
 joins BIAS to B, so that route, in the parent, adds its own capacitance to B. A
 TopMetal2 line of 2 um over the Metal5 sheets, taken at 0.05 to 0.1 fF/um, would

@@ -8,7 +8,7 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 
 | Generator | Draws | Parameters | State |
 |---|---|---|---|
-| npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring. With degeneration, every unit over its own rppd emitter resistor, each output's resistor bypassed by two cap_cmim halves fed at their middle over Metal5 ground sheets, B and C raised to TopMetal2 at a column in the row's centre, and one return bus with a star point (doc/output_array.rst) | units (output units, at least 1; even with degeneration), reference (slot 0 to units, default the centre; 0 with degeneration), origin, degeneration (ohm of 2 um rppd a unit, 100 to 553), bypass (w l of each MIM half, TopMetal1 plates 1.65 um apart), pitch (at least 6.7 um and the plate's width plus 1.65 um) | built, test cells npn_mirror and npn_mirror_degen |
+| npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring. With degeneration, every unit over its own rppd emitter resistor, each output's resistor bypassed by two cap_cmim halves fed at their middle over Metal5 ground sheets that stitches between the units join across the slot of B and C, B and C raised to TopMetal2 at a column in the row's centre, and one return bus with a star point (doc/output_array.rst) | units (output units, at least 1; even with degeneration), reference (slot 0 to units, default the centre; 0 with degeneration), origin, degeneration (ohm of 2 um rppd a unit, 100 to 553), bypass (w l of each MIM half, TopMetal1 plates 1.65 um apart), pitch (at least 6.7 um and the plate's width plus 1.65 um) | built, test cells npn_mirror and npn_mirror_degen |
 | mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, every other row flipped so that neighbours share a Metal1 source rail or gate rail (Metal2 gate buses where a row has several gate nets), drain buses on Metal2 over the diffusion, one Metal3 strap a net across the middle of the rows, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the source rails | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid; w at least 0.60 n - 0.30 um for n drain nets in a row), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), straps (their order, left to right; the gate net's strap must land on its rail), strap (width, at least 0.5 um), origin | built, test cells ref_mirror, mirror_min and mos_singles |
 | mos_devices | lone sg13_hv devices, each a row of its fingers between two dummies with mos_mirror's rails, buses and a Metal3 strap for its drain, gate and source, side by side in lines inside one ring on the bulk net; sources on the bulk join the ring through the rails | kind, bulk (the ring's net, default GND or VDD), devices (a dict each: name, w, l, dummy_l (default l), fingers, nets D G S, strap, rail), lines (device names a line, bottom up), origin | built, test cell mos_singles |
 | guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror, mos_devices and the rppd and cmim test cells |
@@ -54,7 +54,7 @@ passive_min draws both generators at their least sizes and in the arrangements t
 
 rings is the test cell of guard_ring, with one ring of each use. Its PMOS well stands 5 um from the guard ring, because the first DRC run found the 1.2 um between two NWells of different nets below NW.b1 (1.8 um).
 
-npn_mirror_degen is the output array of the stage bias cell as doc/mismatch_study.rst chose it: 200 ohm of rppd under every unit and QR, and across each output's resistor two 7 x 14 um cap_cmim halves, one above and one below the unit, fed at the middle through a stack from the emitter to a TopMetal1 plate. doc/output_array.rst gives its floor plan, the extracted B and C capacitance, the emitter return, the heating between units and the electromigration table. Its cell script writes the stacks, plates and bus pieces that lib/rf_parasitics.py measures (build/gds/npn_mirror_degen.rf), and `make build/rf/npn_mirror_degen.txt` writes their R and L, which study/mismatch/strip_copy.tcl adds with the kit's cap_rfcmim to copies of the schematic or of the extracted array.
+npn_mirror_degen is the output array of the stage bias cell as doc/mismatch_study.rst chose it: 200 ohm of rppd under every unit and QR, and across each output's resistor two 7 x 14 um cap_cmim halves, one above and one below the unit, fed at the middle through a stack from the emitter to a TopMetal1 plate. doc/output_array.rst gives its floor plan, the extracted B and C capacitance, the emitter return, the heating between units and the electromigration table. Its cell script writes the stacks, plates, bus pieces and ground-sheet pieces (joins, stitches and runs of the upper sheet) that lib/rf_parasitics.py measures (build/gds/npn_mirror_degen.rf), and `make build/rf/npn_mirror_degen.txt` writes their R and L, which study/mismatch/strip_copy.tcl adds with the kit's cap_rfcmim to copies of the schematic or of the extracted array, the upper sheet as a ladder from the upper halves to the lower sheet (`--no-stitches` leaves the stitches out, `--grounded-halves` puts every half on ground).
 
 The collector straps, the collector bus and the emitter bus of npn_mirror, npn_mirror4 and npn_mirror2 are sized for the kit's electromigration limits at 105 C with 1.0 mA a unit. All twelve test cells, stage_bias and stage_bias_nodiode pass drc, lvs and pex in the sign-off run. No spec row simulates the test cells, because the rows belong to the stage bias cell. The bench bench/ref_mirror.sp characterises ref_mirror outside the sign-off, through `make char-ref_mirror` (add NETLIST=--schematic for the schematic).
 
