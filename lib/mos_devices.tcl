@@ -47,7 +47,7 @@ proc ankerbias::mos_devices_check {params} {
         }
         lappend names $name
         set what "mos_devices: device $name"
-        set device [merge $what {name {} w {} l {} dummy_l {} fingers 1 nets {} strap 0.5 rail 0.6} $device]
+        set device [merge $what {name {} w {} l {} dummy_l {} fingers 1 nets {} strap 0.5 rail 0.6 source_metal {}} $device]
         size $what $device w $mos::min_w " for sg13_hv_$kind"
         size $what $device l $min_l " for sg13_hv_$kind"
         if {[dict get $device dummy_l] eq ""} {
@@ -59,6 +59,16 @@ proc ankerbias::mos_devices_check {params} {
         }
         size $what $device strap $mos::strap_least
         size $what $device rail $mos::rail
+        # Metal1 over a source strip between two fingers may reach over both gates, to the Metal1 space from the
+        # drain strips beyond them
+        if {[dict get $device source_metal] eq ""} {
+            dict set device source_metal $mos::strip
+        }
+        size $what $device source_metal $mos::strip
+        set most [expr {$mos::strip + 2 * ([dict get $device l] - $mos::metal1_space)}]
+        if {[dict get $device source_metal] > $most + 1e-9} {
+            error "$what: source_metal must be at most [format %.2f $most] um at l [dict get $device l] um, got [dict get $device source_metal]"
+        }
         integer $what $device fingers 1
         set nets [dict get $device nets]
         if {[catch {dict size $nets}] || [lsort [dict keys $nets]] ne {D G S}} {
@@ -71,8 +81,9 @@ proc ankerbias::mos_devices_check {params} {
         }
 
         set strap [dict get $device strap]
+        set order [mos::device_straps $nets]
         set problem [mos::strap_fit [mos::device_pattern [dict get $device fingers]] [dict get $device l] \
-            [mos::device_nets $nets] [mos::device_straps $nets] $strap [expr {$strap + $mos::device_strap_space}] \
+            [mos::device_nets $nets] $order [mos::strap_widths $order $strap] $mos::device_strap_space \
             [dict get $device dummy_l]]
         if {$problem ne ""} {
             error "mos_devices: device $name $problem"
@@ -141,7 +152,7 @@ proc ankerbias::mos::device_pattern {fingers} {
 }
 
 # Draws the lines inside a ring whose outer lower left corner is at origin. Returns for each device the Metal3
-# strap of its D, G and S, and the ring's outer box.
+# strap of its D, G and S, its drain bus (Metal2), source rail (Metal1) and fingers, and the ring's outer box.
 proc ankerbias::mos_devices_draw {params} {
     set kind [dict get $params kind]
     set bulk [dict get $params bulk]
@@ -189,15 +200,17 @@ proc ankerbias::mos_devices_draw {params} {
         set nets [dict get $device nets]
         set net_of [mos::device_nets $nets]
         set row [mos::row $kind [dict get $device w] [dict get $device l] [mos::device_pattern [dict get $device fingers]] \
-            $net_of [expr {$dx + $x}] [expr {$dy + $y}] 0 $gate_reach [dict get $device dummy_l] [dict get $device rail]]
+            $net_of [expr {$dx + $x}] [expr {$dy + $y}] 0 $gate_reach [dict get $device dummy_l] [dict get $device rail] \
+            [dict get $device source_metal]]
         set strap [dict get $device strap]
         set order [mos::device_straps $nets]
         set rx1 [expr {$dx + $x}]
         lassign [dict get $row source] - ry1 - ry2
         set boxes [mos::straps $order [list $row] $net_of [expr {$rx1 + $length / 2.0}] $ry1 \
-            [expr {$dy + $y + [dict get $device w] + $gate_reach}] $strap [expr {$strap + $mos::device_strap_space}]]
+            [expr {$dy + $y + [dict get $device w] + $gate_reach}] [mos::strap_widths $order $strap] $mos::device_strap_space]
         dict set result $name [dict create D [dict get $boxes [dict get $nets D]] G [dict get $boxes [dict get $nets G]] \
-            S [dict get $boxes [dict get $nets S]]]
+            S [dict get $boxes [dict get $nets S]] bus [dict get $row drains [dict get $nets D]] \
+            rail [dict get $row source] fingers [dict get $row fingers]]
         if {[dict get $nets S] eq $bulk} {
             dict set rails $name [list $rx1 $ry1 [expr {$rx1 + $length}] $ry2]
         }

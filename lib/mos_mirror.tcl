@@ -6,6 +6,7 @@
 # Every other row is flipped, so that neighbours share a source rail or a gate rail.
 namespace eval ankerbias::mos {
     variable strip 0.40
+    variable metal1_space 0.18
     variable contact_width 0.16
     variable contact_inset 0.07
     variable endcap 0.20
@@ -42,7 +43,7 @@ namespace eval ankerbias::mos {
 }
 
 proc ankerbias::mos_mirror_defaults {} {
-    return {kind nmos w 2.0 l 2.0 rows {{D A B B A D}} ratio {A 1 B 1} nets {} straps {} strap 1.0 origin {0 0}}
+    return {kind nmos w 2.0 l 2.0 rows {{D A B B A D}} ratio {A 1 B 1} nets {} straps {} strap 1.0 strap_widths {} origin {0 0}}
 }
 
 proc ankerbias::mos_mirror_check {params} {
@@ -155,9 +156,30 @@ proc ankerbias::mos_mirror_check {params} {
     } else {
         set straps $all
     }
+
+    # A net's own strap width
+    set wider [dict get $params strap_widths]
+    if {[catch {dict size $wider}]} {
+        error "mos_mirror: strap_widths must be a dict of net and width, got \"$wider\""
+    }
+    dict for {net width} $wider {
+        if {$net ni $straps} {
+            error "mos_mirror: strap_widths names \"$net\", which is not one of the straps ([join $straps {, }])"
+        }
+        if {![string is double -strict $width]} {
+            error "mos_mirror: strap_widths gives $net \"$width\", which is not a number"
+        }
+        if {$width < $mos::strap_least - 1e-9} {
+            error "mos_mirror: strap_widths gives $net $width um, less than the least strap of $mos::strap_least um"
+        }
+        if {![on_grid $width]} {
+            error "mos_mirror: strap_widths gives $net $width um, which is off the $::ankerbias::grid um grid"
+        }
+    }
+    set widths [mos::strap_widths $straps $strap $wider]
     set index 0
     foreach row $rows {
-        set problem [mos::strap_fit $row [dict get $params l] $net_of $straps $strap [expr {$strap + $mos::strap_space}]]
+        set problem [mos::strap_fit $row [dict get $params l] $net_of $straps $widths $mos::strap_space]
         if {$problem ne ""} {
             error "mos_mirror: row $index \"$row\" $problem"
         }
@@ -278,9 +300,10 @@ proc ankerbias::mos::paint {frame layer x1 u1 x2 u2} {
 }
 
 # Paints a row whose diffusion starts at x0 and spans y1 to y1 + w. gate_reach is how far the gate rail reaches
-# beyond the diffusion (more than alone where it merges with the next row's). Returns the boxes that the straps
-# land on (the source rail, the gate rail or buses by net, the drain buses by net) and every finger.
-proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""} {rail ""}} {
+# beyond the diffusion (more than alone where it merges with the next row's). source_metal widens the Metal1 of
+# each source strip between two device gates. Returns the boxes that the straps land on (the source rail, the
+# gate rail or buses by net, the drain buses by net) and every finger.
+proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""} {rail ""} {source_metal ""}} {
     variable pad_metal
     variable layers
     if {$rail eq ""} {
@@ -300,7 +323,7 @@ proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""}
     }
     set gate_boxes [gate_rail $frame $active $x0 $x_end $gate_reach]
     set buses [drain_buses $frame [drain_nets $row $net_of] $x0 $x_end]
-    strips $frame $kind $row $spans $x0 $net_of $buses
+    strips $frame $kind $row $spans $x0 $net_of $buses $source_metal
 
     set source [paint $frame metal1 $x0 [expr {-[lindex $pad_metal 1] - $rail}] $x_end [expr {-[lindex $pad_metal 1]}]]
     set drains [dict map {net bus} $buses {dict get $bus box}]
@@ -397,13 +420,15 @@ proc ankerbias::mos::drain_buses {frame nets x0 x_end} {
 }
 
 # Contacts and Metal1 of the strips. Source strips run down to the rail, drain strips drop a via on their bus.
-proc ankerbias::mos::strips {frame kind row spans x0 net_of buses} {
+proc ankerbias::mos::strips {frame kind row spans x0 net_of buses {source_metal ""}} {
     variable strip
     variable contact_width
     variable contact_inset
     variable pad_metal
     variable layers
     lassign $frame - w
+    set widen [expr {$source_metal eq "" ? 0.0 : ($source_metal - $strip) / 2.0}]
+    set gates [llength $row]
     set index 0
     foreach terminal [strip_terminals $row] {
         set sx1 [expr {$index == 0 ? $x0 : $x0 + [lindex $spans $index-1 1]}]
@@ -412,7 +437,9 @@ proc ankerbias::mos::strips {frame kind row spans x0 net_of buses} {
         paint $frame [dict get $layers $kind contact] [expr {$centre - $contact_width / 2.0}] $contact_inset \
             [expr {$centre + $contact_width / 2.0}] [expr {$w - $contact_inset}]
         if {$terminal eq "S"} {
-            paint $frame metal1 $sx1 [expr {-[lindex $pad_metal 1]}] $sx2 [expr {$w - 0.02}]
+            set between [expr {$index > 0 && $index < $gates && [lindex $row $index-1] ne "D" && [lindex $row $index] ne "D"}]
+            set reach [expr {$between ? $widen : 0.0}]
+            paint $frame metal1 [expr {$sx1 - $reach}] [expr {-[lindex $pad_metal 1]}] [expr {$sx2 + $reach}] [expr {$w - 0.02}]
         } else {
             paint $frame metal1 $sx1 0.02 $sx2 [expr {$w - 0.02}]
             set bus [dict get $buses [dict get $net_of $terminal]]
@@ -467,26 +494,45 @@ proc ankerbias::mos::stack {rows net_of w} {
 }
 
 # STRAPS
-# The left edge of each strap from the middle of the rows
-proc ankerbias::mos::strap_offsets {order strap pitch} {
-    set x [expr {round(-([llength $order] * $pitch - ($pitch - $strap)) / 2.0 / 0.005) * 0.005}]
+# The width of each strap: strap, or the net's own width from wider
+proc ankerbias::mos::strap_widths {order strap {wider {}}} {
+    set widths [dict create]
+    foreach net $order {
+        dict set widths $net [expr {[dict exists $wider $net] ? [dict get $wider $net] : $strap}]
+    }
+    return $widths
+}
+
+# The left edge of each strap from the middle of the rows, the straps space apart
+proc ankerbias::mos::strap_offsets {order widths space} {
+    set across [expr {([llength $order] - 1) * $space}]
+    foreach net $order {
+        set across [expr {$across + [dict get $widths $net]}]
+    }
+    set x [expr {round(-$across / 2.0 / 0.005) * 0.005}]
     set offsets [dict create]
     foreach net $order {
         dict set offsets $net $x
-        set x [expr {$x + $pitch}]
+        set x [expr {$x + [dict get $widths $net] + $space}]
     }
     return $offsets
 }
 
 # Whether the straps, centred on a row, stay over it and land on its gate rail. Returns what is wrong, or "".
-proc ankerbias::mos::strap_fit {row l net_of order strap pitch {dummy_l ""}} {
+proc ankerbias::mos::strap_fit {row l net_of order widths space {dummy_l ""}} {
     lassign [gate_spans $row $l $dummy_l] spans length
     set half [expr {$length / 2.0}]
-    set offsets [strap_offsets $order $strap $pitch]
+    set offsets [strap_offsets $order $widths $space]
     set first [dict get $offsets [lindex $order 0]]
-    set last [expr {[dict get $offsets [lindex $order end]] + $strap}]
+    set last [expr {[dict get $offsets [lindex $order end]] + [dict get $widths [lindex $order end]]}]
     if {$first < -$half - 1e-9 || $last > $half + 1e-9} {
-        return "is [format %.2f [expr {2 * $half}]] um long, too short for [llength $order] straps of $strap um at $pitch um"
+        set long [format %.2f [expr {2 * $half}]]
+        set sizes [lsort -unique -real [dict values $widths]]
+        if {[llength $sizes] == 1} {
+            set strap [lindex [dict values $widths] 0]
+            return "is $long um long, too short for [llength $order] straps of $strap um at [expr {$strap + $space}] um"
+        }
+        return "is $long um long, too short for its straps, [format %.2f [expr {$last - $first}]] um across"
     }
     set gates [gate_nets $row $net_of]
     if {[llength $gates] != 1} {
@@ -496,7 +542,7 @@ proc ankerbias::mos::strap_fit {row l net_of order strap pitch {dummy_l ""}} {
     set rail1 [expr {-$half + [lindex $spans [lindex $active 0] 0] + 0.02}]
     set rail2 [expr {-$half + [lindex $spans [lindex $active end] 1] - 0.02}]
     set x [dict get $offsets [lindex $gates 0]]
-    if {$x < $rail1 - 1e-9 || $x + $strap > $rail2 + 1e-9} {
+    if {$x < $rail1 - 1e-9 || $x + [dict get $widths [lindex $gates 0]] > $rail2 + 1e-9} {
         return "has its gate rail from [format %.3f $rail1] to [format %.3f $rail2] um about its middle, which misses the strap of [lindex $gates 0]"
     }
     return ""
@@ -504,12 +550,12 @@ proc ankerbias::mos::strap_fit {row l net_of order strap pitch {dummy_l ""}} {
 
 # One Metal3 strap a net across every row, side by side about the middle of the rows. Each lands on its net's
 # drain bus with a via2, and on its net's source or gate rail with a via1 and via2.
-proc ankerbias::mos::straps {order drawn net_of x_mid y1 y2 strap strap_pitch} {
+proc ankerbias::mos::straps {order drawn net_of x_mid y1 y2 widths space} {
     set terminals [dict create]
-    set offsets [strap_offsets $order $strap $strap_pitch]
+    set offsets [strap_offsets $order $widths $space]
     foreach net $order {
         set x [expr {$x_mid + [dict get $offsets $net]}]
-        set sx2 [expr {$x + $strap}]
+        set sx2 [expr {$x + [dict get $widths $net]}]
         ankerbias::rect metal3 $x $y1 $sx2 $y2
         dict set terminals $net [list $x $y1 $sx2 $y2]
         foreach row $drawn {
@@ -538,7 +584,8 @@ proc ankerbias::mos::straps {order drawn net_of x_mid y1 y2 strap strap_pitch} {
 
 # MIRROR
 # Draws the rows, their buses and straps inside a well-tie ring whose outer lower left corner is at origin.
-# Returns the strap of each net (Metal3), the ring's outer box, and every finger with its device letter and box.
+# Returns the strap of each net (Metal3), the ring's outer box, every finger with its device letter and box, and
+# the drain buses of each row by net (Metal2), bottom row first.
 proc ankerbias::mos_mirror_draw {params} {
     set kind [dict get $params kind]
     set w [dict get $params w]
@@ -578,12 +625,13 @@ proc ankerbias::mos_mirror_draw {params} {
         lassign [dict get $part source] - ry1 - ry2
         ankerbias::rect metal1 [expr {[lindex $inner 0] - 0.5}] $ry1 [expr {[lindex $inner 2] + 0.5}] $ry2
     }
-    set strap [dict get $params strap]
+    set widths [mos::strap_widths $order [dict get $params strap] [dict get $params strap_widths]]
     set terminals [mos::straps $order $drawn $net_of [expr {$dx + $length / 2.0}] $dy [expr {$dy + $top}] \
-        $strap [expr {$strap + $mos::strap_space}]]
+        $widths $mos::strap_space]
 
     set ring [guard_ring [list box $inner kind [dict get $mos::layers $kind ring] width $mos::ring_width]]
-    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers]
+    set buses [lmap part $drawn {dict get $part drains}]
+    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers buses $buses]
 }
 
 proc ankerbias::mos_mirror {params} {
