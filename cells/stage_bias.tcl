@@ -95,14 +95,16 @@ ankerbias::rect metal1 {*}$cathode
 
 # ROUTING
 # Trunks in the gap between the lone NMOS and PMOS devices, and within the lone NMOS devices. QC and CR carry QR's
-# 1.0 mA (1.1 mA at the iout row's limit), so their tracks are 2.0 um and CR's trunk 1.2 um wide: at most 0.92 mA/um
-# against the kit's 2 mA/um for Metal3 and Metal4 at 105 C, halved for 125 C.
+# 1.0 mA (1.1 mA at the iout row's limit), so their tracks and CR's trunk are 2.0 um wide. With C at 0 V,
+# XMH carries up to 0.6 mA from VDD to MB, so VDD's and MB's tracks are 1.2 um. Every track and trunk stays within
+# the kit's 2 mA/um for Metal3 and Metal4 at 105 C, halved for 125 C.
 set gap [expr {$nmos_right + 0.5}]
-set trunk_cr [list $gap [expr {$gap + 1.2}]]
-set trunk_vs [list [expr {$gap + 1.6}] [expr {$gap + 2.1}]]
-set trunk_z [list [expr {$gap + 2.5}] [expr {$gap + 3.0}]]
-set trunk_pg [list [expr {$gap + 3.4}] [expr {$gap + 3.9}]]
+set trunk_cr [list $gap [expr {$gap + 2.0}]]
+set trunk_vs [list [expr {$gap + 2.4}] [expr {$gap + 2.9}]]
+set trunk_z [list [expr {$gap + 3.3}] [expr {$gap + 3.8}]]
+set trunk_pg [list [expr {$gap + 4.2}] [expr {$gap + 4.7}]]
 set wide 2.0
+set helper 1.2
 lassign [strap nmos DM S] - - dm_s_right
 set trunk_ng [list [expr {$dm_s_right + 0.5}] [expr {$dm_s_right + 1.0}]]
 lassign [strap nmos DC S] - - dc_s_right
@@ -123,8 +125,8 @@ set y_z 17.2
 set y_vg 19.2
 set y_vs 20.9
 set y_cr 20.8
-set y_vdd 22.4
-set y_mb 23.05
+set y_mb 22.7
+set y_vdd 24.5
 set y_qc 24.6
 # Over the second and third lines
 set y_vs1 28.2
@@ -192,35 +194,42 @@ ankerbias::rect metal5 {*}$island
 ankerbias::rect via5 [expr {[lindex $island 0] + 0.32}] [expr {[lindex $island 1] + 0.32}] [expr {[lindex $island 2] - 0.32}] [expr {[lindex $island 3] - 0.32}]
 ankerbias::rect metal6 [expr {$cc_top_right - 1.0}] [lindex $island 1] [lindex $island 2] [lindex $island 3]
 
-# VDD: XMH's drain and XLK's gate to the lone PMOS ring, which a Metal5 trunk joins to the MOS chain's
-set pmos_side [list $pmos_left [expr {$pmos_left + 1.0}]]
-ankerbias::track $y_vdd "" [expr {$pmos_left + 0.9}] [list [strap nmos MH D] [strap nmos LK G]]
-ankerbias::via_stack 1 4 [expr {$pmos_left + 0.1}] [expr {$y_vdd - 0.2}] [expr {$pmos_left + 0.9}] [expr {$y_vdd + 0.2}]
-lassign [dict get $pmir nets VDD] - - - vdd_top
-set y_vdd2 [expr {$vdd_top - 1.6}]
+# VDD: the MOS chain's ring, where VDD enters, to XMH's drain, XLK's gate and the lone PMOS ring. A Metal4 bar
+# stitched down onto the ring's upper side takes XMH's current off it, so that the current does not run along the
+# ring's 1 um of Metal1 or the chain's source rails. A Metal5 trunk brings it down to a Metal4 riser beside the
+# lone PMOS ring and the track to XMH.
+lassign [dict get $pmir ring] chain_x1 - chain_x2 chain_top
 set vdd_x1 [expr {$pmos_left + 0.2}]
 set vdd_x2 [expr {$pmos_left + 1.2}]
-ankerbias::rect metal5 $vdd_x1 [expr {$pmos_top - 0.9}] $vdd_x2 [expr {$y_vdd2 + 0.5}]
+set vdd_bar [list $chain_x1 [expr {$chain_top - 1.5}] $vdd_x2 $chain_top]
+ankerbias::rect metal4 {*}$vdd_bar
+ankerbias::via_stack 1 4 [expr {$chain_x1 + 0.5}] [expr {$chain_top - 0.9}] [expr {$chain_x2 - 0.5}] [expr {$chain_top - 0.1}]
+ankerbias::rect metal5 $vdd_x1 [expr {$pmos_top - 0.9}] $vdd_x2 $chain_top
+ankerbias::rect via4 [expr {$vdd_x1 + 0.1}] [expr {$chain_top - 1.4}] [expr {$vdd_x2 - 0.1}] [expr {$chain_top - 0.1}]
 ankerbias::via_stack 1 5 [expr {$vdd_x1 + 0.1}] [expr {$pmos_top - 0.9}] [expr {$vdd_x2 - 0.1}] [expr {$pmos_top - 0.1}]
-ankerbias::track $y_vdd2 "" $vdd_x2 [list [dict get $pmir nets VDD]]
-ankerbias::rect via4 [expr {$vdd_x1 + 0.1}] [expr {$y_vdd2 - 0.2}] [expr {$vdd_x2 - 0.1}] [expr {$y_vdd2 + 0.2}]
+set vdd_riser [list $vdd_x1 [expr {$y_vdd - $helper / 2.0}] $vdd_x2 [expr {$pmos_top + 0.7}]]
+ankerbias::rect metal4 {*}$vdd_riser
+ankerbias::rect via4 [expr {$vdd_x1 + 0.1}] [expr {$pmos_top - 0.9}] [expr {$vdd_x2 - 0.1}] [expr {$pmos_top + 0.6}]
+ankerbias::track $y_vdd "" $vdd_x2 [list [strap nmos MH D] [strap nmos LK G]] $helper
 
-# MB: XMH's source and XDM's drain, RR, XRPD, RF and XCD's plate
-lassign [strap nmos MH S] - - - mh_top
+# MB: XMH's source and XDM's drain, RR, XRPD, RF and XCD's plate. XMH's current runs on Metal2 from the track
+# up to RF's head, 1.2 um wide.
 lassign [strap nmos DM D] dm_x1 dm_y1 dm_x2
-ankerbias::rect metal3 $dm_x1 [expr {$y_mb - 0.2}] $dm_x2 $dm_y1
+ankerbias::rect metal3 $dm_x1 [expr {$y_mb - $helper / 2.0}] $dm_x2 $dm_y1
 lassign [dict get $rr_b end1] mb_x1 mb_y1
 set mb_x2 [expr {$mb_x1 + 0.8}]
+set column_x2 [expr {$mb_x1 + $helper}]
 lassign [dict get $rf end2] rf_x1 rf_y1 rf_x2 rf_y2
-ankerbias::track $y_mb $mb_x1 "" [list [strap nmos MH S]]
-ankerbias::rect metal2 $mb_x1 [expr {$mb_y1 + 0.1}] $mb_x2 [expr {$rf_y2 - 0.1}]
-ankerbias::rect metal2 $mb_x1 [expr {$rf_y1 + 0.1}] $rf_x2 [expr {$rf_y2 - 0.1}]
+set feed_y1 [expr {($rf_y1 + $rf_y2 - $helper) / 2.0}]
+set feed_y2 [expr {$feed_y1 + $helper}]
+ankerbias::track $y_mb $mb_x1 "" [list [strap nmos MH S]] $helper
+ankerbias::rect metal2 $mb_x1 [expr {$mb_y1 + 0.1}] $column_x2 $feed_y2
+ankerbias::rect metal2 $mb_x1 $feed_y1 $rf_x2 $feed_y2
 foreach end [list [dict get $rr_b end1] [dict get $rpd end1]] {
     lassign $end x1 y1 - y2
     ankerbias::rect via1 [expr {$mb_x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$mb_x2 - 0.1}] [expr {$y2 - 0.2}]
 }
-ankerbias::via_stack 2 4 $mb_x1 [expr {$y_mb - 0.2}] $mb_x2 [expr {$y_mb + 0.2}]
-ankerbias::rect metal2 $mb_x1 [expr {$y_mb - 0.3}] $mb_x2 [expr {$y_mb + 0.3}]
+ankerbias::via_stack 2 4 $mb_x1 [expr {$y_mb - $helper / 2.0}] $column_x2 [expr {$y_mb + $helper / 2.0}]
 # RF's MB end rises to TopMetal1, which runs up to XCD's plate. The stack is 3 um square above the head, for four
 # TopVia1 cuts (doc/stage_bias.rst, section MB at 80 GHz).
 set mb_island [list [expr {$rf_x1 - 0.5}] $rf_y1 [expr {$rf_x2 + 0.5}] [expr {$rf_y1 + 3.0}]]
@@ -347,6 +356,42 @@ puts $handle [format "stack CR.xpb CR %.3f %.3f metal3 metal4" [centre_x [dict g
 puts $handle [format "stack CR.trunk_top CR %.3f %.3f metal3 metal4" [centre_x $cr_trunk] $y_cr2]
 puts $handle [format "stack CR.trunk_foot CR %.3f %.3f metal3 metal4" [centre_x $cr_trunk] $y_cr]
 puts $handle [format "stack CR.xmc CR %.3f %.3f metal3 metal4" [centre_x [strap nmos MC D]] $y_cr]
+
+# The cuts on XMH's path with C at 0 V, from the chain's ring to XMH and on to RF's head, and the rest of QR's
+proc middle_y {box} {
+    return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+}
+# x of the drain strip between a row's first two gates
+proc first_drain {fingers} {
+    return [expr {([lindex [dict get [lindex $fingers 0] x] 1] + [lindex [dict get [lindex $fingers 1] x] 0]) / 2.0}]
+}
+set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
+set mh_bus [dict get $nmos devices MH bus]
+set mc_bus [dict get $nmos devices MC bus]
+puts $handle [format "stack VDD.ring VDD %.3f %.3f metal1 metal4" [expr {($chain_x1 + $chain_x2) / 2.0}] [expr {$chain_top - 0.5}]]
+puts $handle [format "stack VDD.trunk_top VDD %.3f %.3f metal4 metal5" $vdd_x [expr {$chain_top - 0.75}]]
+puts $handle [format "stack VDD.trunk_foot VDD %.3f %.3f metal4 metal5" $vdd_x $pmos_top]
+puts $handle [format "stack VDD.xmh VDD %.3f %.3f metal3 metal4" [centre_x [strap nmos MH D]] $y_vdd]
+puts $handle [format "stack VDD.xmh_bus VDD %.3f %.3f metal2 metal3" [centre_x [strap nmos MH D]] [middle_y $mh_bus]]
+puts $handle [format "stack VDD.xmh_strip VDD %.3f %.3f metal1 metal2" [first_drain [dict get $nmos devices MH fingers]] \
+    [middle_y $mh_bus]]
+puts $handle [format "stack MB.xmh_rail MB %.3f %.3f metal1 metal3" [centre_x [strap nmos MH S]] \
+    [middle_y [dict get $nmos devices MH rail]]]
+puts $handle [format "stack MB.xmh MB %.3f %.3f metal3 metal4" [centre_x [strap nmos MH S]] $y_mb]
+puts $handle [format "stack MB.column MB %.3f %.3f metal2 metal4" [expr {($mb_x1 + $column_x2) / 2.0}] $y_mb]
+set row 0
+foreach buses [dict get $pmir buses] {
+    puts $handle [format "stack CR.xpb_bus$row CR %.3f %.3f metal2 metal3" [centre_x [dict get $pmir nets CR]] \
+        [middle_y [dict get $buses CR]]]
+    incr row
+}
+puts $handle [format "stack CR.xpb_strip CR %.3f %.3f metal1 metal2" [first_drain [dict get $pmir fingers]] \
+    [middle_y [dict get [lindex [dict get $pmir buses] 0] CR]]]
+puts $handle [format "stack CR.xmc_bus CR %.3f %.3f metal2 metal3" [centre_x [strap nmos MC D]] [middle_y $mc_bus]]
+puts $handle [format "stack CR.xmc_strip CR %.3f %.3f metal1 metal2" [first_drain [dict get $nmos devices MC fingers]] \
+    [middle_y $mc_bus]]
+puts $handle [format "stack QC.xmc_rail QC %.3f %.3f metal1 metal3" [centre_x [strap nmos MC S]] \
+    [middle_y [dict get $nmos devices MC rail]]]
 close $handle
 
 ankerbias::write_cell $cell
