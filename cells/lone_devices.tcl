@@ -3,11 +3,13 @@
 # straps. lone_devices NETS returns mos_devices' device dicts for the devices that NETS names, in its order, NETS
 # being a dict of device name and its {D net G net S net}. A device not in the table is an error.
 proc lone_devices {nets} {
-    # XMC carries QR's 1.0 mA and XMH up to 0.6 mA with C at 0 V, hence their wider straps and rails. XMH's two
-    # fingers share one source strip, whose Metal1 reaches over both gates to the strap's landing on the rail.
+    # XMC carries QR's 1.0 mA and XMH up to 0.6 mA with C at 0 V, hence their wider straps and their source rails
+    # doubled on Metal2. XMC's source strap lands off the row's middle, so one side of its rail carries 0.66 mA at
+    # the iout row's limit, too much for 1.2 um of Metal1 at 125 C. XMH's two fingers share one source strip, whose
+    # Metal1 reaches over both gates to the strap's landing on the rail.
     set sizes {
-        MC {w 10.0 l 0.45 fingers 20 strap 1.5 rail 1.2}
-        MH {w 10.0 l 1.0 fingers 2 strap 1.0 rail 1.2 source_metal 2.0}
+        MC {w 10.0 l 0.45 fingers 20 strap 1.5 rail 1.2 rail_metal2 1}
+        MH {w 10.0 l 1.0 fingers 2 strap 1.0 rail 1.2 rail_metal2 1 source_metal 2.0}
         SW {w 5.0 l 0.45 fingers 2}
         MD {w 2.5 l 1.0 fingers 2}
         DC {w 5.0 l 0.45 fingers 2}

@@ -47,7 +47,8 @@ proc ankerbias::mos_devices_check {params} {
         }
         lappend names $name
         set what "mos_devices: device $name"
-        set device [merge $what {name {} w {} l {} dummy_l {} fingers 1 nets {} strap 0.5 rail 0.6 source_metal {}} $device]
+        set device [merge $what {name {} w {} l {} dummy_l {} fingers 1 nets {} strap 0.5 rail 0.6 source_metal {}
+            rail_metal2 0} $device]
         size $what $device w $mos::min_w " for sg13_hv_$kind"
         size $what $device l $min_l " for sg13_hv_$kind"
         if {[dict get $device dummy_l] eq ""} {
@@ -59,6 +60,7 @@ proc ankerbias::mos_devices_check {params} {
         }
         size $what $device strap $mos::strap_least
         size $what $device rail $mos::rail
+        integer $what $device rail_metal2 0 1
         # Metal1 over a source strip between two fingers may reach over both gates, to the Metal1 space from the
         # drain strips beyond them
         if {[dict get $device source_metal] eq ""} {
@@ -201,7 +203,7 @@ proc ankerbias::mos_devices_draw {params} {
         set net_of [mos::device_nets $nets]
         set row [mos::row $kind [dict get $device w] [dict get $device l] [mos::device_pattern [dict get $device fingers]] \
             $net_of [expr {$dx + $x}] [expr {$dy + $y}] 0 $gate_reach [dict get $device dummy_l] [dict get $device rail] \
-            [dict get $device source_metal]]
+            [dict get $device source_metal] [dict get $device rail_metal2]]
         set strap [dict get $device strap]
         set order [mos::device_straps $nets]
         set rx1 [expr {$dx + $x}]

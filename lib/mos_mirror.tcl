@@ -301,9 +301,11 @@ proc ankerbias::mos::paint {frame layer x1 u1 x2 u2} {
 
 # Paints a row whose diffusion starts at x0 and spans y1 to y1 + w. gate_reach is how far the gate rail reaches
 # beyond the diffusion (more than alone where it merges with the next row's). source_metal widens the Metal1 of
-# each source strip between two device gates. Returns the boxes that the straps land on (the source rail, the
-# gate rail or buses by net, the drain buses by net) and every finger.
-proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""} {rail ""} {source_metal ""}} {
+# each source strip between two device gates, and rail_metal2 doubles the source rail on Metal2 with Via1 all
+# along it. Returns the boxes that the straps land on (the source rail, the gate rail or buses by net, the drain
+# buses by net) and every finger.
+proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""} {rail ""} {source_metal ""}
+        {rail_metal2 0}} {
     variable pad_metal
     variable layers
     if {$rail eq ""} {
@@ -326,6 +328,10 @@ proc ankerbias::mos::row {kind w l row net_of x0 y1 flip gate_reach {dummy_l ""}
     strips $frame $kind $row $spans $x0 $net_of $buses $source_metal
 
     set source [paint $frame metal1 $x0 [expr {-[lindex $pad_metal 1] - $rail}] $x_end [expr {-[lindex $pad_metal 1]}]]
+    if {$rail_metal2} {
+        ankerbias::rect metal2 {*}$source
+        ankerbias::rect via1 {*}$source
+    }
     set drains [dict map {net bus} $buses {dict get $bus box}]
     return [dict create source $source gates $gate_boxes drains $drains fingers $fingers]
 }
