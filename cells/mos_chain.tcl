@@ -12,13 +12,13 @@ proc mos_chain {input output origin} {
         rows {{D A A A A A A D} {D A A A D B A D} {D A B D A A A D} {D A A A A A A D}} \
         ratio {A 10 B 1} \
         nets [list S GND GA $input DA $input GB $input DB PG] \
-        straps [list GND $input PG] strap_widths [list $input 1.5] \
+        straps [list GND $input PG] strap_widths [list GND 1.5 $input 1.5] \
         origin $origin]]
 
     # PMOS 1:100
     # Four rows of 28 gates, as long as the NMOS rows. The diode unit sits in the second row, half a finger left of
-    # the middle. The output strap carries the 1.1 mA of the iout row's limit, 0.73 mA/um against the kit's Metal3
-    # limit halved for 125 C. The NMOS input strap takes the same width, so that the PG straps line up.
+    # the middle. The VDD and output straps carry the 1.1 mA of the iout row's limit, 0.73 mA/um against the kit's
+    # Metal3 limit halved for 125 C. The NMOS straps beside PG take the same widths, so that the PG straps line up.
     lassign [dict get $nmos ring] - - - nmos_top
     set full "D [string repeat {B } 26]D"
     set pmos [ankerbias::mos_mirror [list \
@@ -27,7 +27,7 @@ proc mos_chain {input output origin} {
             "D [string repeat {B } 12]D D [string repeat {B } 12]D" $full] \
         ratio {A 1 B 100} \
         nets [list S VDD GA PG DA PG GB PG DB $output] \
-        straps [list VDD $output PG] strap_widths [list $output 1.5] \
+        straps [list VDD $output PG] strap_widths [list VDD 1.5 $output 1.5] \
         origin [list [lindex $origin 0] [expr {$nmos_top + 1.0}]]]]
 
     # PG runs straight up on Metal3 from the NMOS strap to the PMOS strap

@@ -194,16 +194,20 @@ ankerbias::rect metal5 {*}$island
 ankerbias::rect via5 [expr {[lindex $island 0] + 0.32}] [expr {[lindex $island 1] + 0.32}] [expr {[lindex $island 2] - 0.32}] [expr {[lindex $island 3] - 0.32}]
 ankerbias::rect metal6 [expr {$cc_top_right - 1.0}] [lindex $island 1] [lindex $island 2] [lindex $island 3]
 
-# VDD: the MOS chain's ring, where VDD enters, to XMH's drain, XLK's gate and the lone PMOS ring. A Metal4 bar
-# stitched down onto the ring's upper side takes XMH's current off it, so that the current does not run along the
-# ring's 1 um of Metal1 or the chain's source rails. A Metal5 trunk brings it down to a Metal4 riser beside the
-# lone PMOS ring and the track to XMH.
+# VDD: the MOS chain's ring, where VDD enters, to the chain's VDD strap, XMH's drain, XLK's gate and the lone PMOS
+# ring. A Metal4 bar stitched down onto the ring's upper side takes the current off it, so that XPB's and XMH's
+# currents do not run along the ring's 1 um of Metal1. The chain's VDD strap runs up into the stitches, which feed
+# XPB from the bar, and a Metal5 trunk brings XMH's current down to a Metal4 riser beside the lone PMOS ring and
+# the track to XMH.
 lassign [dict get $pmir ring] chain_x1 - chain_x2 chain_top
 set vdd_x1 [expr {$pmos_left + 0.2}]
 set vdd_x2 [expr {$pmos_left + 1.2}]
+set y_bar [expr {$chain_top - 0.75}]
 set vdd_bar [list $chain_x1 [expr {$chain_top - 1.5}] $vdd_x2 $chain_top]
 ankerbias::rect metal4 {*}$vdd_bar
 ankerbias::via_stack 1 4 [expr {$chain_x1 + 0.5}] [expr {$chain_top - 0.9}] [expr {$chain_x2 - 0.5}] [expr {$chain_top - 0.1}]
+lassign [dict get $pmir nets VDD] strap_x1 - strap_x2 strap_top
+ankerbias::rect metal3 $strap_x1 $strap_top $strap_x2 [expr {$chain_top - 0.1}]
 ankerbias::rect metal5 $vdd_x1 [expr {$pmos_top - 0.9}] $vdd_x2 $chain_top
 ankerbias::rect via4 [expr {$vdd_x1 + 0.1}] [expr {$chain_top - 1.4}] [expr {$vdd_x2 - 0.1}] [expr {$chain_top - 0.1}]
 ankerbias::via_stack 1 5 [expr {$vdd_x1 + 0.1}] [expr {$pmos_top - 0.9}] [expr {$vdd_x2 - 0.1}] [expr {$pmos_top - 0.1}]
@@ -369,7 +373,7 @@ set vdd_x [expr {($vdd_x1 + $vdd_x2) / 2.0}]
 set mh_bus [dict get $nmos devices MH bus]
 set mc_bus [dict get $nmos devices MC bus]
 puts $handle [format "stack VDD.ring VDD %.3f %.3f metal1 metal4" [expr {($chain_x1 + $chain_x2) / 2.0}] [expr {$chain_top - 0.5}]]
-puts $handle [format "stack VDD.trunk_top VDD %.3f %.3f metal4 metal5" $vdd_x [expr {$chain_top - 0.75}]]
+puts $handle [format "stack VDD.trunk_top VDD %.3f %.3f metal4 metal5" $vdd_x $y_bar]
 puts $handle [format "stack VDD.trunk_foot VDD %.3f %.3f metal4 metal5" $vdd_x $pmos_top]
 puts $handle [format "stack VDD.xmh VDD %.3f %.3f metal3 metal4" [centre_x [strap nmos MH D]] $y_vdd]
 puts $handle [format "stack VDD.xmh_bus VDD %.3f %.3f metal2 metal3" [centre_x [strap nmos MH D]] [middle_y $mh_bus]]
@@ -387,6 +391,12 @@ foreach buses [dict get $pmir buses] {
 }
 puts $handle [format "stack CR.xpb_strip CR %.3f %.3f metal1 metal2" [first_drain [dict get $pmir fingers]] \
     [middle_y [dict get [lindex [dict get $pmir buses] 0] CR]]]
+# The second and third rows share their rail
+set row 0
+foreach y [lsort -real -unique [lmap rail [dict get $pmir rails] {format %.3f [middle_y $rail]}]] {
+    puts $handle [format "stack VDD.xpb_rail$row VDD %.3f %s metal1 metal3" [centre_x [dict get $pmir nets VDD]] $y]
+    incr row
+}
 puts $handle [format "stack CR.xmc_bus CR %.3f %.3f metal2 metal3" [centre_x [strap nmos MC D]] [middle_y $mc_bus]]
 puts $handle [format "stack CR.xmc_strip CR %.3f %.3f metal1 metal2" [first_drain [dict get $nmos devices MC fingers]] \
     [middle_y $mc_bus]]

@@ -591,7 +591,7 @@ proc ankerbias::mos::straps {order drawn net_of x_mid y1 y2 widths space} {
 # MIRROR
 # Draws the rows, their buses and straps inside a well-tie ring whose outer lower left corner is at origin.
 # Returns the strap of each net (Metal3), the ring's outer box, every finger with its device letter and box, and
-# the drain buses of each row by net (Metal2), bottom row first.
+# for each row, bottom row first, its drain buses by net (Metal2) and its source rail (Metal1).
 proc ankerbias::mos_mirror_draw {params} {
     set kind [dict get $params kind]
     set w [dict get $params w]
@@ -637,7 +637,8 @@ proc ankerbias::mos_mirror_draw {params} {
 
     set ring [guard_ring [list box $inner kind [dict get $mos::layers $kind ring] width $mos::ring_width]]
     set buses [lmap part $drawn {dict get $part drains}]
-    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers buses $buses]
+    set rails [lmap part $drawn {dict get $part source}]
+    return [dict create nets $terminals ring [dict get $ring outer] fingers $fingers buses $buses rails $rails]
 }
 
 proc ankerbias::mos_mirror {params} {
