@@ -108,13 +108,20 @@ dummies would triple their rows.
      - one straight segment
      - none
 
-XMC carries QR's 1.0 mA. Its strap is 1.0 um of Metal3 (2 mA/um at 105 C), its
-drain bus 1.0 um of Metal2 and its source rail 1.2 um of Metal1, half of the
-current from each side of the strap (0.42 mA/um against 1 mA/um). Six via1 and
-six via2 cuts join the rail to the strap and four via2 cuts the drain bus, so no
-cut carries more than 0.25 mA against the kit's 0.4 mA. Every other device
-carries 0.1 mA or less. The limits are the kit's at 105 C. The MOS devices do not
-sit in the array's hot row, and no derated figure is claimed for them.
+XMC carries QR's current, 1.1 mA at the iout row's limit, and XMH up to 0.6 mA
+while the collector supply is off. Both are sized for the kit's limits halved for
+125 C: 0.5 mA/um of Metal1, 1 mA/um of Metal2 to Metal5 and 0.2 mA a via cut.
+
+- XMC's straps are 1.5 um of Metal3, with 8 Via2 cuts onto its 1.0 um drain bus.
+- XMH's straps are 1.0 um of Metal3, with 4 Via2 cuts onto its drain bus.
+- Both source rails are 1.2 um of Metal1 with Metal2 over them and Via1 all along
+  (mos_devices' rail_metal2). XMC's source strap lands off the row's middle, so 12
+  of its 20 fingers feed the rail from one side, 0.66 mA.
+- XMH's two fingers share one source strip. Its Metal1 is 2.0 um wide over both
+  gates (mos_devices' source_metal) and reaches the strap's landing on the rail.
+
+The stage_bias note (section Electromigration) gives the cut counts in the block
+and the use of each limit. Every other device carries 0.1 mA or less.
 
 In the block each terminal becomes a net of netlist/stage_bias.spice. Here every
 terminal has a pin of its own named after the instance and terminal (MC_D, MH_G

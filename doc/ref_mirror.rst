@@ -132,6 +132,11 @@ Each row carries its own wiring over or beside its gates:
 - one Metal3 strap a net crosses all rows at the middle of the array and lands on
   its rails and buses.
 
+The straps are 1.5 um wide for OUT and VDD, which carry the output's 1.1 mA at
+the iout row's limit within the kit's Metal3 limit halved for 125 C, and 1.0 um
+for PG. In the NMOS array GND and IREF take 1.5 um too, so that the two PG straps
+stand at the same x.
+
 PG runs straight up on Metal3 from the NMOS strap to the PMOS strap, which stand
 at the same x. Nothing is drawn above Metal3, so Metal4 to TopMetal1 are free for
 the decoupling XCD and the compensation XCC of the stage bias cell. The footprint
@@ -206,6 +211,14 @@ first command covers the seven corners of signoff/ankerbias.limits.toml with the
 temperature and VDD replaced by the ``--at`` values. ss_wcs and ss_bcs give the
 same figures, as do ff_bcs and ff_wcs, because those pairs differ only in the
 resistor, capacitor and HBT corners and the cell holds none of these devices.
+
+The straps of OUT, VDD, IREF and GND were widened to 1.5 um after these runs
+(section Layout). The first command, repeated with 1 job on the layout of commit
+15b8ec9, moves iout_1v9_ma and iout_2v1_ma by 0 to -0.0001 mA, ratio_dev_pct by
+-0.005 to -0.011 points and iout_change_pct by less than 0.002 points at every
+condition, so the tables below keep the earlier figures. The mismatch runs were
+not repeated, because a shift of 0.01 points is small against the sigma of
+0.77 %.
 
 What moved against the cell as first drawn (the run of 2026-12-19, with
 ``reltol=1e-3`` and no wire resistance):

@@ -250,7 +250,10 @@ rppd and rhigh bodies, and grey the TopMetal2 pads of B and C.
 - The lone devices carry their nets on Metal4 tracks across their straps. The
   tracks meet on Metal3 trunks in the gap between the two groups of lone devices,
   in the channel below the chain and in the corner, where QC runs down to QR's
-  collector. VDD reaches the chain's PMOS ring on a Metal5 trunk at the right.
+  collector. VDD enters on the chain's PMOS ring, whose upper side carries a
+  Metal4 bar stitched down to it. The chain's VDD strap rises into the stitches,
+  and a Metal5 trunk at the right takes VDD down to XMH, XLK and the lone PMOS
+  ring.
 
 Area by part
 ~~~~~~~~~~~~
@@ -372,11 +375,16 @@ Electromigration
 ~~~~~~~~~~~~~~~~
 
 The kit's current densities hold for 11 years at 105 C: Metal1 1 mA/um, Metal2 to
-Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut. The table takes the iout row's
-greatest current, 8.8 mA in the array and 1.1 mA in QR, and gives each
-conductor's use of the limit at 105 C and, halved by Black's law with n = 2 and
-0.9 eV, at 125 C. Widths are as cells/stage_bias.tcl draws them, and the cut
-counts come from lib/rf_parasitics.py (make build/rf/stage_bias.txt on c2e6e52).
+Metal5 2 mA/um, Via1 to Via4 0.4 mA a cut. Black's law with n = 2 and 0.9 eV
+halves them at 125 C. The tables give each conductor's use of the limit at 105 C
+and at 125 C. Widths are as cells/stage_bias.tcl, cells/lone_devices.tcl and
+cells/mos_chain.tcl draw them. The cut counts come from lib/rf_parasitics.py
+(``make build/rf/stage_bias.txt`` on the layout of commit 15b8ec9), and each row
+names the lines of build/rf/stage_bias.txt that give them.
+
+In normal operation we take the iout row's greatest current, 8.8 mA in the array
+and 1.1 mA on QR's path from XPB's sources through the chain, CR and XMC to QR's
+collector.
 
 .. list-table:: Use of the kit's limit, at the iout row's greatest current
    :header-rows: 1
@@ -400,7 +408,8 @@ counts come from lib/rf_parasitics.py (make build/rf/stage_bias.txt on c2e6e52).
      - 0.12 mA/um
      - 0.06
      - 0.12
-   * - QR's collector strap, Metal1, Metal2 and Metal3 1.2 um each, 60 Via1 and Via2
+   * - QR's collector strap, Metal1, Metal2 and Metal3 1.2 um each, 60 Via1 and
+       Via2 (QC.collector)
      - 1.1 mA in 6.0 mA; 0.018 mA a cut
      - 0.18
      - 0.37
@@ -408,33 +417,197 @@ counts come from lib/rf_parasitics.py (make build/rf/stage_bias.txt on c2e6e52).
      - 0.92 mA/um
      - 0.46
      - 0.92
-   * - QC and CR tracks, Metal4 2.0 um
+   * - QC and CR tracks, Metal4 2.0 um, and CR's trunk, Metal3 2.0 um
      - 0.55 mA/um
      - 0.28
      - 0.55
-   * - CR trunk, Metal3 1.2 um
-     - 0.92 mA/um
+   * - Via3 at the corner and at CR's trunk, 15 and 16 cuts (QC.corner,
+       CR.trunk_top, CR.trunk_foot)
+     - 0.073 mA a cut
+     - 0.18
+     - 0.37
+   * - Via3 onto XMC's straps and XPB's CR strap, 12 cuts each (QC.xmc, CR.xmc,
+       CR.xpb)
+     - 0.092 mA a cut
+     - 0.23
      - 0.46
-     - 0.92
-   * - Via3 onto XMC's and XPB's straps, 10 cuts each
-     - 0.11 mA a cut
+   * - XMC's source and drain straps, the chain's CR and VDD straps, Metal3 1.5 um
+     - 0.73 mA/um
+     - 0.37
+     - 0.73
+   * - Via2 onto XMC's drain bus, 8 cuts (CR.xmc_bus)
+     - 0.14 mA a cut
+     - 0.34
+     - 0.69
+   * - XMC's drain bus, Metal2 1.0 um, 0.61 mA beside the strap
+     - 0.61 mA/um
+     - 0.30
+     - 0.61
+   * - Via1 onto XMC's drain strips, 2 cuts and 0.11 mA a strip (CR.xmc_strip)
+     - 0.055 mA a cut
+     - 0.14
+     - 0.28
+   * - XMC's source and drain strips, Metal1 0.4 um, 0.11 mA in a source strip
+     - 0.28 mA/um
      - 0.28
      - 0.55
-   * - XMC's source and drain straps and XPB's CR strap, Metal3 1.0 um
-     - 1.1 mA/um
-     - 0.55
-     - 1.10
+   * - XMC's source rail, Metal1 and Metal2 1.2 um each, 0.66 mA beside the strap,
+       shared by their sheet resistances
+     - 0.24 and 0.31 mA/um
+     - 0.24
+     - 0.49
+   * - Via1 along XMC's rail, 141 cuts, and Via2 onto its source strap, 12 cuts
+       (QC.xmc_rail)
+     - 0.092 mA a cut
+     - 0.23
+     - 0.46
+   * - Via2 onto XPB's CR buses, 8 cuts in each of four rows, 0.29 mA in a row
+       (CR.xpb_bus0 to CR.xpb_bus3)
+     - 0.036 mA a cut
+     - 0.09
+     - 0.18
+   * - XPB's CR buses, Metal2 0.8 and 1.0 um, 0.15 mA beside the strap
+     - 0.18 mA/um
+     - 0.09
+     - 0.18
+   * - Via1 onto XPB's drain strips, 2 cuts and 22 uA a strip (CR.xpb_strip)
+     - 0.011 mA a cut
+     - 0.03
+     - 0.06
+   * - Via1 and Via2 from the chain's VDD strap onto each PMOS source rail, 4 cuts
+       each, 0.54 mA onto the rail of the middle rows (VDD.xpb_rail0 to
+       VDD.xpb_rail2)
+     - 0.14 mA a cut
+     - 0.34
+     - 0.67
+   * - PMOS source rail of the middle rows, Metal1 0.6 um, 0.27 mA on each side of
+       the strap
+     - 0.45 mA/um
+     - 0.45
+     - 0.90
 
-The emitter return and the ground return hold the kit's limit derated to 125 C.
-Of QR's 1.1 mA path, the 1.0 um Metal3 straps of XMC and of the chain's CR net
-(mos_mirror's and mos_devices' strap of 1.0 um, doc/ref_mirror.rst and
-doc/mos_singles.rst) use 55 % of the 105 C limit and 110 % of the derated one, so
-at a constant 125 C with 8.8 mA they last about 9 years rather than 11. Everything
-else of that path holds the derated limit. VDD enters on the chain's PMOS ring, a
-1 um Metal1 side along the top edge, and the ring's sides and the chain's 1 um
-Metal3 VDD strap carry XPB's 1.1 mA to the source rails. A parent that lands VDD
-at one corner of that side puts the whole current into 1 um of Metal1, at 110 %
-of the 105 C limit, so VDD must land along the side.
+With C at 0 V the array's base-collector junctions clamp B, and RF draws its
+whole current from MB through XMH. XMH's own drain current also carries the small
+currents of RR, XRPD and XDM into MB. The dc bench at vcc = 0 over the conditions
+of the row vce_max_vcc_off at every corner (``signoff sim signoff/ankerbias.toml
+dc --at vcc=0 --at temp=-40,27,125 --at vdd=3.0,3.3,3.6 --samples 0 -j 3``, on the
+extracted netlist of commit 15b8ec9) gives RF's current as ifeed_ua, at most
+569 uA at ff_wcs, 125 C and 3.6 V. XMH's drain current was read from scratch
+copies of the same 63 decks, with a 0 V source in series with the VDD side of
+each of XMH's two fingers. It is at most 583 uA, at the same condition. The
+rows below take 583 uA from the chain's ring to the MB column and 569 uA from
+there to RF's head.
+
+.. list-table:: Use of the kit's limit with C at 0 V, at ff_wcs, 125 C, 3.6 V
+   :header-rows: 1
+   :widths: 40 18 10 10
+
+   * - Conductor
+     - Density
+     - 105 C
+     - 125 C
+   * - Via1 to Via3 from the chain's ring up to the VDD bar, 340 cuts each
+       (VDD.ring)
+     - 0.002 mA a cut
+     - 0.00
+     - 0.01
+   * - VDD bar over the ring's upper side, Metal4 1.5 um
+     - 0.39 mA/um
+     - 0.19
+     - 0.39
+   * - Via4 from the bar to the VDD trunk, 6 cuts (VDD.trunk_top)
+     - 0.097 mA a cut
+     - 0.24
+     - 0.49
+   * - VDD trunk, Metal5 1.0 um, and riser, Metal4 1.0 um
+     - 0.58 mA/um
+     - 0.29
+     - 0.58
+   * - Via4 from the trunk to the riser, 8 cuts (VDD.trunk_foot)
+     - 0.073 mA a cut
+     - 0.18
+     - 0.36
+   * - VDD track to XMH, Metal4 1.2 um
+     - 0.49 mA/um
+     - 0.24
+     - 0.49
+   * - Via3 onto XMH's drain strap, 6 cuts (VDD.xmh)
+     - 0.097 mA a cut
+     - 0.24
+     - 0.49
+   * - XMH's drain and source straps, Metal3 1.0 um
+     - 0.58 mA/um
+     - 0.29
+     - 0.58
+   * - Via2 onto XMH's drain bus, 4 cuts (VDD.xmh_bus)
+     - 0.15 mA a cut
+     - 0.36
+     - 0.73
+   * - XMH's drain bus, Metal2 1.0 um, one finger's 0.29 mA beside the strap
+     - 0.29 mA/um
+     - 0.15
+     - 0.29
+   * - Via1 onto XMH's drain strips, 2 cuts and 0.29 mA a strip (VDD.xmh_strip)
+     - 0.15 mA a cut
+     - 0.36
+     - 0.73
+   * - XMH's drain strips, Metal1 0.4 um, 0.15 mA on each side of the bus
+     - 0.36 mA/um
+     - 0.36
+     - 0.73
+   * - XMH's shared source strip, Metal1 2.0 um, reaching over the strap's
+       landing on the rail
+     - 0.29 mA/um
+     - 0.29
+     - 0.58
+   * - XMH's source rail, Metal1 and Metal2 1.2 um each, with the whole current
+       beside the landing, shared by their sheet resistances
+     - 0.22 and 0.27 mA/um
+     - 0.22
+     - 0.43
+   * - Via1 along XMH's rail, 45 cuts, and Via2 onto its source strap, 6 cuts
+       (MB.xmh_rail)
+     - 0.097 mA a cut
+     - 0.24
+     - 0.49
+   * - Via3 onto the MB track, 6 cuts (MB.xmh)
+     - 0.097 mA a cut
+     - 0.24
+     - 0.49
+   * - MB track, Metal4 1.2 um
+     - 0.49 mA/um
+     - 0.24
+     - 0.49
+   * - Via2 and Via3 down to the MB column, 9 cuts each (MB.column)
+     - 0.065 mA a cut
+     - 0.16
+     - 0.32
+   * - MB column and feed to RF's head, Metal2 1.2 um, 569 uA
+     - 0.47 mA/um
+     - 0.24
+     - 0.47
+   * - Via1 into RF's head, 36 cuts (MB.stack)
+     - 0.016 mA a cut
+     - 0.04
+     - 0.08
+   * - RF's head with the stack's Metal1, 2.96 um
+     - 0.19 mA/um
+     - 0.19
+     - 0.38
+
+Every conductor and via in both tables holds the kit's limit derated to 125 C.
+The highest uses are QC's Metal3 down the corner, 1.2 um at 92 %, and the PMOS
+source rail of the middle rows at 90 % if the VDD strap fed it alone (the ring
+feeds its ends too). On XMH's path the highest are the Via2 and Via1 cuts onto
+its drain bus and strips and its drain strips' Metal1, at 73 %.
+
+VDD enters on the chain's PMOS ring. Its upper side is 1 um of Metal1 under the
+1.5 um Metal4 bar, joined to it by the 340 cuts a level above. With C at 0 V the
+cell draws up to 1.60 mA from VDD (ivdd_ma in the same run and condition). Along
+the side the Metal1 takes about a third of a current by the two sheet
+resistances (0.110 and 0.088 ohm/sq), so a parent that lands VDD at one end of
+the side would put about 0.56 mA into the Metal1, 111 % of the derated limit. VDD
+must therefore land along the side or on the bar.
 
 Heating
 ~~~~~~~

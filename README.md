@@ -9,8 +9,8 @@ The package `ankerbias` lives in lib/ and is loaded in Magic, started with the k
 | Generator | Draws | Parameters | State |
 |---|---|---|---|
 | npn_array | npn13G2 units (Nx=1) in a row, the reference unit at a given slot with its own collector and base, output collector and base buses on Metal2, emitter bus on Metal3, closed ptap ring. With degeneration, every unit over its own rppd emitter resistor, each output's resistor bypassed by two cap_cmim halves fed at their middle over Metal5 ground sheets, B and C raised to TopMetal2 at a column in the row's centre, and one return bus with a star point (doc/output_array.rst) | units (output units, at least 1; even with degeneration), reference (slot 0 to units, default the centre; 0 with degeneration), origin, degeneration (ohm of 2 um rppd a unit, 100 to 553), bypass (w l of each MIM half, TopMetal1 plates 1.65 um apart), pitch (at least 6.7 um and the plate's width plus 1.65 um) | built, test cells npn_mirror and npn_mirror_degen |
-| mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, every other row flipped so that neighbours share a Metal1 source rail or gate rail (Metal2 gate buses where a row has several gate nets), drain buses on Metal2 over the diffusion, one Metal3 strap a net across the middle of the rows, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the source rails | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid; w at least 0.60 n - 0.30 um for n drain nets in a row), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), straps (their order, left to right; the gate net's strap must land on its rail), strap (width, at least 0.5 um), origin | built, test cells ref_mirror, mirror_min and mos_singles |
-| mos_devices | lone sg13_hv devices, each a row of its fingers between two dummies with mos_mirror's rails, buses and a Metal3 strap for its drain, gate and source, side by side in lines inside one ring on the bulk net; sources on the bulk join the ring through the rails | kind, bulk (the ring's net, default GND or VDD), devices (a dict each: name, w, l, dummy_l (default l), fingers, nets D G S, strap, rail), lines (device names a line, bottom up), origin | built, test cell mos_singles |
+| mos_mirror | sg13_hv_nmos or sg13_hv_pmos units in rows of shared diffusion, a dummy at both ends of every row, every other row flipped so that neighbours share a Metal1 source rail or gate rail (Metal2 gate buses where a row has several gate nets), drain buses on Metal2 over the diffusion, one Metal3 strap a net across the middle of the rows, ptap ring (NMOS) or ntap ring with its NWell (PMOS) tied to the source rails | kind (nmos, pmos), w and l of a unit (at least 0.30 um and the kit's 0.45 or 0.40 um, on the 0.005 um grid; w at least 0.60 n - 0.30 um for n drain nets in a row), rows (one pattern a row, such as "D A B B A D"), ratio (units a device, such as A 10 B 1), nets (terminal S, GA, DA and so on to net name), straps (their order, left to right; the gate net's strap must land on its rail), strap (width, at least 0.5 um), strap_widths (a net's own strap width, such as CR 1.5, at least 0.5 um), origin | built, test cells ref_mirror, mirror_min and mos_singles |
+| mos_devices | lone sg13_hv devices, each a row of its fingers between two dummies with mos_mirror's rails, buses and a Metal3 strap for its drain, gate and source, side by side in lines inside one ring on the bulk net; sources on the bulk join the ring through the rails | kind, bulk (the ring's net, default GND or VDD), devices (a dict each: name, w, l, dummy_l (default l), fingers, nets D G S, strap, rail, rail_metal2 (1 doubles the source rail on Metal2 with Via1 all along), source_metal (Metal1 width over each source strip between two fingers, from 0.4 um up to 0.4 + 2 (l - 0.18) um)), lines (device names a line, bottom up), origin | built, test cell mos_singles |
 | guard_ring | closed ptap or ntap ring of a given width outside a box, each side in diffusion, a contact row 0.3 um inside it (0.16 um contacts at the kit's 0.34 um pitch) and Metal1 over the whole outer length, so every corner is drawn twice | box (on the 0.005 um grid), kind (ptap, ntap), width (at least 1.0 um, on the grid), well (ntap only: fill puts NWell over the ring and all it encloses, as a PMOS well tie; ring puts it over the ring only, as a guard ring around NMOS or npn devices, and needs a box of at least 1.22 um each way for NW.b) | built, test cell rings, drawn by npn_array, mos_mirror, mos_devices and the rppd and cmim test cells |
 | rppd_resistor | straight rppd or rhigh segments of the kit's PCell (with its EXTBlock), side by side 1.0 um apart, in series or in parallel, joined at their heads in Metal1 pads 1.0 um tall | material (rppd, rhigh), segments (at least 1), connection (series, parallel), w (at least 0.50 um, on the 0.005 um grid), and either l (at least 0.50 um for rppd and 0.96 um for rhigh, on the grid) or r (ohm a segment, from which it computes l on the grid and returns it), origin | built, test cells feed_resistor, base_resistor, passive_min and mos_singles (rhigh) |
 | cmim_array | cap_cmim units of the kit's PCell in rows and columns 1.2 um apart, one Metal5 bottom plate with a tab below the array, one TopMetal1 sheet over all top plates (at least 1.64 um each way, TM1.a) | rows, columns (at least 1), w and l of a unit (at least 1.14 um, on the grid, 1.30 to 5625 um2), origin, tab (below or none) | built, test cells decap, passive_min and npn_mirror_degen |
@@ -90,7 +90,7 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 | `make feed-hand` | runs bench/feed_hand.tcl on tests/cases/reference_base_impedances.txt and the zfeed values of the last sign-off run |
 | `make open-own` | reruns the open bench's decks of the last sign-off run with the npn13G2 thermal nodesets that signoff renames, and holds iout_ua to the iref_open row's limit (bench/open_own.tcl) |
 | `make char-parasitics` | simulates copies of the block's extracted netlist with the wiring resistance or capacitance of some nets taken out, each at the condition where the figure it explains falls, into build/char/parasitics/ |
-| `make build/rf/stage_bias.txt` | measures MB's lead from RF to XCD and the cuts on QR's 1.0 mA path with lib/rf_parasitics.py |
+| `make build/rf/stage_bias.txt` | measures MB's lead from RF to XCD, the cuts on QR's 1.0 mA path and those on MH's path from VDD to RF's head with lib/rf_parasitics.py |
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt, mos_devices and rhigh included), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. They also measure strips and via stacks of known sheets and cuts with lib/rf_parasitics.py against hand values at the high and typical corners, make it refuse a missing net, a strip that leaves its shape, an empty via level, garbled and missing GDS, spec, LEF and extraction rules, and compare its bar rule with cap_rfcmim's own feed inductance (four listed misses, the rule reads 2.4 to 3 times lower), check that study/mismatch/strip_copy.tcl writes the expected ladders, plates and halves from a hand-written table and refuses missing or garbled entries, a netlist without units or bypass caps and a device after the caps, simulate the extracted npn_mirror_degen with bench/array_rc.sp and hold each emitter resistor to 200.25 ohm within 1 % and each bypass to 297.36 fF within 3 %, and hold the array's |h21| and MSG at 80 GHz (bench/array_sp.sp, on the extracted array with the study's parasitics and without Magic's wiring capacitance) to one schematic unit's (bench/unit_gain_rf.sp) within 5 % and 0.3 dB. They also test the loop break on MH's fingers over several pieces of CR as Magic's resistance extraction names them, in both orders, bench/open_own.tcl (the greatest of two runs in both orders, a value just inside and just past the row's 5 uA, and a missing folder, a deck without the renamed nodeset, a node still unknown, a garbled value and a missing or incomplete limits file) and study/extracted/parasitic_copy.awk (the wiring of one net taken out and the rest kept, an unknown net, an unknown kind and no nets). A case that fails today is listed in tests/misses.txt and counted apart. The sign-off run also plants the faults dummy_removed (tests/faults/dummy_removed.patch, which erases one NMOS dummy of ref_mirror in a copy), on which lvs must fail, and ring_segment, on which the ring-presence check must fail.
 
