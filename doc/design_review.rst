@@ -717,7 +717,8 @@ The minor findings:
   derated to 125 C (doc/output_array.rst), and the block's emitter return, ground
   return and QR's 1.1 mA path are tabled in doc/stage_bias.rst, section
   Electromigration. Two 1.0 um Metal3 straps on QR's path, XMC's and the chain's
-  CR strap, run at 110 % of the derated limit, about 9 years at a constant 125 C.
+  CR strap, ran at 110 % of the derated limit. They are 1.5 um now, at 73 %
+  (fifth review, finding 22).
 - The antenna diode on PD is in the cell: the kit's dantenna, 4 x 4 um, because
   the model's transient stops at smaller sizes (doc/stage_bias.rst, section
   Antenna diode). make antenna on the block is still to come.
@@ -847,10 +848,14 @@ the area attempts, which come later, and stay open until they are recorded.
        corner; B's and C's extracted capacitance in doc/output_array.rst.
      - Met at the rule: no notch from 40 to 120 GHz, |h21| at 80 GHz within
        0.1 % of grounded halves, MSG 0.19 dB under the array without
-       degeneration, real part at B at least 2.97 ohm, B +1.9 % and C +4.8 %.
+       degeneration, real part at B at least 2.97 ohm (make feed-ground on
+       6b0bf24), B +1.9 % and C +4.8 % in npn_mirror_degen (+4.6 % in the
+       block).
        Missed at twice the rule: a notch at 88 GHz, 7.4 % deep (listed misses
-       degen.notch_2x and stage_bias.notch_2x). The copy without stitches dips
-       at 73.0 GHz against 77.6 GHz by hand. Runs of make test on a64583f.
+       degen.notch_2x and stage_bias.notch_2x), and in scratch runs of the
+       block's copy the real part at B falls to -1.48 ohm at 3 of 21
+       conditions. The copy without stitches dips at 73.0 GHz against 77.6 GHz
+       by hand. Runs of make test on a64583f.
    * - 20
      - The lower band under the array is not free: the emitter resistors, their
        straps and stacks, the return bus, the star and B's stack fill it, and a
@@ -877,10 +882,18 @@ the area attempts, which come later, and stay open until they are recorded.
        draws through it with the collector supply off, and QR's 1.1 mA ran at
        110 % of the limit derated to 125 C in two 1.0 um Metal3 straps.
      - minor
-     - @MH_FIX@
+     - XMH's straps, rails and source strip, its taps (6 Via3 cuts where there was
+       one), the VDD feed from a Metal4 bar over the chain's ring and the MB
+       track and column to RF's head are sized for 0.6 mA at the limit derated
+       to 125 C. XMC's straps and the chain's CR and VDD straps are 1.5 um,
+       XMC's source rail is doubled on Metal2, and CR's trunk is 2.0 um.
      - The electromigration table of doc/stage_bias.rst, with cut counts from
        make build/rf/stage_bias.txt and currents from the dc bench at vcc = 0.
-     - @MH_STATUS@
+     - Met. With C at 0 V XMH carries at most 583 uA (ff_wcs, 125 C, 3.6 V, the dc
+       bench at vcc = 0 on the extracted netlist of 15b8ec9), and its path uses
+       at most 73 % of the derated limit. QR's path uses at most 92 % (QC's
+       Metal3 down the corner). VDD must land along the ring's upper side or on
+       the bar.
    * - 23
      - B's capacitance test reads B in the cell alone, so an attempt that moves
        BIAS away from B's pad lengthens the parent's route without failing it.

@@ -326,10 +326,32 @@ it or measure it.
 
 make feed-ground runs the feed bench at every corner and -40/27/125 C on the
 block's extracted netlist with the same pieces and the stitched ladder, with
-Magic's wiring resistance of B, C and GND taken out in their place. On the tree
-of commit a64583f the least real part at B was 2.97 ohm (sf_wcs, -40 C), positive
-at all 21 conditions, against 3.21 ohm on the extracted netlist alone in the
-sign-off run of c2e6e52.
+Magic's wiring resistance of B, C and GND taken out in their place. On the
+layout of commit 6b0bf24 the least real part at B was 2.97 ohm (sf_wcs, -40 C),
+positive at all 21 conditions, against 3.24 ohm on the extracted netlist alone
+in the sign-off run of the same layout. Scratch runs of the same copy on the
+layout of a64583f, whose array is the same, give the sheet's share:
+
+.. list-table:: Least real part at B over the 21 conditions, block copies of a64583f
+   :header-rows: 1
+   :widths: 30 22 22
+
+   * - Inductance
+     - Halves grounded at their plates
+     - Stitched upper sheet
+   * - The rule
+     - 2.66 ohm
+     - 2.97 ohm
+   * - Twice the rule
+     - 0.31 ohm
+     - -1.48 ohm, 3 of 21 below zero
+
+All four are least at sf_wcs, -40 C. At the rule the sheet costs nothing, and at
+twice the rule it takes 1.8 ohm and turns the input resistance negative at three
+conditions, where the study's schematic copy without wiring capacitance
+(strip_l2) kept 1.48 ohm. The gain stage's stability analysis must carry the
+sheets and the C bus as drawn, and base damping may be needed if the drawn
+inductance proves to be twice the rule.
 
 Extracted values
 ----------------

@@ -227,7 +227,7 @@ Floor plan
 .. image:: stage_bias.png
 
 doc/stage_bias.png is drawn by doc/plot_layout.py (KLayout, ``-rd cell=stage_bias``)
-from build/gds/stage_bias.gds of commit c2e6e52. Orange is TopMetal1 and red the
+from build/gds/stage_bias.gds of commit 6b0bf24. Orange is TopMetal1 and red the
 MIM, olive Metal4 and violet Metal3, blue Metal1, green the diffusion, brown the
 rppd and rhigh bodies, and grey the TopMetal2 pads of B and C.
 
@@ -362,14 +362,13 @@ netlist gives 300.52 ohm there in the sign-off run (+0.7 %), the schematic
 B, C and BIAS
 ~~~~~~~~~~~~~
 
-The extraction of the whole cell (build/extracted/stage_bias_own.spice, built on
-the tree of commit a64583f) gives B 18.31 fF in all (10.69 fF to GND, 6.82 fF to
-the emitter plates, 0.77 fF to C) and C 26.64 fF (17.93 fF to GND, 7.67 fF to the
-emitter plates). Before the stitches of the upper ground sheet (c2e6e52) they
-were 17.96 and 25.40 fF, so the stitches add 1.9 % to B and 4.9 % to C, within
-the 5 % they may add. These are npn_mirror_degen's figures (doc/output_array.rst)
-but for 0.12 fF more on C from PDB and QC, which pass near the array's upper
-edge. BIAS carries 0.54 fF of wiring at RF's lower head in the corner above QR, about
+The extraction of the whole cell (build/extracted/stage_bias_own.spice of commit
+6b0bf24) gives B 18.31 fF in all (10.69 fF to GND, 6.82 fF to the emitter plates,
+0.77 fF to C) and C 26.58 fF (17.74 fF to GND, 7.67 fF to the emitter plates,
+0.77 fF to B and 0.40 fF to nets of the rest of the cell, QC's 0.15 fF the most).
+Before the stitches of the upper ground sheet (c2e6e52) they were 17.96 and
+25.40 fF, so B has risen by 1.9 % and C by 4.6 %, within the 5 % that the
+stitches may add. B's figures are npn_mirror_degen's (doc/output_array.rst). BIAS carries 0.54 fF of wiring at RF's lower head in the corner above QR, about
 55 um from B's pad (design review, third review, minor findings). The gain stage
 joins BIAS to B, so that route, in the parent, adds its own capacitance to B. A
 TopMetal2 line of 2 um over the Metal5 sheets, taken at 0.05 to 0.1 fF/um, would
@@ -931,6 +930,14 @@ commit, the same benches, corners, temperatures, supplies and 40 fixed seeds. Th
 last column names what moves a figure where the two differ by more than a tenth
 of the schematic figure's margin to its limit, and the runs that show it follow
 the table.
+
+The layout of commit 6b0bf24 adds the stitches of the upper ground sheet and
+widens XMH's and QR's paths (sections B, C and BIAS and Electromigration). Its
+sign-off run (``make signoff``, 2026-12-21, 1196 s, SIGNOFF PASS) moved no row's
+worst figure by more than a tenth of its margin: iout 7.9359 to 8.0863 mA,
+ratio_typ +0.6837 %, ratio_mc -5.507 to +6.879 %, supply +1.0571 %, zfeed
+273.64 ohm, iout_mc 7.519 to 8.516 mA and zin_b_positive 3.239 ohm, the rest as
+in the table.
 
 .. list-table:: Worst figure of each row, schematic and extracted
    :header-rows: 1

@@ -140,7 +140,11 @@ proc ground_sheet_checks {prefix netlist table deck cell} {
         set in_band [notch_in_band $notches 60e9 100e9]
         lassign [notch_dip $sweep $sweep_grounded] dip_at dip
         lassign [notch_dip $sweep_unstitched $sweep_grounded] unstitched_at unstitched_dip
-        lassign [ground_sheet_hand $table $scale] hand shared
+        if {[catch {ground_sheet_hand $table $scale} hand_figures]} {
+            result $prefix.hand_$scale\x 0 $hand_figures
+            continue
+        }
+        lassign $hand_figures hand shared
         set text [lmap notch $notches {format "%.1f GHz (recovers %.1f %%)" [expr {[lindex $notch 0] / 1e9}] [expr {100 * [lindex $notch 2]}]}]
         puts [format "     %s at %d times the rule: stitched h21 %.4f, MSG %.3f dB; grounded halves %.4f, %.3f dB; unstitched %.4f, %.3f dB" \
             $prefix $scale $h21 $msg $h21_grounded $msg_grounded $h21_unstitched $msg_unstitched]
