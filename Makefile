@@ -215,7 +215,9 @@ feed-hand:
 # Attempt D has no patch: study/mismatch/strip_copy.tcl writes its copy from the drawn array's parasitics table,
 # STRIP_TABLE. strip carries every piece of the table, strip_caps the emitter stacks and plates alone, strip_bare
 # the cap_rfcmim halves on the emitters with nothing else, and strip_l2 and strip_l3 every piece with two and three
-# times the bar rule's inductance, since the rule fell short of cap_rfcmim's own feed by 2.4 to 3 times.
+# times the bar rule's inductance, since the rule fell short of cap_rfcmim's own feed by 2.4 to 3 times. Every piece
+# includes the upper ground sheet with its stitches, so strip and strip_l2 and strip_l3 no longer take the upper
+# halves as grounded at their plates, as the study's runs of 526e3fc did.
 STUDY := build/study
 ATTEMPTS := chosen plain shared none bypassed bypassed_rf
 WRITTEN := strip strip_caps strip_bare strip_l2 strip_l3

@@ -74,6 +74,12 @@ judged again on cap_rfcmim:
   times the bar rule's inductance, because the rule reads 2.4 to 3 times below
   the kit's own fit on cap_rfcmim's feed (doc/output_array.rst).
 
+The array of 526e3fc had no stitches between its ground sheets, and these runs
+put every half on ground at its plate. Since commit a64583f the table and the
+copies carry the upper ground sheet with its stitches (doc/output_array.rst,
+section Upper ground sheet), so a new ``make study-mismatch`` gives strip,
+strip_l2 and strip_l3 with the sheet in them. The results below were not rerun.
+
 On cap_rfcmim with its stack and plate, D's bypass reads 1.66 - j2.97 ohm at
 80 GHz and resonates at 106 GHz. The plan sized the cap for series resonance near
 80 GHz, 0.2 to 0.25 pF against the 16 pH of a 16 um cap fed at its edge. Fed at

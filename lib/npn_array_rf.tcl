@@ -4,10 +4,10 @@
 # TopMetal1, and a TopMetal1 plate as wide as the MIM carries it to one half above the row and one below it.
 # The halves' bottom plates join two Metal5 ground sheets, one above and one below the row, which meet at the
 # row's ends, where they are stitched to the ring, and through Metal5 stitches across the slot between
-# neighbouring units. The slot holds the B and C buses, so no ground plate lies along them. B and C rise to TopMetal2 in a column at the row's centre. QR sits at the left
-# end, over four segments (two in parallel, twice in series), and every resistor's far end returns to one
-# Metal2 and Metal3 bus that meets the lower sheet at one star point, placed where QR's far end sits closest to
-# the outputs' mean drop.
+# neighbouring units. The slot holds the B and C buses, so no ground plate lies along them. B and C rise to
+# TopMetal2 in a column at the row's centre. QR sits at the left end, over four segments (two in parallel, twice
+# in series), and every resistor's far end returns to one Metal2 and Metal3 bus that meets the lower sheet at one
+# star point, placed where QR's far end sits closest to the outputs' mean drop.
 namespace eval ankerbias::npn_rf {
     # Least TopMetal1 space (TM1.b), rounded up to the grid
     variable plate_space 1.65
@@ -352,7 +352,7 @@ proc ankerbias::npn_array_rf_draw {params} {
 
     # Stitches across the slot between neighbouring outputs, none at the column. Through the joins alone the upper
     # halves shared a few picohenries that each unit sees eight times, and against the lower halves they
-    # anti-resonated near 80 GHz.
+    # anti-resonated near 75 GHz.
     set stitches [dict create]
     for {set k 0} {$k < $units - 1} {incr k} {
         if {$k == $half - 1} {

@@ -271,6 +271,7 @@ if {$buses} {
         }
     }
 }
+
 # GROUND SHEETS
 # The lower halves sit on the lower Metal5 sheet, which the gain stage's ground joins, so it is the ground here.
 # The upper halves sit on the upper sheet, which reaches the lower one through the joins at the row's ends and the
