@@ -96,6 +96,7 @@ test:
 	$(MAKE) signoff
 	$(MAKE) feed-hand
 	$(MAKE) open-own
+	$(MAKE) feed-own
 	$(MAKE) feed-ground
 
 clean:
@@ -153,6 +154,12 @@ char-stage_bias:
 .PHONY: open-own
 open-own:
 	tclsh bench/open_own.tcl build/signoff/ankerbias/spec signoff/ankerbias.limits.toml build/open_own
+
+# The rows zfeed and zin_b_positive on the last signoff run's own feed decks, with the nodesets given back in the
+# same way (signoff/pending, ankerbias:spec:zfeed)
+.PHONY: feed-own
+feed-own:
+	tclsh bench/open_own.tcl --feed build/signoff/ankerbias/spec signoff/ankerbias.limits.toml,signoff/ankerbias.toml build/feed_own
 
 # EXTRACTED AGAINST SCHEMATIC
 # Copies of the block's extracted netlist with the wiring of some nets taken out (study/extracted/parasitic_copy.awk),

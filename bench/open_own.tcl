@@ -1,69 +1,80 @@
-# The stretch row iref_open on signoff's own decks, with the npn13G2 thermal nodesets that signoff renames.
-# signoff rewrites the open bench's v(xdut.xq0.t) into v(xdut.xq0_t), a flat net name that the extracted netlist
-# does not hold, so ngspice ignores the nodeset and the operating point fails at some conditions
-# (signoff/pending, own:spec:iref_open_nodeset). This reruns every run folder of the open bench that a sign-off
-# run left, in a copy with the names given back, and holds iout_ua to the row's limit in the specification.
+# Rows on signoff's own decks, with the npn13G2 thermal nodesets that signoff renames. signoff rewrites a bench's
+# v(xdut.xq0.t) into v(xdut.xq0_t), a flat net name that the extracted netlist does not hold, so ngspice ignores
+# the nodeset and the operating point fails at some conditions (signoff/pending, own:spec:iref_open_nodeset and
+# the tool: row of ankerbias:spec:zfeed). This reruns every run folder of the open or the feed bench that a
+# sign-off run left, in a copy with the names given back, and holds the open bench's iout_ua to the greatest
+# that the row iref_open allows, or the feed bench's zfeed_ohm and rin_b_min_ohm to the least that the rows zfeed
+# and zin_b_positive allow.
 #
-#   tclsh bench/open_own.tcl SPEC_DIR LIMITS OUT_DIR [JOBS]
+#   tclsh bench/open_own.tcl [--feed] SPEC_DIR LIMITS OUT_DIR [JOBS]
 #
-# SPEC_DIR is the sign-off run's spec folder (build/signoff/ankerbias/spec), LIMITS the specification table
-# (signoff/ankerbias.limits.toml). Each condition prints "open_own COND iout_ua = V", and the last line gives the
-# greatest value with its condition. No folder, a deck with no renamed nodeset, a nodeset that ngspice still
-# finds no node for, an ngspice error, a missing or garbled figure and a value above the limit all exit 1.
+# SPEC_DIR is the sign-off run's spec folder (build/signoff/ankerbias/spec), LIMITS the files that hold the rows,
+# with commas between them (signoff/ankerbias.limits.toml, and signoff/ankerbias.toml for the project's rows).
+# Each condition prints "open_own COND FIGURE = V", and a last line for each row gives the worst value with its
+# condition. No folder, a deck with no renamed nodeset, a nodeset that ngspice still finds no node for, an ngspice
+# error, a missing or garbled figure and a value past a limit all exit 1.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench figure.tcl]
 
-# The max of the [[spec]] table named row, from a limits file written one key a line
-proc open_own_limit {path row} {
-    if {![file readable $path]} {
-        error "no limits file $path"
+# The max (or min) of the [[spec]] table named row, from the first of the limits files, written one key a line,
+# that names the row
+proc open_own_limit {paths row {key max}} {
+    set found {}
+    foreach path $paths {
+        if {![file readable $path]} {
+            error "no limits file $path"
+        }
+        set inside 0
+        foreach line [split [text_read $path] "\n"] {
+            set line [string trim $line]
+            if {[string match {\[*} $line]} {
+                set inside 0
+            }
+            if {[regexp {^name\s*=\s*"([^"]*)"} $line - name]} {
+                set inside [expr {$name eq $row}]
+                if {$inside && $found eq ""} {
+                    set found [list $path ""]
+                }
+            }
+            if {$inside && [lindex $found 0] eq $path && [regexp "^$key\\s*=\\s*(\\S+)" $line - value]} {
+                set found [list $path $value]
+            }
+        }
     }
-    set inside 0
-    set limit ""
-    foreach line [split [text_read $path] "\n"] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            set inside 0
-        }
-        if {[regexp {^name\s*=\s*"([^"]*)"} $line - name]} {
-            set inside [expr {$name eq $row}]
-        }
-        if {$inside && [regexp {^max\s*=\s*(\S+)} $line - value]} {
-            set limit $value
-        }
-    }
+    lassign $found path limit
     if {$limit eq "" || ![string is double -strict $limit]} {
-        error "$path gives row $row no numeric max"
+        error "[join $paths {, }] give row $row no numeric $key"
     }
     return $limit
 }
 
-# The deck with each thermal nodeset v(xdut.NAME_t) given back its node, v(xdut.NAME.t). A deck that holds none
-# is an error, because then there is nothing this check stands in for.
+# The deck with each thermal nodeset v(INSTANCE.NAME_t) given back its node, v(INSTANCE.NAME.t), for the cell's
+# instances in the bench (XDUT, or XA and XJ in the feed bench). A deck that holds none is an error, because then
+# there is nothing this check stands in for.
 proc open_own_restore {text} {
     set count 0
     set out {}
     foreach line [split $text "\n"] {
         if {[regexp -nocase {^\.nodeset\s} $line]} {
-            incr count [regsub -all -nocase {v\((xdut\.xq[0-9a-z]*)_t\)} $line {v(\1.t)} line]
+            incr count [regsub -all -nocase {v\((x[0-9a-z]*\.xq[0-9a-z]*)_t\)} $line {v(\1.t)} line]
         }
         lappend out $line
     }
     if {$count == 0} {
-        error "the deck holds no renamed thermal nodeset v(xdut.xq..._t)"
+        error "the deck holds no renamed thermal nodeset v(x....xq..._t)"
     }
     return [join $out "\n"]
 }
 
-# The value of iout_ua in one finished run's output; ngspice's errors and an unfound nodeset are errors
-proc open_own_value {text} {
+# The value of figure in one finished run's output; ngspice's errors and an unfound nodeset are errors
+proc open_own_value {text {figure iout_ua}} {
     if {[regexp -nocase -line {^.*(nodeset on non-existent node.*)$} $text - line]} {
         error "ngspice still finds no node: $line"
     }
     if {[regexp -nocase -line {^\s*(error.*)$} $text - line]} {
         error "ngspice: $line"
     }
-    return [figure_read $text iout_ua]
+    return [figure_read $text $figure]
 }
 
 # The greatest of {condition value} pairs, the first of equal ones
@@ -80,11 +91,62 @@ proc open_own_greatest {pairs} {
     return $best
 }
 
+# The least of {condition value} pairs, the first of equal ones
+proc open_own_least {pairs} {
+    set negated [open_own_greatest [lmap pair $pairs {list [lindex $pair 0] [expr {-[lindex $pair 1]}]}]]
+    return [list [lindex $negated 0] [expr {-[lindex $negated 1]}]]
+}
+
+# The open bench: iout_ua at most iref_open's max
 proc open_own_main {spec limits out jobs} {
     set limit [open_own_limit $limits iref_open]
-    set dirs [lsort [glob -nocomplain -type d [file join $spec open *]]]
+    set logs [open_own_rerun $spec open $out $jobs]
+    set pairs [open_own_figures $logs iout_ua]
+    lassign [open_own_greatest $pairs] where greatest
+    set verdict [expr {$greatest <= $limit ? "met" : "missed"}]
+    puts "open_own: iref_open $verdict, [llength $pairs] conditions, greatest iout_ua = $greatest at $where (at most $limit)"
+    return [expr {$greatest <= $limit}]
+}
+
+# The feed bench: zfeed_ohm at least zfeed's min and rin_b_min_ohm at least zin_b_positive's
+proc feed_own_main {spec limits out jobs} {
+    set met 1
+    set logs [open_own_rerun $spec feed $out $jobs]
+    foreach {row figure} {zfeed zfeed_ohm zin_b_positive rin_b_min_ohm} {
+        set limit [open_own_limit $limits $row min]
+        set pairs [open_own_figures $logs $figure]
+        lassign [open_own_least $pairs] where least
+        set verdict [expr {$least >= $limit ? "met" : "missed"}]
+        puts "open_own: $row $verdict, [llength $pairs] conditions, least $figure = $least at $where (at least $limit)"
+        set met [expr {$met && $least >= $limit}]
+    }
+    return $met
+}
+
+# {condition value} of figure in every run, printed as they are read. A run without it is an error.
+proc open_own_figures {logs figure} {
+    set pairs {}
+    set problems {}
+    dict for {name log} $logs {
+        if {[catch {open_own_value $log $figure} value]} {
+            lappend problems "$name: $value"
+            continue
+        }
+        puts "open_own $name $figure = $value"
+        lappend pairs [list $name $value]
+    }
+    if {[llength $problems]} {
+        error "[llength $problems] of [dict size $logs] runs gave no value: [join $problems {; }]"
+    }
+    return $pairs
+}
+
+# Reruns every run folder of bench under spec in a copy under out, with the nodesets given back. Returns each
+# run's output by condition; a run that ngspice ended with an error status gives an error line in its place.
+proc open_own_rerun {spec bench out jobs} {
+    set dirs [lsort [glob -nocomplain -type d [file join $spec $bench *]]]
     if {[llength $dirs] == 0} {
-        error "no run folder under [file join $spec open]"
+        error "no run folder under [file join $spec $bench]"
     }
     set init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     file delete -force $out
@@ -123,44 +185,35 @@ proc open_own_main {spec limits out jobs} {
         }
         set running $still
     }
-    set pairs {}
-    set problems {}
+    set logs [dict create]
     foreach dir $dirs {
         set name [file tail $dir]
         set copy [file join $out $name]
-        if {[catch {
-            set status [string trim [text_read [file join $copy rc]]]
-            set value [open_own_value [text_read [file join $copy run.log]]]
-            if {$status ne "0"} {
-                error "ngspice exited $status"
-            }
-            set value
-        } value]} {
-            lappend problems "$name: $value"
-            continue
+        set log [text_read [file join $copy run.log]]
+        set status [string trim [text_read [file join $copy rc]]]
+        if {$status ne "0"} {
+            append log "\nerror: ngspice exited $status\n"
         }
-        puts "open_own $name iout_ua = $value"
-        lappend pairs [list $name $value]
+        dict set logs $name $log
     }
-    if {[llength $problems]} {
-        error "[llength $problems] of [llength $dirs] runs gave no value: [join $problems {; }]"
-    }
-    lassign [open_own_greatest $pairs] where greatest
-    set verdict [expr {$greatest <= $limit ? "met" : "missed"}]
-    puts "open_own: iref_open $verdict, [llength $pairs] conditions, greatest iout_ua = $greatest at $where (at most $limit)"
-    return [expr {$greatest <= $limit}]
+    return $logs
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set main open_own_main
+    if {[lindex $argv 0] eq "--feed"} {
+        set main feed_own_main
+        set argv [lrange $argv 1 end]
+    }
     if {[llength $argv] < 3 || [llength $argv] > 4} {
-        puts stderr "usage: tclsh bench/open_own.tcl SPEC_DIR LIMITS OUT_DIR \[JOBS\]"
+        puts stderr "usage: tclsh bench/open_own.tcl \[--feed\] SPEC_DIR LIMITS OUT_DIR \[JOBS\]"
         exit 2
     }
     lassign $argv spec limits out jobs
     if {$jobs eq ""} {
         set jobs 8
     }
-    if {[catch {open_own_main $spec $limits $out $jobs} met]} {
+    if {[catch {$main $spec [split $limits ,] $out $jobs} met]} {
         puts stderr "open_own: $met"
         exit 1
     }

@@ -748,7 +748,14 @@ thermal nodes at 15 K, near their running rise, and CR at 2.0 V (nodesets). The
 open bench starts them at 0 K, the rise of an idle device. The nodesets name the
 schematic's instances (xdut.xq0.t and so on), and ngspice only warns about a
 nodeset on a missing node, so an extracted netlist with renamed devices may meet
-the failures again.
+the failures again. signoff renames them for the extracted netlist into names
+that it does not hold (signoff/pending, the rows whose reasons start with
+'tool:'), and because Magic names the pieces of a net differently from build to
+build, the same layout may converge in one run and not in the next. The .ci/run
+of commit 7e26eed lost the feed bench's operating point at ss_wcs, 27 C, where
+the run of 18c797f, with the same layout, had converged everywhere. With the
+nodesets given back the deck converged there and read 326.30 ohm. make open-own
+and make feed-own rerun signoff's own decks that way (bench/open_own.tcl).
 
 Every simulation runs with reltol 1e-4 and rshunt 1e12 ([spice] in
 signoff/ankerbias.toml, and the headers that tests/run.tcl writes). At ngspice's

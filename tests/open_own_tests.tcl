@@ -67,3 +67,51 @@ lassign [open_own_case no_limit {a_cond 1.0 xq0} $limits] status message
 result open_own.refuses_no_limit [expr {$status == 1 && [string first "no numeric max" $message] >= 0}] "status $status: $message"
 lassign [open_own_case missing_limits {a_cond 1.0 xq0} [file join $root build tests no_such_limits.toml]] status message
 result open_own.refuses_missing_limits [expr {$status == 1 && [string first "no limits file" $message] >= 0}] "status $status: $message"
+
+# THE FEED BENCH
+# The same check with --feed on decks that stand in for the feed bench, with the cell's instances XA and XJ: the
+# least zfeed_ohm and rin_b_min_ohm against zfeed's min in the limits table and zin_b_positive's in a second file.
+proc feed_own_case {case runs} {
+    global root
+    set dir [file join $root build tests feed_own_$case]
+    file delete -force $dir
+    set deck [text_read [file join $root tests cases feed_own_deck.sp]]
+    foreach {name value rin} $runs {
+        set run [file join $dir spec feed $name]
+        file mkdir $run
+        set handle [open [file join $run run.sp] w]
+        puts $handle [string map [list @VALUE@ $value @RIN@ $rin @NODE@ xq0] $deck]
+        close $handle
+        close [open [file join $run cells.spice] w]
+    }
+    file mkdir [file join $dir spec feed]
+    set limits [list [file join $root tests cases open_own_limits.toml] [file join $root tests cases feed_own_limits.toml]]
+    set status [catch {feed_own_main [file join $dir spec] $limits [file join $dir out] 2} result]
+    return [list $status $result]
+}
+foreach {case runs met} {
+    least_first {a_cond 150 1.0 b_cond 300 5.0} 1
+    least_last {a_cond 300 5.0 b_cond 150 1.0} 1
+    zfeed_just_inside {a_cond 100.01 1.0} 1
+    zfeed_just_past {a_cond 99.99 1.0} 0
+    rin_just_inside {a_cond 300 0.001} 1
+    rin_just_past {a_cond 300 -0.001} 0
+    past_in_second_run {a_cond 300 1.0 b_cond 99.99 1.0} 0
+} {
+    lassign [feed_own_case $case $runs] status result
+    result feed_own.$case [expr {$status == 0 && $result == $met}] "status $status, $result, expected $met"
+}
+foreach {case runs text} {
+    no_folder {} "no run folder"
+    garbled_value {a_cond fish 1.0} "gave no value"
+} {
+    lassign [feed_own_case $case $runs] status message
+    result feed_own.refuses_$case [expr {$status == 1 && [string first $text $message] >= 0}] "status $status: $message"
+}
+result open_own.least_pairs [expr {[open_own_least {{a 1} {b 3} {c 2}}] eq {a 1}
+    && [open_own_least {{a 3} {b 1}}] eq {b 1} && [open_own_least {{a 2} {b 2}}] eq {a 2}}] \
+    "open_own_least picked the wrong pair"
+result open_own.min_from_second_file [expr {[open_own_limit [list [file join $root tests cases open_own_limits.toml] \
+    [file join $root tests cases feed_own_limits.toml]] zin_b_positive min] == 0}] "zin_b_positive's min is not the second file's 0"
+set status [catch {open_own_limit [list [file join $root tests cases open_own_limits.toml]] zin_b_positive min} message]
+result open_own.refuses_row_in_no_file [expr {$status && [string first "no numeric min" $message] >= 0}] "status $status: $message"

@@ -10,3 +10,8 @@ name = "iref_open"
 figure = "open.iout_ua"
 max = 5
 stretch = true
+
+[[spec]]
+name = "zfeed"
+figure = "feed.zfeed_ohm"
+min = 100
