@@ -173,15 +173,16 @@ if {![file exists $degen] || ![file exists $degen_table]} {
     result degen.ground_inputs 0 "needs $degen and $degen_table"
 } else {
     ground_sheet_checks degen $degen $degen_table array_sp.sp npn_mirror_degen
-    if {![catch {ground_sheet_run degen_stitched_bare [ground_sheet_copy degen_stitched_bare $degen_bare $degen_table {}] \
-            array_sp.sp npn_mirror_degen} bare] && [dict exists $plain msg_plain_db]} {
-        lassign $bare h21 msg
+    # The copy without wiring capacitance of section The array at 80 GHz carries the stitched sheet too
+    if {[dict exists $degen_sp rf_no_wiring msg_db] && [dict exists $plain msg_plain_db]} {
+        set h21 [dict get $degen_sp rf_no_wiring h21]
+        set msg [dict get $degen_sp rf_no_wiring msg_db]
         puts [format "     without wiring capacitance: stitched h21 %.4f, MSG %.3f dB; one unit without degeneration h21 %.4f, MSG %.3f dB" \
             $h21 $msg [dict get $plain h21_plain] [dict get $plain msg_plain_db]]
         result degen.msg_plain [within_points $msg [dict get $plain msg_plain_db] 0.5] \
             "MSG at 80 GHz $msg dB with the stitches and without wiring capacitance, [dict get $plain msg_plain_db] dB for a unit without degeneration, within 0.5 dB"
     } else {
-        result degen.msg_plain 0 "no figures: $bare"
+        result degen.msg_plain 0 "no MSG of the copy without wiring capacitance, or of the unit without degeneration"
     }
 }
 

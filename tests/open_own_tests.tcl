@@ -3,29 +3,41 @@
 # prints and the node that its nodeset names, and runs the check on them.
 source [file join $root bench open_own.tcl]
 
-proc open_own_case {case runs {limits ""}} {
+# Writes a run folder of bench under build/tests/PREFIX_CASE/spec for each {name map} of runs, from deck with the
+# map's strings put in, runs main on them and returns its status and result
+proc own_case {prefix bench deck main case runs limits} {
     global root
-    set dir [file join $root build tests open_own_$case]
+    set dir [file join $root build tests ${prefix}_$case]
     file delete -force $dir
-    set deck [text_read [file join $root tests cases open_own_deck.sp]]
-    foreach {name value node} $runs {
-        set run [file join $dir spec open $name]
+    set text [text_read [file join $root tests cases $deck]]
+    foreach {name map} $runs {
+        set run [file join $dir spec $bench $name]
         file mkdir $run
-        set text [string map [list @VALUE@ $value @NODE@ $node] $deck]
-        if {$node eq "none"} {
-            regsub -line {^\.nodeset.*$} $text {.nodeset v(n)=1} text
-        }
         set handle [open [file join $run run.sp] w]
-        puts $handle $text
+        puts $handle [string map $map $text]
         close $handle
         close [open [file join $run cells.spice] w]
     }
-    file mkdir [file join $dir spec open]
+    file mkdir [file join $dir spec $bench]
+    set status [catch {$main [file join $dir spec] $limits [file join $dir out] 2} result]
+    return [list $status $result]
+}
+
+# Runs of the open bench as {name value node}; the node none leaves no renamed nodeset in the deck
+proc open_own_case {case runs {limits ""}} {
+    global root
+    set maps {}
+    foreach {name value node} $runs {
+        set map [list @VALUE@ $value @NODE@ $node]
+        if {$node eq "none"} {
+            set map [linsert $map 0 {.nodeset v(n)=1 v(xdut.@NODE@_t)=0.3} {.nodeset v(n)=1}]
+        }
+        lappend maps $name $map
+    }
     if {$limits eq ""} {
         set limits [file join $root tests cases open_own_limits.toml]
     }
-    set status [catch {open_own_main [file join $dir spec] $limits [file join $dir out] 2} result]
-    return [list $status $result]
+    return [own_case open_own open open_own_deck.sp open_own_main $case $maps $limits]
 }
 
 # The greatest value and its condition, in both orders, and the limit from the table
@@ -73,21 +85,12 @@ result open_own.refuses_missing_limits [expr {$status == 1 && [string first "no 
 # least zfeed_ohm and rin_b_min_ohm against zfeed's min in the limits table and zin_b_positive's in a second file.
 proc feed_own_case {case runs} {
     global root
-    set dir [file join $root build tests feed_own_$case]
-    file delete -force $dir
-    set deck [text_read [file join $root tests cases feed_own_deck.sp]]
+    set maps {}
     foreach {name value rin} $runs {
-        set run [file join $dir spec feed $name]
-        file mkdir $run
-        set handle [open [file join $run run.sp] w]
-        puts $handle [string map [list @VALUE@ $value @RIN@ $rin @NODE@ xq0] $deck]
-        close $handle
-        close [open [file join $run cells.spice] w]
+        lappend maps $name [list @VALUE@ $value @RIN@ $rin @NODE@ xq0]
     }
-    file mkdir [file join $dir spec feed]
     set limits [list [file join $root tests cases open_own_limits.toml] [file join $root tests cases feed_own_limits.toml]]
-    set status [catch {feed_own_main [file join $dir spec] $limits [file join $dir out] 2} result]
-    return [list $status $result]
+    return [own_case feed_own feed feed_own_deck.sp feed_own_main $case $maps $limits]
 }
 foreach {case runs met} {
     least_first {a_cond 150 1.0 b_cond 300 5.0} 1

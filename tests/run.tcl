@@ -828,6 +828,7 @@ if {![file exists $degen]} {
 set table [file join $root build rf npn_mirror_degen.txt]
 set writer [file join $root study mismatch strip_copy.tcl]
 set rf_ok [expr {[file exists $degen] && [file exists $table]}]
+set degen_sp [dict create]
 result degen.rf_inputs $rf_ok "needs $degen and $table (make build/rf/npn_mirror_degen.txt)"
 if {$rf_ok} {
     set copies {}
@@ -853,6 +854,7 @@ if {$rf_ok} {
             result degen.$case\_sp 0 "ngspice exited $status: $read"
         } else {
             dict set figures $case $read
+            dict set degen_sp $case $read
         }
     }
     if {[catch {figures_read $unit_output {ic_unit_ma h21_unit msg_unit_db}} unit]} {
