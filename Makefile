@@ -15,7 +15,7 @@ DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 
 # Everything that signoff/ankerbias.toml names, so that make and signoff run are all a new user needs
 all: $(CELLS:%=build/gds/%.gds) build/gds/stage_bias_nodiode.gds build/netlist/stage_bias_nodiode.spice \
-	build/extracted/stage_bias_own.spice
+	build/extracted/stage_bias_own.spice build/bench/dc_nodiode.sp build/bench/feed_nodiode.sp
 
 # KIT DEVICES
 build/gds/kit/npn13G2.gds: lib/kit_devices.py
@@ -160,6 +160,33 @@ open-own:
 .PHONY: feed-own
 feed-own:
 	tclsh bench/open_own.tcl --feed build/signoff/ankerbias/spec signoff/ankerbias.limits.toml,signoff/ankerbias.toml build/feed_own
+
+# ROWS ON THE LAYOUT AS DRAWN
+# The dc and feed benches on stage_bias_nodiode, which signoff sim extracts from the layout with R and C also where
+# it does not match the schematic. The block's own netlist comes from signoff extract, which refuses such a layout,
+# so the layout faults npn_mirror_1to6 and feed_short_zfeed reach the rows iout and zfeed here and not through
+# spec (signoff/pending, the tool: rows of those faults). The decks are bench/dc.sp and bench/feed.sp with the
+# cell's name changed.
+build/bench/%_nodiode.sp: bench/%.sp
+	@mkdir -p $(@D)
+	sed 's/ stage_bias$$/ stage_bias_nodiode/' $< > $@.part
+	grep -q ' stage_bias_nodiode$$' $@.part || { echo "$<: no instance of stage_bias"; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+LAYOUT_ROWS := build/layout_rows
+.PHONY: layout-iout layout-zfeed
+layout-iout: build/gds/stage_bias_nodiode.gds build/netlist/stage_bias_nodiode.spice build/bench/dc_nodiode.sp
+	rm -rf $(LAYOUT_ROWS)/dc && mkdir -p $(LAYOUT_ROWS)
+	signoff sim signoff/ankerbias.toml dc_nodiode --corner tt --at temp=-40,27,125 --at vdd=3.0,3.3,3.6 --samples 0 -j 4 \
+		--out $(LAYOUT_ROWS)/dc > $(LAYOUT_ROWS)/dc.txt 2>&1 || { tail -n 20 $(LAYOUT_ROWS)/dc.txt; exit 1; }
+	tclsh bench/open_own.tcl --dc --bench dc_nodiode $(LAYOUT_ROWS)/dc/spec signoff/ankerbias.limits.toml $(LAYOUT_ROWS)/dc_own 4
+
+layout-zfeed: build/gds/stage_bias_nodiode.gds build/netlist/stage_bias_nodiode.spice build/bench/feed_nodiode.sp
+	rm -rf $(LAYOUT_ROWS)/feed && mkdir -p $(LAYOUT_ROWS)
+	signoff sim signoff/ankerbias.toml feed_nodiode --corner tt --at temp=-40,27,125 --samples 0 -j 3 \
+		--out $(LAYOUT_ROWS)/feed > $(LAYOUT_ROWS)/feed.txt 2>&1 || { tail -n 20 $(LAYOUT_ROWS)/feed.txt; exit 1; }
+	tclsh bench/open_own.tcl --feed --bench feed_nodiode $(LAYOUT_ROWS)/feed/spec \
+		signoff/ankerbias.limits.toml,signoff/ankerbias.toml $(LAYOUT_ROWS)/feed_own 3
 
 # EXTRACTED AGAINST SCHEMATIC
 # Copies of the block's extracted netlist with the wiring of some nets taken out (study/extracted/parasitic_copy.awk),

@@ -5,7 +5,7 @@ source [file join $root bench open_own.tcl]
 
 # Writes a run folder of bench under build/tests/PREFIX_CASE/spec for each {name map} of runs, from deck with the
 # map's strings put in, runs main on them and returns its status and result
-proc own_case {prefix bench deck main case runs limits} {
+proc own_case {prefix bench deck main case runs limits {cells ""}} {
     global root
     set dir [file join $root build tests ${prefix}_$case]
     file delete -force $dir
@@ -16,7 +16,9 @@ proc own_case {prefix bench deck main case runs limits} {
         set handle [open [file join $run run.sp] w]
         puts $handle [string map $map $text]
         close $handle
-        close [open [file join $run cells.spice] w]
+        set handle [open [file join $run cells.spice] w]
+        puts -nonewline $handle $cells
+        close $handle
     }
     file mkdir [file join $dir spec $bench]
     set status [catch {$main [file join $dir spec] $limits [file join $dir out] 2} result]
@@ -118,3 +120,48 @@ result open_own.min_from_second_file [expr {[open_own_limit [list [file join $ro
     [file join $root tests cases feed_own_limits.toml]] zin_b_positive min] == 0}] "zin_b_positive's min is not the second file's 0"
 set status [catch {open_own_limit [list [file join $root tests cases open_own_limits.toml]] zin_b_positive min} message]
 result open_own.refuses_row_in_no_file [expr {$status && [string first "no numeric min" $message] >= 0}] "status $status: $message"
+
+# THE DC BENCH
+# --dc on decks that stand in for the dc bench under the folder dc_nodiode (make layout-iout): the least and greatest
+# iout_ma against the row iout's 7.2 and 8.8 mA. The deck's cell holds XQ0 and XQ1, and the netlist written as the
+# run's cells.spice names XQ0 to XQ2. A nodeset on XQ6, which that netlist lacks, is left out; one on XQ2, which it
+# names but the deck does not hold, stays and fails.
+proc dc_own_main_bench {spec limits out jobs} {
+    return [dc_own_main $spec $limits $out $jobs dc_nodiode]
+}
+proc dc_own_case {case runs {other xq1}} {
+    global root
+    set maps {}
+    foreach {name value} $runs {
+        lappend maps $name [list @VALUE@ $value @OTHER@ $other]
+    }
+    set cells "* the cell as extracted\nXQ0 a unit\nXQ1 a unit\nXQ2 a unit\n"
+    return [own_case dc_own dc_nodiode dc_own_deck.sp dc_own_main_bench $case $maps \
+        [file join $root tests cases open_own_limits.toml] $cells]
+}
+foreach {case runs met} {
+    inside_first_least {a_cond 7.5 b_cond 8.5} 1
+    inside_last_least {a_cond 8.5 b_cond 7.5} 1
+    min_just_inside {a_cond 7.2001} 1
+    min_just_past {a_cond 7.1999} 0
+    max_just_inside {a_cond 8.7999} 1
+    max_just_past {a_cond 8.8001} 0
+    low_in_second_run {a_cond 8.0 b_cond 7.1999} 0
+    high_in_first_run {a_cond 8.8001 b_cond 8.0} 0
+} {
+    lassign [dc_own_case $case $runs] status result
+    result dc_own.$case [expr {$status == 0 && $result == $met}] "status $status, $result, expected $met"
+}
+lassign [dc_own_case absent_device {a_cond 6.04} xq6] status result
+set log [text_read [file join $root build tests dc_own_absent_device out a_cond run.log]]
+set deck [text_read [file join $root build tests dc_own_absent_device out a_cond run.sp]]
+result dc_own.absent_device_left_out [expr {$status == 0 && $result == 0 && [string first "v(xdut.xq6" $deck] < 0
+    && [string first "v(xdut.xq0.t)=0.3" $deck] >= 0 && [figure_read $log iout_ma] == 6.04}] "status $status, $result"
+foreach {case runs other text} {
+    held_device_without_node {a_cond 8.0} xq2 "still finds no node"
+    no_folder {} xq1 "no run folder"
+    garbled_value {a_cond fish} xq1 "gave no value"
+} {
+    lassign [dc_own_case $case $runs $other] status message
+    result dc_own.refuses_$case [expr {$status == 1 && [string first $text $message] >= 0}] "status $status: $message"
+}
