@@ -10,7 +10,7 @@ KIT_CELLS := build/gds/kit/npn13G2.gds build/gds/kit/variants.stamp
 RING_CELLS := stage_bias npn_mirror npn_mirror4 npn_mirror2 npn_mirror_degen ref_mirror mirror_min mos_singles rings
 DEVICELESS := $(filter-out $(RING_CELLS),$(CELLS))
 
-.PHONY: all test unit ring-check signoff clean
+.PHONY: all test unit ring-check antenna signoff clean
 .DELETE_ON_ERROR:
 
 # Everything that signoff/ankerbias.toml names, so that make and signoff run are all a new user needs
@@ -86,6 +86,18 @@ ring-check: $(CELLS:%=build/gds/%.gds)
 		else status=1; tail -n 5 build/ring_presence/$$cell.txt; fi; \
 	done; exit $$status
 
+# ANTENNA RULES
+# signoff runs no antenna rules, so make antenna runs the kit's KLayout DRC runner in antenna-only mode
+# (run_drc.py --antenna_only) on the block with its antenna diode, in build/antenna. lib/antenna_check.py reads the
+# report that it writes and prints one line with the violations per rule. It fails on any violation, on a missing,
+# empty or unreadable report, on a report without every category of the kit's antenna deck, and when the runner
+# exits non-zero or runs past ANTENNA_TIMEOUT seconds.
+ANTENNA_TIMEOUT ?= 600
+
+antenna: build/gds/stage_bias.gds lib/antenna_check.py
+	rm -rf build/antenna
+	python3 lib/antenna_check.py --gds build/gds/stage_bias.gds --top stage_bias --run-dir build/antenna --timeout $(ANTENNA_TIMEOUT)
+
 signoff: all
 	@start=$$(date +%s); status=0; signoff run signoff/ankerbias.toml || status=$$?; \
 	echo "signoff run took $$(( $$(date +%s) - start )) s"; exit $$status
@@ -93,6 +105,7 @@ signoff: all
 test:
 	$(MAKE) unit
 	$(MAKE) ring-check
+	$(MAKE) antenna
 	$(MAKE) signoff
 	$(MAKE) feed-hand
 	$(MAKE) open-own
