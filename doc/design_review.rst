@@ -721,7 +721,9 @@ The minor findings:
   (fifth review, finding 22).
 - The antenna diode on PD is in the cell: the kit's dantenna, 4 x 4 um, because
   the model's transient stops at smaller sizes (doc/stage_bias.rst, section
-  Antenna diode). make antenna on the block is still to come.
+  Antenna diode). make antenna runs the kit's antenna deck on the block, which
+  passes all 31 rules in the run of 91a6dcb, and tests/antenna_tests.tcl holds a
+  copy without the diode and with a long Metal4 stub on PD to fail on Ant.b.
 - The BIAS route. RF's BIAS end sits in the corner above QR, about 55 um from B's
   pad, with 0.54 fF of wiring. B's extracted capacitance in the block is 17.96 fF,
   the array's own, and the parent's route from BIAS to B adds an estimated 3 to

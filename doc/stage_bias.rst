@@ -640,8 +640,50 @@ and 6.0 um ran there. The model's darea has nbv = 48.9 with tt = 0.7 us and
 360 kohm of series resistance at 0.78 um, and a copy without any one of these
 runs; the kit's own issue tracker shows the same darea trouble in the IO pads
 (IHP-Open-PDK issue 921). With 4 um the sign-off run measured every startup
-condition. The diode adds about 15 fF to PD, whose wiring holds 40.7 fF. make
-antenna (a later change) checks the cell's antenna rules.
+condition. The diode adds about 15 fF to PD, whose wiring holds 40.7 fF.
+
+signoff runs no antenna rules, so ``make antenna`` runs the kit's KLayout DRC
+runner in antenna-only mode (libs.tech/klayout/tech/drc/run_drc.py
+--antenna_only, which runs rule_decks/antenna.drc with the values of the kit's
+sg13g2_tech_mod.json) on build/gds/stage_bias.gds in build/antenna, with 600 s
+allowed. lib/antenna_check.py reads the report that it writes
+(stage_bias_stage_bias_antenna.lyrdb) and prints one line with the violations per
+rule. It fails on any violation, on a missing, empty or unreadable report, on a
+report without all 31 categories of the deck (so that a run that checked nothing
+cannot pass), and when the runner exits non-zero or runs out of time. The 31
+rules are Ant.a (GatPoly over field, 200 times the connected gate area) and Ant.c
+(Cont, 20 times), Ant.b and Ant.e on the cumulative metal from Metal1 up to each
+of the seven metals (200 times without a diode on the net, 20000 times with
+one), Ant.d and Ant.f on the cumulative vias up to each of the six via levels
+(20 and 500 times), and Ant.g to Ant.i on the diodes themselves (at least
+0.16 um2, no dantenna in NWell, no dpantenna in PWell). The deck counts a net as
+protected when any diffusion over 0.16 um2 joins it on any level, and takes each level's ratio
+on the net as it is joined up to that level: on PD the Metal3 ratios differ from
+gate to gate, because the devices' straps meet only on the Metal4 tracks, and
+the Metal4 ratio is the same for all six devices.
+
+On the block of commit 91a6dcb (``make antenna``, 4.5 s with Magic's build of the
+layout, the runner 3.4 s of it) the deck found 0 violations in each of the 31
+rules. With XDA every gate of the block lies on a net with diffusion, so every
+gate comes under Ant.e's 20000, and the largest cumulative metal ratio is 83 (the deck's
+own ratios, printed by a scratch copy of antenna.drc). stage_bias_nodiode, the
+same layout without XDA, passes too: PD's gates come under Ant.b's 200 there and
+reach 5.4 at most.
+
+The failing copy, tests/cases/antenna_pd_stub.patch (a deliberate test bug that
+tests/antenna_tests.tcl applies to a copy of cells/ and lib/ under build/tests),
+leaves XDA out and runs PD's Metal4 track on past the cell's right edge into a
+stub 4 um wide, as a parent's long route of PD would. On Metal4 all six gates on
+PD are joined, XIP 5.0, XIN 0.45, XDN 0.45, XDG 3.0, XDC 4.5 and XDM 0.45 um2
+of gate by netlist/stage_bias.spice, 13.85 um2 in all. By hand Ant.b then flags
+200 x 13.85 = 2770 um2 of metal whatever else PD holds, 692.5 um of the stub, and
+with PD's own wiring (up to 5.4 of the 200) from 2695 um2, about 671 um. At the
+patch's 1400 um (5609 um2 with the 0.4 um neck to the track, twice the figure) the
+deck flags all ten gate polygons of PD in Ant.b_Metal4 and, since the ratio is
+cumulative, in Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2: 40 violations and
+nothing else, at a Metal4 ratio of 406.8 and a cumulative one of up to 410.4. The
+tests hold 760 um (1.1 times the figure) to fail and 600 um (0.87 times) to pass.
+In runs of the same copy made by hand, 660 um passed and 690 um failed.
 
 Extraction
 ~~~~~~~~~~
