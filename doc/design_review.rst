@@ -696,8 +696,10 @@ doc/stage_bias.rst.
        section MB at 80 GHz); zin_b_positive in the sign-off run.
      - Drawn. MB reads 1.54 ohm at 80 GHz by hand (1.8 ohm with cap_rfcmim's
        feed inductance), so a shorted feed would read about 2 ohm against the
-       100 ohm row. zin_b_positive is met at 3.211 ohm. The fault entry
-       feed_short_zfeed is still to come.
+       100 ohm row. zin_b_positive is met at 3.211 ohm. The fault entries
+       feed_short_zfeed and feed_short_lvs are caught in every sign-off run
+       (sixth review), the shorted copy reading 2.018 ohm against 1.94 ohm by
+       hand on R and C.
    * - 13
      - No room budgeted for the emitter bypass.
      - serious
@@ -891,7 +893,8 @@ the area attempts, which come later, and stay open until they are recorded.
        XMC's source rail is doubled on Metal2, and CR's trunk is 2.0 um.
      - The electromigration table of doc/stage_bias.rst, with cut counts from
        make build/rf/stage_bias.txt and currents from the dc bench at vcc = 0.
-     - Met. With C at 0 V XMH carries at most 583 uA (ff_wcs, 125 C, 3.6 V, the dc
+     - Met but for XMH's own drain strips and their Via1 cuts, which the sixth
+       review found at 142 % (L5). With C at 0 V XMH carries at most 583 uA (ff_wcs, 125 C, 3.6 V, the dc
        bench at vcc = 0 on the extracted netlist of 15b8ec9), and its path uses
        at most 73 % of the derated limit. QR's path uses at most 92 % (QC's
        Metal3 down the corner). VDD must land along the ring's upper side or on
@@ -905,6 +908,163 @@ the area attempts, which come later, and stay open until they are recorded.
      - One extraction with a drawn stub from BIAS to B against the estimate.
      - Open until the area attempts. BIAS lies about 55 um from B's pad today
        (doc/stage_bias.rst, section B, C and BIAS).
+
+Sixth review: the layout of the block
+-------------------------------------
+
+A fresh reviewer got the specification table, the plan, the built layout of the
+block (build/gds/stage_bias.gds of commit 72ad8ed) with its extracted netlist and
+schematic, and the benches, but none of our notes or earlier reviews. It tried to
+break the block on the emitter bus and ground return, the heating between QR and
+the array, electromigration at 8 mA, coupling from B and C into MB and CR, and
+what the planned faults cannot see. It measured the drawn shapes with its own
+KLayout scripts, ran the dc bench and AC runs of the extracted netlist at tt,
+27 C, 3.3 V (the dc bench also at ff_wcs, 125 C and ff_bcs, -40 C), the kit's DRC
+on the block, and one planted copy through signoff's drc, lvs and extraction. The
+thermal field, the inductance of B's and C's buses and the route from BIAS are
+its hand estimates. Its findings are numbered L1 to L7 here, apart from the plan's
+review, with the reviewer's own severities (high, medium, low, none). Its scripts
+stayed outside the repository, and the figures below are from its report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 22 10
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - L1
+     - The emitter bus and ground return. The extracted netlist carries the
+       emitter and ground wiring, so finding 11's premise of an ideal bus does
+       not hold for it, but every npn13G2 terminal sits at its net's labelled
+       hub rather than at the device. At tt, 27 C, 3.3 V the ratio is +0.36 % on
+       the schematic, +0.68 % extracted and +0.38 % with every emitter and ground
+       wire resistor shorted. QR's path is about 0.9 ohm above a unit's.
+     - none
+     - None needed. The star's place balances QR at the row's end.
+     - The ratio rows in the sign-off run; make emitter-return (finding 11).
+     - Holds.
+   * - L2
+     - Heating between QR and the array. By a point-source model QR runs 0.20 K
+       cooler than the array's mean. The kit's model gives Vbe -0.77 mV/K at
+       1 mA, and 1 K on QR's dtemp moves the ratio by 0.28 %.
+     - none
+     - The heating note now quotes the simulated 0.28 % a kelvin instead of a
+       figure from -2 mV/K (doc/stage_bias.rst, section Heating).
+     - The reviewer's dtemp runs on the extracted netlist.
+     - Holds, +0.06 %.
+   * - L3
+     - Electromigration in C's Metal2 tree. Each step of the stepped trunk
+       carries 1.0 mA/um at 8.8 mA, 100 % of the kit's limit derated to 125 C
+       and 150 % at the array's 140 C, with nothing left for the stage's driven
+       current.
+     - high
+     - C on a TopMetal tree from the column, or the Metal2 trunk doubled on
+       Metal3, within C's 5 % capacitance allowance. Until then the life at
+       140 C is stated, as the plan allows.
+     - The electromigration table of doc/output_array.rst (finding 18).
+     - Open. 4.2 years at 140 C and 8.8 mA, 2.7 years driven.
+   * - L4
+     - Every 1.2 um path that carries a unit's whole current (C finger, emitter
+       Metal4, ground finger, QR's QC and emitter) and the 2 um emitter rppd run
+       at 92 % at 125 C and 138 % at 140 C. The vias: C's 16 TopVia1 at 79 % and
+       118 %, the star's 64 Via3 and Via4 at 77 % and 116 %, each emitter's
+       8-cut stacks at 103 % at 140 C.
+     - medium
+     - Paths of 1.8 um, 24 TopVia1 on C, 80 cuts at the star and 12 per
+       emitter stack. A wider rppd must be matched on QR's four segments.
+     - The electromigration tables of doc/output_array.rst and
+       doc/stage_bias.rst.
+     - Open. Each meets the limit derated to 125 C.
+   * - L5
+     - MH with the collector supply off. 0.57 mA (ff_wcs, 125 C, 3.6 V, vcc = 0)
+       leaves XMH's drain through 2 Via1 cuts and 0.4 um Metal1 strips, 142 % of
+       the limit derated to 125 C. Finding 22 sized XMH's straps, rails and taps
+       but not the device's own drain strips.
+     - low
+     - Four or more Via1 along each drain strip and a wider drain Metal1 in
+       mos_devices, or the note states how long the state may last.
+     - The electromigration table of doc/stage_bias.rst, which must gain the
+       drain strips.
+     - Open.
+   * - L6
+     - What the faults cannot see. A copy with 14 of C's 16 TopVia1 and 60 of
+       the star's 64 Via3 and Via4 removed passed signoff's drc and lvs, and
+       its extraction moved the ratio from +0.684 % to +0.651 % only, with the
+       vias at 314 % and 619 % of the kit's 105 C limit. By reasoning, the same
+       holds for narrowed paths, missing stitches in the upper ground sheet, a
+       changed B or C distribution (every unit's terminal hangs on one hub), a
+       wrong order in the MOS chain and QR moved out of the row.
+     - medium
+     - An electromigration check on the drawn shapes (widths and cuts of C, B,
+       GND, each emitter, QC and MH's path at the row's current) that fails
+       above the derated limit, with the via removal planted as its fault. The
+       stitches are held by the notch tests of make test (finding 19).
+     - None yet for widths and cuts; degen.notch_1x and stage_bias.notch_1x for
+       the stitches.
+     - Open.
+   * - L7
+     - BIAS lands 77 um (Manhattan) from B's pad, so the parent's route hangs on
+       B's side of RF: 6 fF of route takes the feed from 300 to about 222 ohm at
+       80 GHz and adds about 6 % to B's 95 fF. The zfeed row cannot see it.
+     - medium
+     - RF beside B's pad, with the long wire on MB's decoupled side, or the
+       route's capacitance in the feed bench. Finding 23 holds BIAS's distance
+       in the area attempts.
+     - The area attempts' records (finding 23).
+     - Open.
+
+The reviewer also found the coupling from B and C into MB and CR small: 0.045 fF
+from C to MB and none extracted from B to MB or CR, and with 1 V at 80 GHz on B,
+MB moves 6.4 mV and CR 2.7 mV, mostly ground bounce of the extracted ground mesh,
+which has no inductance. B's 1 um Metal2 bus (2.7 ohm to the outer units, 15 to
+30 pH by hand) and C's Metal2 staircase are not the plan's TopMetal tree; the
+RF copies of make test carry them as one ladder from the column and do not show
+each unit's share.
+
+The faults on the block, each planted by the sign-off run in a copy and caught
+in the faults check of the sign-off run of 0bb65b8 (doc/stage_bias.rst, section
+Faults):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 22 22
+
+   * - Entry
+     - Planted
+     - Must fail
+     - Caught
+   * - dummy_removed
+     - one NMOS dummy of ref_mirror erased
+     - lvs:ref_mirror
+     - yes
+   * - dummy_removed_block
+     - one dummy of the block's chain erased
+     - lvs:stage_bias
+     - yes
+   * - ring_segment
+     - every ntap ring without its top side
+     - make ring-check
+     - yes
+   * - ring_segment_block
+     - the same patch, read on the block's line
+     - make ring-check, stage_bias
+     - yes
+   * - npn_mirror_1to6
+     - the block's array at six units
+     - make layout-iout, row iout (tool: row, not spec:iout)
+     - yes, 6.016 mA least
+   * - feed_short_zfeed
+     - Metal1 across RF
+     - make layout-zfeed, row zfeed (tool: row, not spec:zfeed)
+     - yes, 2.018 ohm
+   * - feed_short_lvs
+     - the same patch
+     - lvs:stage_bias
+     - yes
 
 What was not run
 ----------------

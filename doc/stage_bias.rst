@@ -618,8 +618,12 @@ Heating
 
 The kit's npn13G2 model gives each unit its own thermal node (design review, third
 review, minor findings). Within the array, QR at the row's end runs 0.13 K cooler
-than the outputs' mean, +0.10 % of ratio at 27 C (doc/output_array.rst, section
-Heating between units). The block adds XMC, 0.71 mW at tt, 27 C (1.0 mA from CR at
+than the outputs' mean (doc/output_array.rst, section Heating between units). The
+hand figure of +0.10 % of ratio at 27 C took -2 mV/K for Vbe. The layout review
+(design review, sixth review, L2) read the kit's model instead: a lone npn13G2 at
+1 mA gives -0.77 mV/K, and 1 K more on QR's dtemp in the extracted netlist at tt,
+27 C, 3.3 V moves the ratio by 0.28 % (the reviewer's scratch runs, not kept in
+the repository), so 0.13 K is about +0.04 %. The block adds XMC, 0.71 mW at tt, 27 C (1.0 mA from CR at
 2.10 V to QC at 1.39 V at tt, 27 C, 3.3 V in the sign-off run), about 26 um from QR and 20 to 61 um from the outputs. As a point
 source on a silicon half-space (k = 148 W/m K) it warms QR by 0.029 K and the
 outputs by 0.026 K on average, so QR runs 0.003 K warmer, -0.003 % of ratio. XPB
@@ -1704,6 +1708,64 @@ the bias share under mismatch, since bias_share is judged at the corners. The
 schematic writes the MOS mirrors with m, and each such instance draws one
 mismatch for all its units, so the MOS figures are an estimate until the
 extracted netlist gives every finger its own.
+
+Faults
+------
+
+The sign-off run plants each fault of the plan in a copy of the project with a
+patch from tests/faults/ and wants the named check to fail on it. The block
+carries five entries besides the test cells' dummy_removed and ring_segment.
+
+.. list-table:: Faults on the block, signoff's faults check in the run of 0bb65b8
+   :header-rows: 1
+   :widths: 20 30 18 32
+
+   * - Entry
+     - Planted
+     - Caught by
+     - Reading on the faulty copy
+   * - npn_mirror_1to6
+     - the output array drawn with six units, the schematic at eight
+     - make layout-iout, iout 7.2 to 8.8 mA
+     - 6.016 to 6.076 mA at tt over -40, 27 and 125 C and 3.0 to 3.6 V, against
+       6/8 of 8.030 mA, 6.02 mA, by hand
+   * - feed_short_zfeed
+     - Metal1 0.8 um wide across RF from its BIAS head to its MB head
+     - make layout-zfeed, zfeed at least 100 ohm
+     - 2.018 ohm at -40, 27 and 125 C, against 1.94 ohm by hand
+   * - feed_short_lvs
+     - the same patch
+     - lvs:stage_bias
+     - BIAS holds MB's devices, and MB is left unmatched
+   * - dummy_removed_block
+     - one dummy of the chain's NMOS block erased with its outer source strip
+     - lvs:stage_bias
+     - XNDA is W = 14 um in the layout against 16 um in the schematic
+   * - ring_segment_block
+     - every ntap ring drawn without its top side
+     - make ring-check, the line of stage_bias
+     - no closed ntap ring left, all 135 PMOS gates outside one
+
+The block's netlist with R and C comes from signoff extract, and both signoff
+extract and the spec check refuse a netlist that no longer matches the
+schematic ("is not an extraction of this cell"). A layout fault therefore cannot
+reach a spec row there. signoff sim still extracts such a layout with R and C,
+so make layout-iout and make layout-zfeed run the dc and feed benches through
+signoff sim on stage_bias_nodiode (the decks are bench/dc.sp and bench/feed.sp
+with the cell's name changed, build/bench/), rerun the decks with the thermal
+nodesets given back (bench/open_own.tcl --dc or --feed) and hold iout_ma and
+zfeed_ohm to the rows' limits. A nodeset on a unit that the faulty layout does not
+hold is left out with a note. The two entries name these targets as their
+commands, and signoff/pending keeps a row whose reason starts with 'tool:' for
+each, since the catch is not spec:iout or spec:zfeed as the plan asks. On the
+intact layout the same targets read 8.003 to 8.052 mA and at least 299.57 ohm.
+
+With RF shorted, BIAS sits on RF's MB head and the feed reads MB (section MB at
+80 GHz): 1.244 ohm of the stack at the head, 0.040 ohm of XCD's lead and about
+0.40 ohm of the short itself (3.6 squares of Metal1 at 0.11 ohm), in series with
+XCD's -j0.973 ohm, so 1.68 - j0.97 ohm and 1.94 ohm on R and C. The extraction has
+no inductance, and with the lead's 3.61 pH the hand value is 1.88 ohm. The faulty
+copy reads 2.018 ohm, 4 % above the hand value on R and C.
 
 Not run
 -------
