@@ -18,16 +18,17 @@ chain of the stage bias cell), mirror_min, mos_singles (the block's lone MOS
 devices and its rhigh pull-down), rings, feed_resistor, base_resistor, decap and
 passive_min, and all twelve pass drc, lvs and pex in the sign-off run. The
 faults dummy_removed (finding 6) and ring_segment (finding 7) run in every
-sign-off run, the ring-presence check runs in every make test, and the 10 uA
-branch of finding 5 is characterised in doc/ref_mirror.rst. The stage bias cell
+sign-off run, on the test cells and on the block, with the block's own
+npn_mirror_1to6, feed_short_zfeed and feed_short_lvs (finding 12), the
+ring-presence check runs in every make test, and the 10 uA branch of finding 5
+is characterised in doc/ref_mirror.rst. The stage bias cell
 is laid out (cells/stage_bias.tcl) and passes drc, lvs and pex, and its dc,
 supply, pd, open, feed, loop and startup benches run on its extracted netlist
 with R and C in every sign-off run, so the tests of findings 1, 2, 3, 5, 8, 9,
 10, 11 and 12 of the first reviews have run on it (doc/stage_bias.rst, section
-Extracted against schematic). The tests that guard faults not planted yet, the
-named faults on the block and the emitter-return check, are planned and have not
-run. The figures quoted in the first table come from the first review's own rough
-runs, which we did not repeat.
+Extracted against schematic). The sixth review read the block's layout. The
+figures quoted in the first table come from the first review's own rough runs,
+which we did not repeat.
 
 Findings of the first review
 ----------------------------
