@@ -98,6 +98,7 @@ test:
 	$(MAKE) open-own
 	$(MAKE) feed-own
 	$(MAKE) feed-ground
+	$(MAKE) emitter-return
 
 clean:
 	rm -rf build
@@ -207,6 +208,40 @@ feed-ground: build/extracted/stage_bias_own.spice build/rf/stage_bias.txt
 	cd $(GROUND) && signoff sim signoff/ankerbias.toml feed --schematic -j 4 --out feed > feed.txt 2>&1 || { tail -n 20 feed.txt; exit 1; }
 	@grep '^row zin_b_positive' $(GROUND)/feed.txt
 	@grep -q '^row zin_b_positive, met .* 21 values from' $(GROUND)/feed.txt || { echo "feed-ground: zin_b_positive not met at all 21 conditions"; exit 1; }
+
+# The rows iout, ratio_typ and ratio_all on a copy of the block's extracted netlist whose emitter paths, QR's middle
+# EM and the array's return to the star are lib/emitter_return.py's network from the drawn shapes in place of
+# Magic's (bench/emitter_copy.tcl, signoff/pending own:pex:npn_wire_resistance). The copy runs the dc bench at
+# every condition of the three rows in a folder of its own, and bench/emitter_judge.tcl prints its figures beside
+# those of the last sign-off run, or of a run of the extracted netlist itself when there is none, and fails on a
+# value past a row's limits or a figure missing from either.
+EMITTER := build/emitter_return
+EMITTER_REFERENCE ?= build/signoff/ankerbias/spec/values.csv
+DC_ROWS := --samples 0 -j 2
+
+.PHONY: emitter-return
+emitter-return: build/gds/stage_bias.gds build/extracted/stage_bias_own.spice
+	rm -rf $(EMITTER) && mkdir -p $(EMITTER)
+	for corner in typical high; do \
+		$(KLAYOUT) -r lib/emitter_return.py -rd gds=build/gds/stage_bias.gds -rd units=8 -rd corner=$$corner \
+			-rd out=$(EMITTER)/network_$$corner.txt > $(EMITTER)/network_$$corner.log 2>&1 \
+			|| { cat $(EMITTER)/network_$$corner.log; exit 1; }; \
+		cat $(EMITTER)/network_$$corner.log; \
+	done
+	tclsh bench/emitter_copy.tcl build/extracted/stage_bias_own.spice $(EMITTER)/network_typical.txt $(EMITTER)/stage_bias.spice \
+		--nodes $(EMITTER)/nodes.txt
+	sed "s#@NETLIST@#$(EMITTER)/stage_bias.spice#" bench/emitter_copy.toml.in > $(EMITTER)/copy.toml
+	signoff sim $(EMITTER)/copy.toml dc $(DC_ROWS) --out $(EMITTER)/copy > $(EMITTER)/copy.txt 2>&1 \
+		|| { grep '^row' $(EMITTER)/copy.txt; echo "emitter-return: signoff sim failed on the copy"; exit 1; }
+	if [ -f $(EMITTER_REFERENCE) ]; then \
+		echo "emitter-return: the extracted netlist's figures from $(EMITTER_REFERENCE)"; \
+		cp $(EMITTER_REFERENCE) $(EMITTER)/extracted_values.csv; \
+	else \
+		signoff sim signoff/ankerbias.toml dc $(DC_ROWS) --out $(EMITTER)/extracted > $(EMITTER)/extracted.txt 2>&1 \
+			|| { grep '^row' $(EMITTER)/extracted.txt; echo "emitter-return: signoff sim failed on the extracted netlist"; exit 1; }; \
+		cp $(EMITTER)/extracted/spec/values.csv $(EMITTER)/extracted_values.csv; \
+	fi
+	tclsh bench/emitter_judge.tcl $(EMITTER)/copy/spec/values.csv $(EMITTER)/extracted_values.csv signoff/ankerbias.limits.toml
 
 # The feed hand check on the zfeed values of the last signoff run
 .PHONY: feed-hand

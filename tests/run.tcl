@@ -973,6 +973,7 @@ source [file join $root tests ringing_tests.tcl]
 source [file join $root tests open_own_tests.tcl]
 source [file join $root tests parasitic_copy_tests.tcl]
 source [file join $root tests ground_sheet_tests.tcl]
+source [file join $root tests emitter_return_tests.tcl]
 
 puts "$missed listed misses"
 puts "$passed passed, $failed failed"
