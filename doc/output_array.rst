@@ -408,6 +408,11 @@ units themselves spread by -0.30 to +0.29 % about their mean, which the ratio do
 not see. By the same arithmetic the star at the column would have put QR 0.77 mV
 above the mean, +0.31 %.
 
+These drops count the bus alone. The block's note (stage_bias, section Emitter
+return) measures the whole paths of the drawn block with their via stacks, where
+QR's far end and its emitter's stack put it 1.86 mV above the outputs' mean at
+the typical corner.
+
 Heating between units
 ---------------------
 

@@ -1105,10 +1105,10 @@ the figure falls (signoff sim, on c2e6e52):
   overshoots to -0.491 %, because the heads that the model left out at QR's middle
   are gone too. By hand, giving each emitter head its 2.25 ohm back (1.125 ohm
   for QR's two parallel segments) lowers the extracted ratio by about 0.45 points,
-  to about +0.24 %. The silicon has the contact at every head, so the schematic's
-  figure is the closer one; the emitter-return check on the drawn shapes (design
-  review finding 11) adds the emitter heads to the extracted netlist. bias_share
-  follows: the output current rises with the ratio.
+  to about +0.24 %. The silicon has the contact at every head. Section Emitter
+  return measures the emitter paths on the drawn shapes, and in the extraction
+  of commit 93a0f62 finds Magic's contact at every head. bias_share follows: the
+  output current rises with the ratio.
 - supply. Taking every wiring resistance out gives +0.944 %, the schematic's
   +0.963 %. No single net carries the shift: GND's, EM's and VDD's wiring each
   account for 0.035, 0.025 and 0.013 points of the 0.139.
@@ -1128,6 +1128,250 @@ the figure falls (signoff sim, on c2e6e52):
   c2e6e52, bench/sample_stats.awk). Both hold the row over 300 samples, with 0.4
   to 0.9 points to spare, and a 40-sample run can miss it: the sign-off row is
   met on the extracted netlist's 40 samples with 1.1 points.
+
+Emitter return
+--------------
+
+The ratio rows judge QR's emitter path against the outputs' as the extraction
+draws them. Magic's resistance extraction does carry the wiring of the emitter
+nets, of QR's middle EM and of GND, but it joins every npn13G2 terminal at its
+net's root, which is the net's label. Each output's emitter therefore sits on
+its TopMetal1 label and QR's on its Metal4 label ER, and the stack from the
+emitter's own Metal2 up to the label is left out. ``make emitter-return``
+measures these paths on the drawn shapes of build/gds/stage_bias.gds with
+lib/emitter_return.py, writes a copy of the extracted netlist with that network
+in place of Magic's (bench/emitter_copy.tcl), reruns the dc bench on the copy at
+every condition of iout, ratio_typ and ratio_all, and prints each figure beside
+the extracted netlist's (bench/emitter_judge.tcl). It fails on a value past a
+row's limits and on a figure missing from either run. signoff/pending keeps the
+row own:pex:npn_wire_resistance for it.
+
+What the check measures
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Each unit is an emitter window (EmWind) of the flattened layout, named by the
+  label of its emitter net (E0 to E7, ER). Its path runs from the Metal2 above
+  the window, where the kit's PCell has its E pin, to the Metal1 over the
+  contacts of its resistor's head, and QR's to both heads of its first pair.
+- QR's middle EM is measured between the middle heads of its two pairs.
+- The return runs from every far head over the ground metal below Metal5 to the
+  tap. The tap is where that metal meets the lower ground sheet, the 64 Via4
+  cuts of the star point at x = 30.275 um, which is also where the GND pin and
+  the root of Magic's GND lie. The check fails unless the return meets Metal5 at
+  exactly one place. A drop beyond the tap, in the sheet and the gain stage's
+  ground, is common to QR and every output and does not move the ratio.
+- Sheet and cut resistances come from the kit's Magic extraction rules (the
+  extract section, ngspice style). The typical variant gives 0.110 ohm/sq for
+  Metal1, 0.088 ohm/sq for Metal2 to Metal5, 9 ohm a cut for Via1 to Via4 and
+  2.2 ohm for TopVia1, and the high variant 0.135, 0.103, 20 and 4.0. KLayout's
+  RNetExtractor counts squares on the drawn polygons, and every cut is a
+  resistor of its own. The copy takes the typical values at every corner.
+- The network ends on the Metal1 over the head contacts, so the copy sets
+  postsim=0 on the array's twelve rppd lines, and the kit's model gives each
+  head its contact (rqrc/w, 2.25 ohm at w = 2 um), as in the schematic. Magic
+  brings the contact as wiring instead, 15 ohm a poly contact over the six cuts
+  that fit the 1.86 um contact bar, or 2.50 ohm a head.
+- Magic's resistors of e0 to e7, ER and EM go (33 of them), and the far heads
+  leave Magic's GND for the return network. The rest of GND stays as extracted
+  for every other device. The bypass caps XCE and the wiring capacitance of the
+  emitter nets are joined to the unit's emitter node without resistance. They carry no current at DC, so the copy serves the dc bench only.
+
+Magic's 6.81 ohm from an output's emitter to its resistor's head is made of the
+head's contact (2.50 ohm), the head's Via1, Via2 and Via3 stack of 8 cuts a level
+(3 x 9 / 8 = 3.38 ohm), the Metal4 strap (about 0.24 ohm) and the TopVia1 and
+Via4 cuts between the TopMetal1 label and Metal4 (2.2 / 9 + 9 / 25 = 0.60 ohm),
+6.72 ohm by hand. The drawn current runs through the emitter's Via2 and Via3
+(21 and 25 cuts, 0.79 ohm) instead of the TopVia1 and Via4 cuts. QR has no
+bypass island, so its emitter reaches Metal4 through 24 Via2 and only 9 Via3
+cuts (1.38 ohm), and all of that lies below its label ER.
+
+Paths and drops at 1 mA a unit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The KLayout figures come from ``make emitter-return`` on commit 93a0f62. Magic's
+come from ``$PYTHON_EXE study/extracted/magic_drops.py
+build/extracted/stage_bias_own.spice build/emitter_return/nodes.txt`` on the
+extracted netlist of the same commit, which solves Magic's own resistors of each
+path with the same currents and nothing else on GND. Magic's figures hold its
+2.50 ohm contact at every head (1.25 ohm at each of QR's paired heads), the
+KLayout figures hold none. The hand column is npn_array's return drop along the
+Metal2 and Metal3 bus at the high corner (Output array, section Emitter
+return). In the return drop every output's far head carries 1 mA and each of
+QR's two 0.5 mA. QR's path is the sum over ER and EM.
+
+.. list-table:: Emitter paths and return drops, typical unless marked
+   :header-rows: 1
+   :widths: 8 12 12 12 12 12 12
+
+   * - Unit
+     - Path, KLayout (ohm)
+     - Path, Magic (ohm)
+     - Return, KLayout (mV)
+     - Return, Magic (mV)
+     - Return, KLayout, high (mV)
+     - Return, hand, high (mV)
+   * - QR
+     - 5.641 (ER 5.201, EM 0.440)
+     - 8.177 (ER 5.076, EM 3.101)
+     - 5.383
+     - 6.668
+     - 10.651
+     - 0.975
+   * - Q0
+     - 4.459
+     - 6.812
+     - 4.548
+     - 7.018
+     - 9.279
+     - 0.780
+   * - Q1
+     - 4.459
+     - 6.812
+     - 4.358
+     - 6.818
+     - 9.070
+     - 0.557
+   * - Q2
+     - 4.459
+     - 6.812
+     - 4.114
+     - 6.560
+     - 8.825
+     - 0.223
+   * - Q3
+     - 4.459
+     - 6.812
+     - 4.161
+     - 6.609
+     - 8.879
+     - 0.278
+   * - Q4
+     - 4.459
+     - 6.812
+     - 4.772
+     - 7.252
+     - 9.543
+     - 1.035
+   * - Q5
+     - 4.459
+     - 6.812
+     - 5.066
+     - 7.559
+     - 9.885
+     - 1.370
+   * - Q6
+     - 4.459
+     - 6.812
+     - 5.262
+     - 7.764
+     - 10.116
+     - 1.592
+   * - Q7
+     - 4.459
+     - 6.812
+     - 5.368
+     - 7.884
+     - 10.245
+     - 1.704
+
+- Against Magic. With Magic's 2.50 mV of far contact taken out, the outputs'
+  return drops agree with KLayout's within 0.054 mV, and QR's (less 1.25 mV)
+  within 0.035 mV. An output's path is 2.35 ohm lower in KLayout, the contact
+  less about the 0.19 ohm that the emitter's own stack adds over the TopVia1 and
+  Via4 cuts. QR's ER path is 0.13 ohm higher in KLayout despite the 1.25 ohm of
+  contact that Magic holds, because Magic leaves out QR's 1.38 ohm below ER. EM
+  is 0.60 ohm in Magic without its four contacts and 0.44 ohm in KLayout.
+- Against the hand table. The hand counts the bus alone, so each drop is taken
+  against Q2's. The outputs then agree within 0.104 mV, Q7 at 1.420 mV against
+  1.481 mV. The 8.60 mV common to the outputs is mostly the star's Via3 and Via4
+  with all 9 mA (2 x 20 / 64 x 9 mA = 5.63 mV) and each far head's 8 Via1 cuts
+  (20 / 8 x 1 mA = 2.50 mV). QR sits 1.825 mV above Q2 against the hand's
+  0.752 mV. Its far heads drop through 6 Via1 cuts on one pad with both
+  segments' 1 mA (20 / 6 = 3.33 mV, 0.83 mV over an output's) and a Metal2 drop
+  of 2.9 squares past EM (0.30 mV, 0.17 mV over an output's), 1.0 mV by hand.
+
+The ratio follows from QR's whole drop against the outputs' mean, over QR's
+r plus its 200 ohm (251 ohm, Output array, section Emitter return). At the typical corner QR
+sits at 5.641 + 5.383 = 11.024 mV and the outputs at 9.165 mV on average, so the
+drawn wiring adds (11.024 - 9.165) mV / 251 ohm / 1 mA = +0.74 points to the
+schematic's +0.361 % (section Extracted against schematic), +1.10 % by hand at
+tt, 27 C, 3.3 V. In Magic's figures
+the contacts cancel (5.0 ohm under QR and under each output), and QR's 14.845 mV
+against the outputs' 13.995 mV gives +0.34 points, +0.70 % against the
+extracted run's +0.684 %. The copy should therefore read about 0.40 points
+above the extracted netlist.
+
+Copy against extracted
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures come from ``make emitter-return`` on commit 93a0f62 (12 min 15 s
+with -j 2 while the unit tests ran beside it, both dc runs made by the target,
+since this worktree held no sign-off run). Each corner's range covers -40, 27 and
+125 C at 3.0, 3.3 and 3.6 V. At tt, 27 C, 3.3 V the copy reads a ratio of
++1.1291 % against the extracted +0.6837 %, +0.445 points against the 0.40 points
+by hand above, and 8.0654 mA against 8.0300 mA of output current, +0.44 % as
+the ratio's shift gives.
+
+.. list-table:: ratio_all and iout on the copy and on the extracted netlist
+   :header-rows: 1
+   :widths: 10 20 20 20 20
+
+   * - Corner
+     - Ratio, copy (%)
+     - Ratio, extracted (%)
+     - iout, copy (mA)
+     - iout, extracted (mA)
+   * - tt
+     - +1.0869 to +1.2148
+     - +0.6603 to +0.7586
+     - 8.0373 to 8.0857
+     - 8.0027 to 8.0516
+   * - ss_wcs
+     - +0.7954 to +0.9269
+     - +0.4149 to +0.5153
+     - 7.9655 to 8.0502
+     - 7.9359 to 8.0198
+   * - ff_bcs
+     - +1.4461 to +1.5643
+     - +0.9687 to +1.0555
+     - 8.0827 to 8.1245
+     - 8.0423 to 8.0863
+   * - ss_bcs
+     - +1.0422 to +1.1776
+     - +0.5664 to +0.6692
+     - 8.0280 to 8.0780
+     - 7.9888 to 8.0400
+   * - ff_wcs
+     - +1.0771 to +1.2182
+     - +0.6959 to +0.8064
+     - 8.0365 to 8.0876
+     - 8.0064 to 8.0571
+   * - sf_wcs
+     - +1.2212 to +1.3324
+     - +0.8034 to +0.8880
+     - 8.0519 to 8.0998
+     - 8.0175 to 8.0664
+   * - fs_bcs
+     - +0.9458 to +1.0883
+     - +0.5134 to +0.6210
+     - 8.0150 to 8.0701
+     - 7.9809 to 8.0356
+
+Every figure of the three rows holds its limits on the copy: ratio_typ +1.1291 %
+against -3 to 3 %, ratio_all +0.7954 % (ss_wcs, 125 C, 3.6 V) to +1.5643 %
+(ff_bcs, -40 C, 3.0 V) against the same, and iout 7.9655 mA (ss_wcs, 125 C,
+3.0 V) to 8.1245 mA (ff_bcs, 125 C, 3.6 V) against 7.2 to 8.8 mA. The copy moves
+the ratio by +0.38 to +0.51 points at every condition. It takes the typical
+wiring at every corner, and at the high corner's wiring the drawn paths put QR
+3.254 mV above the outputs' mean instead of 1.858 mV, which by the same hand
+calculation would add another 0.56 points. The mismatch rows were not run on the
+copy.
+
+In the extraction of commit 93a0f62 every head of the array carries Magic's
+contact, the emitter heads included, so the reading of ratio_typ in section
+Extracted against schematic, that the emitter heads lose theirs, does not
+describe this extraction. What moves the ratio here is the stack below each
+label and QR's weaker far end.
 
 Results over corners
 --------------------

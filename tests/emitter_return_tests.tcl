@@ -228,3 +228,25 @@ foreach {case arguments text} [list \
     lassign [run emitter_judge/$case [list tclsh $judge {*}$arguments]] status output
     result emitter_judge.refuses_$case [expr {$status != 0 && [string first $text $output] >= 0}] "exited $status: $output"
 }
+
+# MAGIC'S OWN DROPS
+# On the made-up netlist: Q0's path is Rw0, 6.8 ohm; QR's the two heads' 4.0 and 4.1 ohm in parallel, 2.0247 ohm;
+# EM 2.8 / 2 + 2.5 / 2 = 2.65 ohm. With 1 mA into Q0's far piece and 0.5 mA into each of QR's, the GND resistors
+# give Q0 6.7895 mV and QR (3.1804 + 3.0) / 2 = 3.0902 mV. Each within 0.1 %.
+set magic_drops [list [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}] \
+    [file join $root study extracted magic_drops.py]]
+set nodes [file join $root build tests emitter_copy copy nodes.txt]
+lassign [run magic_drops [list {*}$magic_drops $copy_netlist $nodes]] status output
+foreach {case pattern index hand} {
+    q0_path {^Q0\s+(\S+)\s+(\S+)$} 1 6.8
+    q0_return {^Q0\s+(\S+)\s+(\S+)$} 2 6.7895
+    qr_path {^QR\s+(\S+)\s+(\S+)$} 1 2.0247
+    qr_return {^QR\s+(\S+)\s+(\S+)$} 2 3.0902
+    em {^EM\s+(\S+)()$} 1 2.65
+} {
+    set ok [expr {$status == 0 && [regexp -line $pattern $output -> first second]}]
+    set value [expr {$ok ? ($index == 1 ? $first : $second) : ""}]
+    result magic_drops.$case [expr {$ok && [figure_within $value $hand 0.1]}] "exited $status, $value against $hand: $output"
+}
+lassign [run magic_drops_missing [list {*}$magic_drops $copy_netlist [file join $root build tests no_such_nodes.txt]]] status output
+result magic_drops.refuses_missing_nodes [expr {$status != 0 && [string first "no_such_nodes" $output] >= 0}] "exited $status: $output"
