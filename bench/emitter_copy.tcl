@@ -36,16 +36,11 @@ if {[llength $paths] != 3} {
 }
 lassign $paths extracted network_path out
 
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+
 proc read_lines {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    if {[catch {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "can't read $what $path: $message"
+    if {[catch {text_read_named $path $what} text]} {
+        fail $text
     }
     return [split [string trimright $text \n] \n]
 }

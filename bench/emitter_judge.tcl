@@ -13,16 +13,11 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [file normalize [info script]]] figure.tcl]
+
 proc read_text {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    if {[catch {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "can't read $what $path: $message"
+    if {[catch {text_read_named $path $what} text]} {
+        fail $text
     }
     return $text
 }

@@ -43,6 +43,17 @@ proc text_read {path} {
     return $text
 }
 
+# The text of a file that what names in the error: a missing or unreadable file is an error
+proc text_read_named {path what} {
+    if {![file isfile $path]} {
+        error "no $what $path"
+    }
+    if {[catch {text_read $path} text]} {
+        error "can't read $what $path: $text"
+    }
+    return $text
+}
+
 # The rows of numbers in a file that ngspice's wrdata wrote, each row width numbers wide. A missing file, a row
 # of another width and a word that is not a finite number are errors. Blank lines are skipped.
 proc wrdata_numbers {path width} {

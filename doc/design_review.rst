@@ -216,7 +216,8 @@ Findings of the first review
      - Run on the schematic. bench/feed.sp reads 272.41 to 327.75 ohm over 21
        conditions (make char-stage_bias on the schematic of c4216a3), and
        stage_bias.feed_zfeed holds the tt value to a hand value of RF and its own
-       capacitance. The fault entries wait for the layout.
+       capacitance. The fault entries feed_short_zfeed and feed_short_lvs are
+       caught in the sign-off run of 0bb65b8 (sixth review).
    * - 12
      - Sign-off run time. A whole run holds about 250 simulations plus the faults'
        re-runs inside CI's time limit.
@@ -678,14 +679,21 @@ doc/stage_bias.rst.
      - serious
      - QR's far end sits at the outputs' mean drop on the return bus
        (doc/output_array.rst, section Emitter return, +0.013 % by hand). The
-       block's layout showed a second part of the same gap: the extraction also
-       leaves out the contact of every emitter-side rppd head, which moves the
-       extracted ratio by about +0.45 points (doc/stage_bias.rst, section
-       Extracted against schematic).
-     - The own emitter-return check on the drawn shapes, under a pending row
-       whose reason starts with 'tool:'.
-     - Open. The check comes with the block's faults; make char-parasitics shows
-       the heads' share on the extracted netlist.
+       block's extraction does carry the emitter, EM and GND wiring, but joins
+       every npn13G2 terminal at its net's label, so the stack from each
+       emitter up to its label is left out, 1.37 ohm under QR's Metal4 label
+       (doc/stage_bias.rst, section Emitter return).
+     - make emitter-return: lib/emitter_return.py measures each unit's path and
+       the return to the star on the drawn shapes, bench/emitter_copy.tcl puts
+       that network in place of Magic's in a copy of the extracted netlist, and
+       the dc bench runs on it at every condition of iout, ratio_typ and
+       ratio_all (signoff/pending, own:pex:npn_wire_resistance, a tool: row).
+     - Run and met on the copy (make emitter-return on 93a0f62): ratio_typ
+       +1.129 % against +0.684 % extracted, ratio_all +0.795 to +1.564 % over
+       63 conditions, iout 7.966 to 8.125 mA. By hand QR sits 1.858 mV above
+       the outputs' mean, +1.10 %. QR's own path is the weaker one (6 Via1 at
+       its far pad, 9 Via3 at its emitter), and more cuts there would take back
+       most of it. ratio_mc was not run on the copy.
    * - 12
      - A series resistor in the MB decoupling hides a shorted feed.
      - serious

@@ -2014,10 +2014,11 @@ copy reads 2.018 ohm, 4 % above the hand value on R and C.
 Not run
 -------
 
-- The ratio rows judge an ideal emitter return: the extraction gives the wires to
-  an npn13G2 no resistance and leaves out the contact of every emitter-side rppd
-  head (section Extracted against schematic). The emitter-return check of design
-  review finding 11 is still to come.
+- The ratio rows judge the extraction's emitter paths, which leave out the stack
+  from each emitter to its label. make emitter-return stands in at every
+  condition of iout, ratio_typ and ratio_all (section Emitter return), but
+  ratio_mc was not run on its copy, and the copy takes the typical wiring at
+  every corner.
 - No transient runs with mismatch. The loop's margin and the start-up have no
   mismatch samples, and the second method ran at tt, 27 C, 3.3 V only.
 - The loop bench reads one break at MH's gate. The margin of the Miller loop

@@ -10,6 +10,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_rules  # noqa: E402
+
 try:
     import klayout.db as pya
     import klayout.pex as pex
@@ -46,7 +49,6 @@ LABEL_DATATYPE = 25
 CORNERS = {"typical": "()", "high": "(hrhc)"}
 METAL5 = 4
 UNIT_CURRENT = 1e-3
-NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 
 
 # KLayout exits 0 after sys.exit with a message, so failures leave through os._exit.
@@ -72,40 +74,10 @@ def read_rules(path, corner):
     if corner not in CORNERS:
         fail("corner must be one of %s, got %r" % (", ".join(sorted(CORNERS)), corner))
     try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().split("\n")
-    except (OSError, UnicodeDecodeError) as error:
-        fail("cannot read the kit's extraction rules %s: %s" % (path, error))
-    wanted = CORNERS[corner]
-    found = {}
-    in_style = False
-    active = True
-    for line in lines:
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if words[0] == "style":
-            in_style = len(words) > 1 and words[1] == "ngspice"
-            active = True
-        elif in_style and words[0] == "variants":
-            active = wanted in "".join(words[1:]).split(",")
-        elif in_style and active and words[0] in ("resist", "contact") and len(words) == 3:
-            key = (words[0], words[1])
-            if key in found:
-                fail("extraction rules %s give %s %s twice for the %s corner" % (path, words[0], words[1], corner))
-            if not NUMBER.match(words[2]) or float(words[2]) <= 0:
-                fail("extraction rules %s: %s %s is not a positive number: %r" % (path, words[0], words[1], words[2]))
-            found[key] = float(words[2]) / 1000.0
-    sheets, cuts = [], []
-    for name, _, rule in METALS:
-        if ("resist", rule) not in found:
-            fail("extraction rules %s give no resist %s for the %s corner" % (path, rule, corner))
-        sheets.append(found[("resist", rule)])
-    for name, _, rule, _ in VIAS:
-        if ("contact", rule) not in found:
-            fail("extraction rules %s give no contact %s for the %s corner" % (path, rule, corner))
-        cuts.append(found[("contact", rule)])
-    return sheets, cuts
+        return kit_rules.read_extraction_rules(path, corner, [rule for _, _, rule in METALS],
+                                               [via[2] for via in VIAS])
+    except kit_rules.RulesError as error:
+        fail(str(error))
 
 
 # LAYOUT

@@ -15,6 +15,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit_rules  # noqa: E402
+
 import pya
 
 SCRIPT = "lib/rf_parasitics.py"
@@ -42,7 +45,6 @@ LABEL_DATATYPE = 25
 RULE_METALS = ["(allm1)/metal1", "(allm2)/metal2", "(allm3)/metal3", "(allm4)/metal4", "(allm5)/metal5",
                "(allm6)/metal6", "(allm7)/metal7"]
 RULE_VIAS = ["via1", "via2", "via3", "via4", "via5", "via6"]
-CORNERS = {"typical": "()", "high": "(hrhc)", "low": "(lrhc)"}
 METAL_INDEX = dict((metal[0], index) for index, metal in enumerate(METALS))
 NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
 NAME = re.compile(r"^[^\s#]+$")
@@ -102,46 +104,14 @@ def read_lef(path):
 
 def read_rules(path, corner, kit):
     """Adds the sheet resistance of each metal and the resistance of one cut of each via at the corner"""
-    if corner not in CORNERS:
-        fail("corner must be one of %s, got %r" % (", ".join(sorted(CORNERS)), corner))
     try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().split("\n")
-    except (OSError, UnicodeDecodeError) as error:
-        fail("cannot read the kit's extraction rules %s: %s" % (path, error))
-    # The ngspice style's lines until the next style; a variants line names the corners that the lines below hold for
-    wanted = CORNERS[corner]
-    found = {}
-    in_style = False
-    active = True
-    for line in lines:
-        words = line.split("#", 1)[0].split()
-        if not words:
-            continue
-        if words[0] == "style":
-            in_style = len(words) > 1 and words[1] == "ngspice"
-            active = True
-            continue
-        if not in_style:
-            continue
-        if words[0] == "variants":
-            active = wanted in "".join(words[1:]).split(",")
-            continue
-        if active and words[0] in ("resist", "contact") and len(words) == 3:
-            key = (words[0], words[1])
-            if key in found:
-                fail("extraction rules %s give %s %s twice for the %s corner" % (path, words[0], words[1], corner))
-            if not NUMBER.match(words[2]) or float(words[2]) <= 0:
-                fail("extraction rules %s: %s %s is not a positive number: %r" % (path, words[0], words[1], words[2]))
-            found[key] = float(words[2]) / 1000.0
-    for (name, _, _, _), rule in zip(METALS, RULE_METALS):
-        if ("resist", rule) not in found:
-            fail("extraction rules %s give no resist %s for the %s corner" % (path, rule, corner))
-        kit[name]["sheet"] = found[("resist", rule)]
-    for (name, _, _, _), rule in zip(VIAS, RULE_VIAS):
-        if ("contact", rule) not in found:
-            fail("extraction rules %s give no contact %s for the %s corner" % (path, rule, corner))
-        kit[name] = {"cut": found[("contact", rule)]}
+        sheets, cuts = kit_rules.read_extraction_rules(path, corner, RULE_METALS, RULE_VIAS)
+    except kit_rules.RulesError as error:
+        fail(str(error))
+    for (name, _, _, _), sheet in zip(METALS, sheets):
+        kit[name]["sheet"] = sheet
+    for (name, _, _, _), cut in zip(VIAS, cuts):
+        kit[name] = {"cut": cut}
     return kit
 
 

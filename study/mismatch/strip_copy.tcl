@@ -54,16 +54,11 @@ if {$ground eq ""} {
 }
 lassign $paths schematic table out
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bench figure.tcl]
+
 proc read_lines {path what} {
-    if {![file isfile $path]} {
-        fail "no $what $path"
-    }
-    if {[catch {
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-    } message]} {
-        fail "can't read $what $path: $message"
+    if {[catch {text_read_named $path $what} text]} {
+        fail $text
     }
     return [split [string trimright $text \n] \n]
 }
