@@ -257,7 +257,8 @@ feed-ground: build/extracted/stage_bias_own.spice build/rf/stage_bias.txt
 # value past a row's limits or a figure missing from either.
 EMITTER := build/emitter_return
 EMITTER_REFERENCE ?= build/signoff/ankerbias/spec/values.csv
-DC_ROWS := --samples 0 -j 2
+EMITTER_JOBS ?= 6
+DC_ROWS := --samples 0 -j $(EMITTER_JOBS)
 
 .PHONY: emitter-return
 emitter-return: build/gds/stage_bias.gds build/extracted/stage_bias_own.spice

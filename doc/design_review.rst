@@ -902,8 +902,7 @@ the area attempts, which come later, and stay open until they are recorded.
        XMC's source rail is doubled on Metal2, and CR's trunk is 2.0 um.
      - The electromigration table of doc/stage_bias.rst, with cut counts from
        make build/rf/stage_bias.txt and currents from the dc bench at vcc = 0.
-     - Met but for XMH's own drain strips and their Via1 cuts, which the sixth
-       review found at 142 % (L5). With C at 0 V XMH carries at most 583 uA (ff_wcs, 125 C, 3.6 V, the dc
+     - Met. With C at 0 V XMH carries at most 583 uA (ff_wcs, 125 C, 3.6 V, the dc
        bench at vcc = 0 on the extracted netlist of 15b8ec9), and its path uses
        at most 73 % of the derated limit. QR's path uses at most 92 % (QC's
        Metal3 down the corner). VDD must land along the ring's upper side or on
@@ -996,9 +995,14 @@ stayed outside the repository, and the figures below are from its report.
      - low
      - Four or more Via1 along each drain strip and a wider drain Metal1 in
        mos_devices, or the note states how long the state may last.
-     - The electromigration table of doc/stage_bias.rst, which must gain the
-       drain strips.
-     - Open.
+     - The electromigration table of doc/stage_bias.rst (VDD.xmh_strip).
+     - Not a fault. Each of the two drain strips has 2 Via1 cuts, 4 in all, and
+       each strip's current splits both ways from the bus, so the cuts and the
+       strips' Metal1 use 73 % of the derated limit, as the table gives. A
+       recount on the layout of 7b34706 agreed (lib/rf_parasitics.py with the
+       second strip added, on branch mh-drain). A 2.0 um drain bus with 5 cuts
+       a strip (29 %) was drawn there in 1c1f736 and passed drc, lvs and pex,
+       and was not merged, because the cell meets the limit without it.
    * - L6
      - What the faults cannot see. A copy with 14 of C's 16 TopVia1 and 60 of
        the star's 64 Via3 and Via4 removed passed signoff's drc and lvs, and

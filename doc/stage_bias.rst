@@ -687,7 +687,7 @@ deck flags all ten gate polygons of PD in Ant.b_Metal4 and, since the ratio is
 cumulative, in Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2: 40 violations and
 nothing else, at a Metal4 ratio of 406.8 and a cumulative one of up to 410.4. The
 tests hold 760 um (1.1 times the figure) to fail and 600 um (0.87 times) to pass.
-In runs of the same copy made by hand, 660 um passed and 690 um failed.
+Two further runs of the same copy outside the tests passed at 660 um and failed at 690 um.
 
 Extraction
 ~~~~~~~~~~

@@ -100,4 +100,4 @@ On a fresh machine of this kind, `bash .ci/run` installs make, tcl and mawk from
 
 Our tests check every generator parameter against its limit and a garbled value (tests/cases/*_params.txt, mos_devices and rhigh included), build npn_mirror at 8 and at 3 output units and read the emitter count back from the GDS with the ring-presence check, build two small mirrors with mos_mirror and count their devices and dummies in Magic's extracted netlist against the row patterns, simulate the extracted feed_resistor, base_resistor and decap (the netlists of `signoff extract`) in ngspice at tt and 27 C with bench/rppd_value.sp and bench/cmim_value.sp and hold them to 300 ohm and 2.4 kohm within 1 % and to the hand value of 2044.64 fF within 3 %, check that bench/figure.tcl (which reads those figures) fails on a missing, repeated, garbled or NaN figure and an empty output and decides just inside and just past the tolerance on both sides, check the ring-presence check on the built rings cell, on cells that tests/cases/ring_cases.tcl breaks from it (an erased side, an erased corner, Metal1 and contact gaps, an npn in an ntap ring, a PMOS in a ptap ring, a PMOS well that the ring does not tap, no ring, no device, an empty cell, and two nested open rings broken in both orders) and on small cells that tests/cases/ring_synthetic.py draws in GDS layers (a contact gap just inside and just past 1.0 um, rings that lean on the contacts of a tap beside them, nSD.block and PWell.block over a ring, an isolated PWell, a gate across the NWell edge, devices across a ring, rings in subcells, and clean rings), and on counts one more and one less than the cell holds, a garbled and a missing GDS, and garbled, repeated, missing, unlisted and Latin-1 expected lists, run the stage_bias dc and supply benches on the schematic at tt, 27 C and 3.3 V with plain ngspice and hold iout_ma, ratio_dev_pct, bias_pct and iout_change_pct to the hand values of doc/stage_bias.rst, check that vce_max_v picks QR with C at 0 V and the array with C at 1.5 V, run bench/pd_step.sp there and hold QR's collector to 1.6 V after PD falls and the output to 5 % above its running current after either edge, run the feed and startup benches there and hold zfeed, its reactance and the start-up time to the hand values of doc/stage_bias.rst, hold the array's |h21| and MSG at 80 GHz from bench/array_gain.sp to one degenerated unit's S-parameters from bench/unit_gain.sp, hold XPB's source-drain voltage from bench/headroom.sp to the rail less v(CR) and its vdsat between half and all of its gate overdrive, hold QR's incremental resistance from bench/unit_r.sp to the hand value of doc/mismatch_study.rst, check that a copy of the startup bench whose point limit lies under a run's length stops with no figure, run bench/loop.tcl and the loopstep bench on the schematic and on a copy without XCC and hold the ringing at CR after a step of BIAS current to the second-order loop of the measured margin, test the loop break (bench/loop_gain.tcl) on the schematic and on an extraction-like netlist and its refusals, the double-injection algebra against a known loop and a swapped probe, and the phase margin on sampled loops just inside and past 45 degrees, with a right-half-plane pole and with two crossings in both orders, test the ringing read (bench/ringing.tcl) on damped cosines and bad waveform files, test the feed hand check on the least ratio and the least zfeed in both orders, a hand value and missing or garbled inputs, and that the dc, gain, headroom and unit_r benches give no figure on a netlist without the cell, with a garbled value or that is missing (a value left empty is a listed miss for dc and headroom, because ngspice reads it without an error), check that bench/sample_stats.awk (the mean and sigma of a mismatch run) gives the hand values of a two-log case in both orders and fails on a figure missing from one log, a garbled value, an empty log and a missing file, and check that lib/kit_devices.py and the Magic batch wrapper fail on bad input. They also measure strips and via stacks of known sheets and cuts with lib/rf_parasitics.py against hand values at the high and typical corners, make it refuse a missing net, a strip that leaves its shape, an empty via level, garbled and missing GDS, spec, LEF and extraction rules, and compare its bar rule with cap_rfcmim's own feed inductance (four listed misses, the rule reads 2.4 to 3 times lower), check that study/mismatch/strip_copy.tcl writes the expected ladders, plates, halves and upper ground sheet (with and without the stitches, and with the halves grounded at their plates) from a hand-written table, takes caps on pieces of the emitter and ground nets, and refuses missing or garbled entries, a missing stitch, caps on two grounds, a netlist without units or bypass caps and a device after the caps, simulate the extracted npn_mirror_degen with bench/array_rc.sp and hold each emitter resistor to 200.25 ohm within 1 % and each bypass to 297.36 fF within 3 %, and hold the array's |h21| and MSG at 80 GHz (bench/array_sp.sp, on the extracted array with the study's parasitics and without Magic's wiring capacitance) to one schematic unit's (bench/unit_gain_rf.sp) within 5 % and 0.3 dB. They read |h21| from 40 to 120 GHz (bench/array_sp.sp on npn_mirror_degen, bench/cell_sp.sp on the block biased by itself) on copies with the upper ground sheet, without its stitches and with the halves grounded at their plates, at one, two and three times the bar rule, and hold: no notch between 60 and 100 GHz with the stitches (a local minimum of |h21| that recovers by 0.5 %, bench/notch.tcl), |h21| at 80 GHz within 5 % of the grounded copy, MSG at 80 GHz within 0.5 dB of one unit without degeneration (bench/unit_plain.sp), and the unstitched copy's dip within 10 % of the hand value of the two branches (doc/output_array.rst, section Upper ground sheet); bench/notch.tcl itself is tested on hand-written sweeps with a notch just inside and outside each band edge, a recovery just under and over 0.5 %, dips deeper first and last, and broken files. They also test the loop break on MH's fingers over several pieces of CR as Magic's resistance extraction names them, in both orders, bench/open_own.tcl (the greatest of two runs in both orders, a value just inside and just past the row's 5 uA, and a missing folder, a deck without the renamed nodeset, a node still unknown, a garbled value and a missing or incomplete limits file; with --feed the least of two runs in both orders, zfeed just inside and past 100 ohm and rin_b just inside and past 0 ohm, a row's limit read from a second file, a missing folder and a garbled value) and study/extracted/parasitic_copy.awk (the wiring of one net taken out and the rest kept, an unknown net, an unknown kind and no nets). They run the kit's antenna deck on the block and on the layout without the diode, which must pass, and on copies with tests/cases/antenna_pd_stub.patch (no diode and a 4 um Metal4 stub on PD), which must fail at 1400 and 760 um of stub and pass at 600 um against the hand figure of 692.5 um, and test lib/antenna_check.py on hand-written reports (one violation, clean, missing, empty, garbled, truncated, no antenna categories, one lacking, another top cell) and on a stand-in runner that exits non-zero or runs past its time limit. They also hold lib/emitter_return.py's path and return on a drawn Metal2 bar with its via stacks to the hand values at the typical and high corners within 1 %, make it refuse a missing net label, an open return, a missing resistor, two taps, a unit count other than the caller's, and garbled and missing GDS, check that bench/emitter_copy.tcl drops Magic's resistors of the emitter nets and EM, moves the far heads and adds the network on a made-up netlist and refuses a missing reference, unit resistor, array, second pair, GND port and tap and a garbled or missing input, and check that bench/emitter_judge.tcl holds iout, ratio_typ and ratio_all just inside and just past each limit, picks the least and greatest with the greater first and last, and fails on a missing condition on either side, a garbled, NaN or repeated value and missing or incomplete files. study/extracted/magic_drops.py, which solves Magic's own resistors of those paths, is held to hand values on the made-up netlist. A case that fails today is listed in tests/misses.txt and counted apart. They also test bench/open_own.tcl with --dc on the least and greatest iout_ma in both orders, values just inside and past 7.2 and 8.8 mA, a nodeset on a unit that the cell's netlist lacks (left out) and on one that it names but the deck does not hold (refused), and a missing folder and a garbled value. The sign-off run also plants the faults of tests/faults/ in copies (doc/stage_bias.rst, section Faults): dummy_removed and dummy_removed_block (one NMOS dummy erased in ref_mirror and in the block), on which lvs must fail; ring_segment and ring_segment_block, on which the ring-presence check must fail in any cell and in the block; feed_short_lvs, Metal1 across RF, on which lvs of the block must fail; and npn_mirror_1to6 (the block's array at six units) and feed_short_zfeed (the same short), which `make layout-iout` and `make layout-zfeed` must fail.
 
-A whole sign-off run (lock, drc, lvs and pex of the twelve test cells, stage_bias and stage_bias_nodiode, the spec rows on stage_bias's extracted netlist with R and C and their 40 mismatch samples, and the faults dummy_removed and ring_segment) took 1196 s on the layout and netlists of commit 6b0bf24 on an 8-core machine, run by hand on 2026-12-21 as `make signoff` while our tests ran beside it. The spec rows took 1129 s of it, and the whole run misses the aim of 15 minutes by 296 s: the startup transients, the feed and open benches and the dc bench's 166 operating points on a netlist of 2712 wiring resistors. The faults took 66 s. On the layout of commit c2e6e52 the same run took 1051 s by itself. `make feed-ground` adds about 3 minutes to `make test`. `make emitter-return` took 12 min 15 s on commit 93a0f62 with its own dc run of the extracted netlist beside the copy's, while the unit tests ran beside it; after a sign-off run it reads that run's values and runs the copy alone. In `.ci/run` on a clean clone of commit 0cd66a9 (the same layout and netlists) the sign-off run took 1265 s, the spec rows 1177 s of it, and the whole of `.ci/run` 1778 s, as printed on the line "signoff run took N s" and by time. Before the layout, on the schematic of commit a4f5643, the run took 149 s and the whole of `.ci/run` 732 s. doc/passives.rst gives the figures of the resistor and decoupling cells from the run of commit e4e0751, which the later runs repeat.
+A whole sign-off run (lock, drc, lvs and pex of the twelve test cells, stage_bias and stage_bias_nodiode, the spec rows on stage_bias's extracted netlist with R and C and their 40 mismatch samples, and the faults dummy_removed and ring_segment) took 1196 s on the layout and netlists of commit 6b0bf24 on an 8-core machine, run by hand on 2026-12-21 as `make signoff` while our tests ran beside it. The spec rows took 1129 s of it, and the whole run misses the aim of 15 minutes by 296 s: the startup transients, the feed and open benches and the dc bench's 166 operating points on a netlist of 2712 wiring resistors. The faults took 66 s. With the block's five fault entries the run of commit 0bb65b8 (`make signoff`, 2026-12-21, beside two other workers' runs) took 2122 s, the faults 147 s of it. On the layout of commit c2e6e52 the same run took 1051 s by itself. `make feed-ground` adds about 3 minutes to `make test`. `make emitter-return` took 12 min 15 s on commit 93a0f62 with its own dc run of the extracted netlist beside the copy's, while the unit tests ran beside it; after a sign-off run it reads that run's values and runs the copy alone. In `.ci/run` on a clean clone of commit 0cd66a9 (the same layout and netlists) the sign-off run took 1265 s, the spec rows 1177 s of it, and the whole of `.ci/run` 1778 s, as printed on the line "signoff run took N s" and by time. Before the layout, on the schematic of commit a4f5643, the run took 149 s and the whole of `.ci/run` 732 s. doc/passives.rst gives the figures of the resistor and decoupling cells from the run of commit e4e0751, which the later runs repeat.
