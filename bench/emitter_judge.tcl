@@ -107,8 +107,7 @@ proc read_values {path wanted} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
-        if {[llength $fields] != 5 || [string first \" $line] >= 0} {
+        if {[catch {csv_fields $line} fields] || [llength $fields] != 5} {
             fail "$path line $number: not row,where,value,unit,netlist: $line"
         }
         lassign $fields row where value

@@ -82,48 +82,6 @@ namespace eval feed_hand {
         return $stages
     }
 
-    # VALUES CSV
-    # Fields are split at commas outside double quotes, and "" inside quotes is one quote.
-    proc csv_fields {line} {
-        set fields {}
-        set field ""
-        set quoted 0
-        set closed 0
-        set length [string length $line]
-        for {set i 0} {$i < $length} {incr i} {
-            set char [string index $line $i]
-            if {$quoted} {
-                if {$char ne "\""} {
-                    append field $char
-                } elseif {[string index $line [expr {$i + 1}]] eq "\""} {
-                    append field "\""
-                    incr i
-                } else {
-                    set quoted 0
-                    set closed 1
-                }
-            } elseif {$char eq ","} {
-                lappend fields $field
-                set field ""
-                set closed 0
-            } elseif {$closed} {
-                error "text after a closing quote"
-            } elseif {$char eq "\""} {
-                if {$field ne ""} {
-                    error "a quote inside an unquoted field"
-                }
-                set quoted 1
-            } else {
-                append field $char
-            }
-        }
-        if {$quoted} {
-            error "unterminated quote"
-        }
-        lappend fields $field
-        return $fields
-    }
-
     # The least zfeed of the file as a dict of value, where, netlist, line and rows (the number of zfeed rows).
     # A zfeed row must be in ohm with a finite positive value.
     proc values_zfeed {file} {

@@ -79,3 +79,45 @@ proc wrdata_numbers {path width} {
     }
     return $rows
 }
+
+# The fields of a line of signoff's values.csv, split at commas outside double quotes; "" inside quotes is one
+# quote
+proc csv_fields {line} {
+    set fields {}
+    set field ""
+    set quoted 0
+    set closed 0
+    set length [string length $line]
+    for {set i 0} {$i < $length} {incr i} {
+        set char [string index $line $i]
+        if {$quoted} {
+            if {$char ne "\""} {
+                append field $char
+            } elseif {[string index $line [expr {$i + 1}]] eq "\""} {
+                append field "\""
+                incr i
+            } else {
+                set quoted 0
+                set closed 1
+            }
+        } elseif {$char eq ","} {
+            lappend fields $field
+            set field ""
+            set closed 0
+        } elseif {$closed} {
+            error "text after a closing quote"
+        } elseif {$char eq "\""} {
+            if {$field ne ""} {
+                error "a quote inside an unquoted field"
+            }
+            set quoted 1
+        } else {
+            append field $char
+        }
+    }
+    if {$quoted} {
+        error "unterminated quote"
+    }
+    lappend fields $field
+    return $fields
+}

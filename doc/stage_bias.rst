@@ -1220,7 +1220,8 @@ What the check measures
 - Magic's resistors of e0 to e7, ER and EM go (33 of them), and the far heads
   leave Magic's GND for the return network. The rest of GND stays as extracted
   for every other device. The bypass caps XCE and the wiring capacitance of the
-  emitter nets are joined to the unit's emitter node without resistance. They carry no current at DC, so the copy serves the dc bench only.
+  emitter nets are joined to the unit's emitter node without resistance. They
+  carry no current at DC, so the copy serves the dc bench only.
 
 Magic's 6.81 ohm from an output's emitter to its resistor's head is made of the
 head's contact (2.50 ohm), the head's Via1, Via2 and Via3 stack of 8 cuts a level

@@ -1,12 +1,7 @@
-# The kit's antenna rules on a layout, and the reader of their report. Run as:
+# Run as:
 #   python3 lib/antenna_check.py --gds build/gds/stage_bias.gds --top stage_bias --run-dir build/antenna
 #   python3 lib/antenna_check.py --report FILE.lyrdb [--top CELL]
-# The first runs the kit's KLayout DRC runner in antenna-only mode (run_drc.py --antenna_only) into the run folder,
-# with its output in runner.txt there, and then reads the report that it writes; the second only reads a report.
-# Either prints one line, "antenna TOP: pass ..." or "antenna TOP: FAIL ...", with the number of violations per rule,
-# and exits 0 on a pass and 1 on anything else: any violation, a missing, empty or unreadable report, a report of
-# another top cell or without every category of the kit's antenna deck (so that a run that checked nothing cannot
-# pass), and a runner that exits non-zero or runs past the time limit.
+# A report that lacks any category of the kit's antenna deck fails, so that a run that checked nothing cannot pass.
 import argparse
 import os
 import signal

@@ -211,6 +211,15 @@ foreach {case copy reference text} [list \
     lassign [judge_run $case $copy $reference] status output
     result emitter_judge.refuses_$case [expr {$status != 0 && [string first $text $output] >= 0}] "exited $status: $output"
 }
+# A sign-off run's values hold the mismatch rows, whose condition is quoted and holds a comma. They are read and
+# passed over; an unterminated quote is refused.
+set quoted [concat $good [list ratio_mc {"tt, 3sigma of 40 samples"} -5.5 ratio_mc {"tt, 3sigma of 40 samples"} 6.9]]
+lassign [judge_run quoted_mismatch_rows $good $quoted] status output
+result emitter_judge.quoted_mismatch_rows [expr {$status == 0}] "exited $status: $output"
+lassign [judge_run refuses_open_quote $good [concat $good [list ratio_mc {"tt, 3sigma of 40 samples} 6.9]]] status output
+result emitter_judge.refuses_open_quote [expr {$status != 0 && [string first "not row,where,value,unit,netlist" $output] >= 0}] \
+    "exited $status: $output"
+
 set dir [file join $root build tests emitter_judge files]
 file delete -force $dir
 file mkdir $dir

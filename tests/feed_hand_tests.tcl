@@ -123,7 +123,7 @@ apply {{root} {
         doubled_quote {a,"say ""on""",b} {a {say "on"} b}
         empty_fields {a,,} {a {} {}}
     } {
-        set refused [catch {feed_hand::csv_fields $line} value]
+        set refused [catch {csv_fields $line} value]
         result feed_hand.csv_$case [expr {!$refused && $value eq $fields}] "\"$line\" split as \"$value\""
     }
     foreach {case line} {
@@ -131,6 +131,6 @@ apply {{root} {
         quote_inside {a,b"c",d}
         open_quote {a,"b,c}
     } {
-        result feed_hand.csv_refuses_$case [catch {feed_hand::csv_fields $line}] "\"$line\" was split"
+        result feed_hand.csv_refuses_$case [catch {csv_fields $line}] "\"$line\" was split"
     }
 }} $root
