@@ -226,8 +226,8 @@ char-parasitics: build/extracted/stage_bias_own.spice
 		at=$$(echo "$$copy" | cut -d: -f6 | sed 's/^/--at /; s/,/ --at /g'); \
 		dir=$(CHAR)/parasitics/$$name; rm -rf $$dir; mkdir -p $$dir; \
 		awk -v what=$$what -v nets="$$nets" -f study/extracted/parasitic_copy.awk $< > $$dir/stage_bias.spice || exit 1; \
-		sed -e "s#@NAME@#$$name#" -e "s#@NETLIST@#$$dir/stage_bias.spice#" study/extracted/copy.toml.in > $$dir/copy.toml; \
-		signoff sim $$dir/copy.toml $$bench --corner $$corner $$at --samples 0 --out $$dir/runs > $$dir/sim.txt 2>&1 \
+		signoff sim signoff/ankerbias.toml $$bench -D extracted=$$dir/stage_bias.spice --corner $$corner $$at --samples 0 \
+			--out $$dir/runs > $$dir/sim.txt 2>&1 \
 			|| { grep -q "^$$bench " $$dir/sim.txt || { cat $$dir/sim.txt; exit 1; }; }; \
 		echo "$$name ($$what of $$nets taken out): $$(grep "^$$bench " $$dir/sim.txt)"; \
 	done
@@ -271,8 +271,8 @@ emitter-return: build/gds/stage_bias.gds build/extracted/stage_bias_own.spice
 	done
 	tclsh bench/emitter_copy.tcl build/extracted/stage_bias_own.spice $(EMITTER)/network_typical.txt $(EMITTER)/stage_bias.spice \
 		--nodes $(EMITTER)/nodes.txt
-	sed "s#@NETLIST@#$(EMITTER)/stage_bias.spice#" bench/emitter_copy.toml.in > $(EMITTER)/copy.toml
-	signoff sim $(EMITTER)/copy.toml dc $(DC_ROWS) --out $(EMITTER)/copy > $(EMITTER)/copy.txt 2>&1 \
+	signoff sim signoff/ankerbias.toml dc -D extracted=$(EMITTER)/stage_bias.spice $(DC_ROWS) --out $(EMITTER)/copy \
+		> $(EMITTER)/copy.txt 2>&1 \
 		|| { grep '^row' $(EMITTER)/copy.txt; echo "emitter-return: signoff sim failed on the copy"; exit 1; }
 	if [ -f $(EMITTER_REFERENCE) ]; then \
 		echo "emitter-return: the extracted netlist's figures from $(EMITTER_REFERENCE)"; \

@@ -442,7 +442,7 @@ far = [(name, units[name]["segments"][0]["other"]) for name in outputs]
 far += [(segment["name"], segment["other"]) for segment in second_pair]
 returns = set()
 for name, head in far:
-    if head.cluster != ground_net:
+    if head.cluster != ground_net or head.return_net is None:
         fail("the far head of %s's resistor is not on net GND" % name)
     returns.add(head.return_net.cluster_id)
 if len(returns) != 1:
