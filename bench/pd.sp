@@ -12,7 +12,7 @@ VIREF irefm iref 0
 * SUPPLIES
 VDD vdd 0 {vdd}
 VC c 0 {vcc}
-* PD at 3.0 V, the least high level of a 3.3 V CMOS driver, so it sits up to 0.6 V below the rail
+* PD at 3.0 V, its least high level, up to 0.6 V below the rail
 VPD pd 0 3.0
 VFEED bias b 0
 

@@ -613,8 +613,8 @@ bench/pd_step.sp before and after the fix.
        at 3.0 V and VDD at 3.6 V, 2.76 uA at ff_bcs, 125 C, and 14.8 uA with PD
        at 2.7 V. The pd bench drove PD at the rail and could not see it.
      - minor
-     - XIP becomes 0.5/10 um. The pd bench drives PD at 3.0 V, the least high
-       level of a 3.3 V CMOS driver.
+     - XIP becomes 0.5/10 um. The pd bench drives PD at 3.0 V, its least high
+       level.
      - Row power_down on the pd bench.
      - Fixed. 0.0245 uA at most.
    * - R6
@@ -636,6 +636,13 @@ bench/pd_step.sp before and after the fix.
        pdstep on the schematic with it. Magic's resistance extraction stops at
        the diode, so the block's netlist is extracted without it and gets its
        line back (signoff/pending, own:pex:stage_bias_diode).
+   * - R8
+     - Found later. PD held near its threshold, or falling slowly, cuts QR off
+       while XPB runs, and the array draws several times 8.8 mA.
+     - serious
+     - None in the circuit. PD needs fast edges.
+     - None
+     - Open
 
 Checked and not a fault, by the reviewer's own runs on commit 68ae88c:
 

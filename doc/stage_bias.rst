@@ -27,7 +27,9 @@ Design
    * - IREF
      - 100 uA reference, sunk by the cell
    * - PD
-     - power-down, active high, 3.3 V CMOS level
+     - power-down, active high, from a CMOS gate with fast edges, low at GND and
+       high from 3.0 V to VDD. Not an LVCMOS input, because PD switches near one
+       NMOS threshold.
    * - BIAS
      - base feed, 300 ohm from the decoupled mirror bus MB
    * - B
@@ -199,7 +201,15 @@ schematic reached 2.08 V there. The wider XMC (less overdrive), the wider XMD an
 the 16/2 um stack source hold it below its DC value now (section Power-down
 edges).
 
-XIP is long, because PD comes from 3.3 V CMOS and may sit 0.6 V below a 3.6 V
+This order holds for fast edges only. With PD held near its threshold, or
+falling through it slowly, the cell fails. XDN has already starved NG there, so
+XNS's 5 uA cascode bias is nearly off and the weak XDG pulls VG down. XMC then
+cuts QR off from CR while XPB still sources more than XDC sinks, so CR runs to
+the rail and MH drives the output array several times over the iout row's
+8.8 mA, for as long as PD stays in that window. A fast edge crosses the window
+before any node moves. No bench holds PD between the rails or ramps it slowly.
+
+XIP is long, because a high on PD may be as low as 3.0 V, 0.6 V below a 3.6 V
 rail. With a 2/0.45 um XIP the inverter drew 2.8 uA at ff_bcs, 125 C with PD at
 3.0 V and VDD at 3.6 V.
 
@@ -732,9 +742,8 @@ sets no seed.
        the rail itself
    * - pd
      - bench/pd.sp
-     - ipd_ua, the current into VDD, C and IREF with PD at 3.0 V, the least high
-       level of a 3.3 V CMOS driver, and the IREF pin voltage, v(CR) and the other
-       inner nodes
+     - ipd_ua, the current into VDD, C and IREF with PD at 3.0 V, its least
+       high level, and the IREF pin voltage, v(CR) and the other inner nodes
    * - open
      - bench/open.sp
      - iout_ua, the current into C with the IREF pin open

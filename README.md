@@ -37,7 +37,7 @@ rppd_resistor computes the length of a segment from the kit's rppd subcircuit at
 | base_resistor | cells/base_resistor.tcl | netlist/base_resistor.spice | MB, BR (the ends of the 2.4 kohm reference base resistor RR, eight segments identical to RF in series), GND |
 | decap | cells/decap.tcl | netlist/decap.spice | MB (TopMetal1 top plate), GND (Metal5 bottom plate, tied to the ptap ring) |
 | passive_min | cells/passive_min.tcl | netlist/passive_min.spice | RA, RB (two 0.5 x 0.5 um rppd segments in parallel), CT (top plate of two 1.14 x 1.145 um cap_cmim units), GND (bottom plate and ring) |
-| stage_bias | cells/stage_bias.tcl | netlist/stage_bias.spice | VDD, GND, IREF (100 uA in), PD (power-down, active high), BIAS (base feed), B (array base), C (array collector) |
+| stage_bias | cells/stage_bias.tcl | netlist/stage_bias.spice | VDD, GND, IREF (100 uA in), PD (power-down, active high, from a CMOS gate with fast edges), BIAS (base feed), B (array base), C (array collector) |
 
 stage_bias is the stage bias cell. The MOS chain of ref_mirror sets 1.0 mA in the npn reference QR, whose collector an sg13_hv_nmos cascode holds near 1.4 V, also with C at 0 V. The helper MH drives the mirror bus MB, which feeds QR through RR and the eight-unit array through RF and BIAS. PD opens the IREF path and pulls every inner node to a rail. cells/stage_bias.tcl draws it from the generators (doc/stage_bias.rst, section Layout, with its floor plan, area by part, MB at 80 GHz and electromigration table), and signoff holds its extracted netlist with R and C to each row of the specification through the benches dc, supply, pd, open, feed, loop and startup (bench/*.sp, and bench/loop.tcl, which breaks the loop at MH's gate and reads its gain by double injection). Magic's resistance extraction stops at any diode, so make extracts stage_bias_nodiode, the same layout without the antenna diode on PD, and adds the diode's line back (build/extracted/stage_bias_own.spice), which signoff's pex check holds to the whole schematic. `make char-stage_bias` writes the same runs on the schematic into build/char/, with the transient benches pdstep (PD released and asserted) and loopstep (steps of BIAS current and IREF). XCC, 0.60 pF of cap_cmim from CR to QR's base, compensates the loop. Every array unit and QR sit over 200 ohm of rppd, and each array unit's resistor is bypassed by two 7 x 14 um halves of cap_cmim (0.30 pF), which brings the 3-sigma ratio into the 8 % row and keeps the array's gain at 80 GHz. doc/mismatch_study.rst records the attempts that led there, the last of them on the kit's RF MIM model with the parasitics of the drawn array, and `make study-mismatch` reruns them. bench/feed_hand.tcl compares the simulated zfeed with the reference design's base impedances (`make feed-hand`, run by make test on the sign-off run's values). doc/stage_bias.rst gives the design, the layout, the operating point, the hand calculation that each dc figure, zfeed and the start-up time are held to, the ringing that the phase margin is held to, and every row's worst figure on the schematic and on the extracted netlist with the run that made it. `make char-parasitics` runs copies of the extracted netlist with the wiring of some nets taken out (study/extracted/parasitic_copy.awk), which show the parasitics that move a figure. signoff renames the benches' nodesets on the npn13G2 thermal nodes for the extracted netlist, so `make open-own` (run by make test) reads the stretch row iref_open from the sign-off run's own decks with the names given back (bench/open_own.tcl), and `make feed-own` the rows zfeed and zin_b_positive from its feed decks. Because Magic's node names change from build to build, the feed bench's operating point can fail at a condition without the nodesets, so ankerbias:spec:zfeed stands in signoff/pending with a reason that starts with 'tool:', and make feed-own holds the row in its place.
 
